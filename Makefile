@@ -1,0 +1,46 @@
+# hoya-tiles build and sign-off
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CASES := $(sort $(wildcard tests/cases/*.tcl))
+SOURCES := $(wildcard hoya/*.tcl) $(wildcard leaf/*.mag)
+
+# configurations that make signs off, and benches gated on the schematic
+CONFIGS := tiles
+SCHEMATIC_BENCHES := tiles:rf
+
+.PHONY: all tiles signoff leaves suites schematic test clean
+
+all: signoff
+
+tiles: build/tiles/.built
+
+build/tiles/.built: $(CASES) $(SOURCES) $(MAGICRC)
+	rm -rf build/tiles
+	HOYA_CASES="$(CASES)" $(MAGIC) hoya/build.tcl
+	touch $@
+
+signoff: tiles
+	@for config in $(CONFIGS); do \
+		echo "make: signoff run signoff/$$config.toml"; \
+		signoff run signoff/$$config.toml || exit 1; \
+	done
+
+leaves:
+	$(MAGIC) leaf/draw.tcl
+
+suites:
+	$(MAGIC) tests/all.tcl
+
+schematic: tiles
+	@for entry in $(SCHEMATIC_BENCHES); do \
+		config=$${entry%%:*}; bench=$${entry#*:}; \
+		echo "make: signoff sim signoff/$$config.toml $$bench --schematic --samples 0"; \
+		signoff sim signoff/$$config.toml $$bench --schematic --samples 0 || exit 1; \
+	done
+
+test: suites signoff schematic
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+# Multi-finger RF device
+
+namespace eval hoya::device {
+    variable pitch 0.66
+    variable lengths {nlvt 0.35}
+}
+
+# Finger widths that have a leaf, for one device type.
+proc hoya::device::widths {type} {
+    set found {}
+    foreach path [glob -nocomplain -directory $::hoya::leafdir ${type}_finger_*.mag] {
+        if {[regexp "^${type}_finger_(\\d+(?:p\\d+)?)\\.mag$" [file tail $path] -> width]} {
+            lappend found [string map {p .} $width]
+        }
+    }
+    return [lsort -real $found]
+}
+
+# Check every parameter and return the plan of the tile as a dict.
+proc hoya::device::plan {name arguments} {
+    variable lengths
+    set command hoya::device
+    set defaults {-type nlvt -width 1 -fingers 2 -length 0.35 -spacing 0.5 -strips 1}
+    set options [hoya::check::options $command $defaults $arguments]
+    hoya::check::name $command $name
+    set type [hoya::check::choice $command -type [dict get $options -type] [dict keys $lengths]]
+    set widths [widths $type]
+    if {![llength $widths]} {
+        hoya::check::fail $command -type "$type has no finger leaf in $::hoya::leafdir"
+    }
+    set width [hoya::check::choice $command -width [dict get $options -width] $widths]
+    set fingers [hoya::check::integer $command -fingers [dict get $options -fingers] 1 64]
+    set length [hoya::check::choice $command -length [dict get $options -length] [list [dict get $lengths $type]]]
+    set spacing [hoya::check::microns $command -spacing [dict get $options -spacing] 0.3 5]
+    set strips [hoya::check::integer $command -strips [dict get $options -strips] 1 4]
+    return [dict create name $name type $type width $width fingers $fingers \
+        length $length spacing $spacing strips $strips]
+}
+
+# The schematic netlist, written from the plan. Every finger is its own
+# device, and the body of an n-type device is the substrate, so VSS.
+proc hoya::device::netlist {plan} {
+    set lines {}
+    for {set finger 0} {$finger < [dict get $plan fingers]} {incr finger} {
+        lappend lines [hoya::netlist::mos M$finger D G S VSS [dict get $plan type] \
+            [dict get $plan length] [dict get $plan width]]
+    }
+    return [hoya::netlist::subckt [dict get $plan name] {D G S VSS} $lines hoya::device]
+}
+
+# hoya::device NAME ?-type nlvt? ?-width W? ?-fingers N? ?-length L? ?-spacing UM? ?-strips N?
+proc hoya::device {name args} {
+    set plan [hoya::device::plan $name $args]
+    set netlist [hoya::device::netlist $plan]
+    dict with plan {}
+    set pitch $hoya::device::pitch
+    set leaf ${type}_finger_[string map {. p} $width]
+    set height [expr {$width + 1.06}]
+    set diff0 0.53
+    set diff1 [expr {$diff0 + $width}]
+    set end [expr {$fingers * $pitch}]
+
+    hoya::draw::begin $name
+
+    # fingers
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        hoya::draw::place $leaf [expr {$finger * $pitch}] 0
+    }
+
+    # source columns down to the source bus, drain columns up to the drain bus
+    set sourcebus [list -0.13 -0.8 [expr {$end + 0.13}] -0.3]
+    set drainbus [list -0.13 [expr {$height + 0.3}] [expr {$end + 0.13}] [expr {$height + 0.8}]]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set x [expr {$column * $pitch}]
+        hoya::draw::rect via1 [expr {$x - 0.13}] [expr {$diff0 + 0.09}] [expr {$x + 0.13}] [expr {$diff1 - 0.09}]
+        if {$column % 2} {
+            hoya::draw::rect m2 [expr {$x - 0.13}] [expr {$diff0 + 0.06}] [expr {$x + 0.13}] [lindex $drainbus 3]
+        } else {
+            hoya::draw::rect m2 [expr {$x - 0.13}] [lindex $sourcebus 1] [expr {$x + 0.13}] [expr {$diff1 - 0.06}]
+        }
+    }
+    hoya::draw::rect m2 {*}$sourcebus
+    if {$fingers > 0} {
+        hoya::draw::rect m2 {*}$drainbus
+    }
+
+    # gate buses joined at both ends
+    foreach {x0 x1} [list -0.55 0 $end [expr {$end + 0.55}]] {
+        hoya::draw::rect m1 $x0 0.05 $x1 0.28
+        hoya::draw::rect m1 $x0 [expr {$height - 0.28}] $x1 [expr {$height - 0.05}]
+    }
+    set gate [list -0.55 0.05 -0.29 [expr {$height - 0.05}]]
+    hoya::draw::rect m1 {*}$gate
+    hoya::draw::rect m1 [expr {$end + 0.29}] 0.05 [expr {$end + 0.55}] [expr {$height - 0.05}]
+
+    # ring, then ports in netlist order
+    lassign [hoya::ring::around [expr {-0.55 - $spacing}] [expr {-0.8 - $spacing}] \
+        [expr {$end + 0.55 + $spacing}] [expr {$height + 0.8 + $spacing}] $strips] outer labelbox
+    hoya::draw::port D m2 {*}$drainbus
+    hoya::draw::port G m1 {*}$gate
+    hoya::draw::port S m2 {*}$sourcebus
+    hoya::ring::label $labelbox
+
+    hoya::draw::publish $name $netlist
+    return $name
+}

@@ -1,0 +1,53 @@
+# Schematic netlist writer
+
+namespace eval hoya::netlist {
+    variable models {
+        nlvt sky130_fd_pr__nfet_01v8_lvt
+    }
+}
+
+proc hoya::netlist::model {type} {
+    variable models
+    if {![dict exists $models $type]} {
+        hoya::check::fail hoya::netlist type "must be one of [join [dict keys $models] {, }], got \"$type\""
+    }
+    return [dict get $models $type]
+}
+
+proc hoya::netlist::number {value} {
+    return [format %.6g $value]
+}
+
+# One transistor line. Sizes are in um, as the kit's models take them.
+proc hoya::netlist::mos {instance drain gate source body type length width} {
+    return "X$instance $drain $gate $source $body [model $type] L=[number $length] W=[number $width]"
+}
+
+# A whole subcircuit; the header says which procedure wrote it.
+proc hoya::netlist::subckt {name ports lines writer} {
+    set text "* $name, written by $writer from its parameters\n"
+    append text ".subckt $name [join $ports]\n"
+    foreach line $lines {
+        append text $line\n
+    }
+    append text ".ends $name\n"
+    return $text
+}
+
+# Ports of a subcircuit in a netlist text, or an error if it is not there.
+proc hoya::netlist::ports {text name} {
+    set joined [regsub -all {\n\+} $text { }]
+    foreach line [split $joined \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> found rest] && $found eq $name} {
+            set ports {}
+            foreach word $rest {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+            return $ports
+        }
+    }
+    return -code error -errorcode {HOYA NETLIST} "hoya::netlist: no subcircuit $name in the netlist"
+}

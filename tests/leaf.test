@@ -1,0 +1,54 @@
+# Tests of the leaf cells: drawn from their script, clean on their own
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set leaves {nlvt_finger_1 nlvt_finger_2 nlvt_finger_4 ptap_side ptap_corner}
+
+# A layout without its timestamp and DRC check area, which change on every save.
+proc body {path} {
+    regsub -line {^timestamp .*$} [testlib::read $path] {} text
+    regsub {<< checkpaint >>\nrect [-0-9 ]+\n} $text {} text
+    return $text
+}
+
+test leaf-1 {the committed leaves are what leaf/draw.tcl draws} -body {
+    set leafdir [testlib::scratch leaves]
+    set draw_only 1
+    source [file join $testlib::root leaf draw.tcl]
+    draw_all
+    set differ {}
+    foreach leaf $leaves {
+        if {[body [file join $leafdir $leaf.mag]] ne [body [file join $testlib::root leaf $leaf.mag]]} {
+            lappend differ $leaf
+        }
+    }
+    list $differ [lsort [glob -tails -directory [file join $testlib::root leaf] *.mag]]
+} -result [list {} [lsort [lmap leaf $leaves {string cat $leaf .mag}]]]
+
+# A lone finger has no tap within 15 um, which the ring of every tile gives
+# it, so the latch-up rule LU.2 is left to the sign-off DRC of the tiles.
+proc violations {leaf} {
+    load [file join $testlib::root leaf $leaf] -silent
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set found {}
+    foreach {why boxes} [drc listall why] {
+        if {![string match {*(LU.2)*} $why]} {
+            lappend found $why
+        }
+    }
+    drc off
+    return $found
+}
+
+foreach leaf $leaves {
+    test leaf-drc-$leaf "$leaf has no violation of Magic's full rules but LU.2" -body {
+        violations $leaf
+    } -result {}
+}
+
+cleanupTests

@@ -1,0 +1,38 @@
+# Tests of the netlist writer
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+lappend auto_path [file join $testlib::root hoya]
+package require hoya
+
+test netlist-1 {one transistor line in um} -body {
+    hoya::netlist::mos M3 D G S VSS nlvt 0.35 4
+} -result {XM3 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4}
+
+test netlist-2 {an unknown type is refused} -body {
+    hoya::netlist::mos M0 D G S VSS nokit 0.35 1
+} -returnCodes error -result {hoya::netlist: type must be one of nlvt, got "nokit"}
+
+test netlist-3 {the plan's netlist has one line per finger} -body {
+    set text [hoya::device::netlist [hoya::device::plan five {-width 4 -fingers 5}]]
+    llength [regexp -all -inline -line {^XM\d+ D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4$} $text]
+} -result 5
+
+test netlist-4 {ports of a subcircuit, across a continuation line and before parameters} -body {
+    hoya::netlist::ports "* x\n.subckt other A B\n.ends\n.SUBCKT amp IN OUT\n+ VDD VSS gain=2\n.ends\n" amp
+} -result {IN OUT VDD VSS}
+
+test netlist-5 {a netlist without the subcircuit is refused} -body {
+    hoya::netlist::ports "* x\n.subckt other A B\n.ends\n" amp
+} -returnCodes error -result {hoya::netlist: no subcircuit amp in the netlist}
+
+test netlist-6 {an empty or garbled netlist is refused} -body {
+    list [catch {hoya::netlist::ports "" amp}] [catch {hoya::netlist::ports "\x00\x01 .subckt" amp}]
+} -result {1 1}
+
+test netlist-7 {numbers are written without trailing noise} -body {
+    list [hoya::netlist::number 0.35] [hoya::netlist::number 4.0] [hoya::netlist::number 0.1234567]
+} -result {0.35 4 0.123457}
+
+cleanupTests

@@ -1,0 +1,123 @@
+# hoya-tiles
+
+hoya-tiles is a Tcl library that tiles hand-drawn Magic leaf cells into layout primitives on SKY130 (sky130A).
+Each primitive writes its layout and, from the same parameters, its schematic netlist, so that LVS compares two independent views.
+The library will carry two blocks built only from its primitives, a Q-enhanced 900 MHz bandpass amplifier and the capless LDO that supplies it, for sub-GHz receiver front ends.
+
+This release contains the nfet_01v8_lvt multi-finger RF device and the grounded p+ guard ring.
+The other primitives and both blocks are not built yet; `signoff/pending` lists every part, row and bench that is still open.
+
+## Setting up
+
+You need a machine with these tools on the path:
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | drawing leaves and tiles, GDS output, extraction inside `signoff` |
+| netgen | LVS inside `signoff` |
+| ngspice 45 | the benches and the bench tests |
+| KLayout | the kit's DRC deck inside `signoff` |
+| Tcl 8.6 with tcltest | the library's test suites, run inside Magic |
+| GNU make | the two commands below |
+| `signoff` | the project's sign-off |
+
+The sky130A kit must be in `$PDK_ROOT/sky130A` (the Makefile takes `/opt/pdk` when `PDK_ROOT` is not set).
+`signoff` also reads the locked specification in `../shared/lock`, so the project is checked out beside the team's shared folder.
+
+Two commands cover the work:
+
+```
+make          # build every tile case from source and run signoff run on every configuration
+make test     # the tcltest suites, everything that make runs, and the schematic runs
+```
+
+`make test` is what CI runs (`.ci/run`, which first installs any of the tools above that Debian packages and the machine lacks).
+Note that only a last line of `SIGNOFF PASS` from `signoff` means signed off.
+`SIGNOFF OPEN` means that everything that failed is on the open-items list, and `make` goes on past it.
+
+## Using the library
+
+The package loads inside Magic with the kit's magicrc:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+% lappend auto_path hoya
+% package require hoya
+% hoya::device my_input -type nlvt -width 4 -fingers 16
+```
+
+Each call writes `NAME.mag`, `NAME.gds` and `NAME.spice` into `build/tiles/` (set `hoya::outdir` to change it).
+The three files are written under temporary names and moved into place together, so a call that fails leaves no partial output behind.
+A bad parameter stops the call with an error that names the parameter and its allowed values.
+
+### Multi-finger RF device
+
+`hoya::device NAME ?options?` draws N gate fingers that share their source and drain diffusion, with the gate contacted at both ends, inside a grounded p+ ring.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-type` | `nlvt` | `nlvt` (nfet_01v8_lvt) |
+| `-width` | `1` | a finger width with a leaf: 1, 2 or 4 um |
+| `-fingers` | `2` | 1 to 64 |
+| `-length` | `0.35` | 0.35 um |
+| `-spacing` | `0.5` | 0.3 to 5 um from the device to the ring, on the 5 nm grid |
+| `-strips` | `1` | 1 to 4 tap strips in the ring |
+
+| Port | Layer | Description |
+|---|---|---|
+| D | met2 | drain bus above the fingers |
+| G | met1 | gate, joining the gate buses at the left end |
+| S | met2 | source bus below the fingers |
+| VSS | met1 | ring and substrate |
+
+The source columns sit on both outer edges and the drain columns between them.
+The body of an n-type device is the substrate, which the ring taps, so the tile has no body port and its netlist ties the body to VSS.
+Each finger is a device of its own in the netlist (no `m` factor), as Magic extracts it.
+
+### Guard ring
+
+`hoya::ring NAME -cell INNER ?-spacing UM? ?-strips N?` encloses a tile that is already built in `build/tiles/` in a closed p+ tap ring tied to VSS.
+The new cell keeps the inner ports in their order and adds VSS when the inner cell has none.
+Its netlist holds the inner cell's subcircuit and one instance of it.
+Spacing runs from 0.3 to 10 um, and strips from 1 to 4.
+Each side is a whole number of 0.72 um tap pieces, so the ring grows to fit around the inner cell.
+
+### Leaf cells
+
+The leaves in `leaf/` are drawn by `leaf/draw.tcl` with Magic's paint commands, and the committed `.mag` files are its output (`make leaves` draws them again).
+Each leaf has its origin at the lower left of its abutment box, which its `FIXED_BBOX` property also gives.
+
+| Leaf | Contents |
+|---|---|
+| `nlvt_finger_1`, `_2`, `_4` | one nfet_01v8_lvt finger, L = 0.35 um, W = 1, 2 or 4 um, with its source and drain columns (licon, li, mcon, met1) on both edges and a poly, li and met1 gate bus at each end |
+| `ptap_side` | 0.72 um of p+ tap strip, 0.41 um wide, with licon, li, mcon and met1 |
+| `ptap_corner` | a 0.41 um square of the same |
+
+Neighbouring fingers share a source or drain column by overlapping its identical geometry, so the finger pitch is 0.66 um.
+
+## Sign-off
+
+`signoff/tiles.toml` lists every case in `tests/cases/` as a cell and defines the `rf` bench (`benches/rf.spice`).
+It includes the locked specification `signoff/tiles.limits.toml`.
+The `rf` bench searches the gate voltage by bisection (30 halvings of 0 to vdd) for 10 uA per um of width with the drain at vdd/3, on the largest device case.
+It then reports fT as f times the short-circuit current gain at 1 GHz, and reports nothing when the bias cannot be reached or when the gain at 0.5 GHz does not show the 20 dB per decade slope within 3 %.
+
+| Case | Primitive | Size |
+|---|---|---|
+| `dev_nlvt_w1_f2` | device | 2 fingers of 1 um |
+| `dev_nlvt_w2_f8` | device | 8 fingers of 2 um |
+| `dev_nlvt_w4_f16` | device | 16 fingers of 4 um, the `rf` case |
+| `ring_dev_nlvt_w1_f2` | ring | two strips around `dev_nlvt_w1_f2` |
+
+In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.26 GHz (tt), 6.50 GHz (ss_hot) and 8.39 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
+
+## Tests
+
+`make suites` runs the tcltest suites in `tests/` inside one Magic process:
+
+| Suite | Covers |
+|---|---|
+| `device.test` | every parameter check of `hoya::device` and `hoya::ring` just past its limits, missing and garbled values, and that a refused or failed call leaves no file |
+| `netlist.test` | the netlist writer and the reader of subcircuit ports |
+| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, and each is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
+| `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
