@@ -109,7 +109,8 @@ It then reports fT as f times the short-circuit current gain at 1 GHz, and repor
 | `dev_nlvt_w4_f16` | device | 16 fingers of 4 um, the `rf` case |
 | `ring_dev_nlvt_w1_f2` | ring | two strips around `dev_nlvt_w1_f2` |
 
-In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.26 GHz (tt), 6.50 GHz (ss_hot) and 8.39 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
+The tiles are extracted with wire resistance as well as capacitance (`parasitics = "rc"`), because gate and source resistance matter to the RF users of the device.
+In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz (tt), 6.43 GHz (ss_hot) and 8.27 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
 
 ## Tests
 

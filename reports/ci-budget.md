@@ -5,11 +5,11 @@ The whole of `.ci/run` must end within 60 minutes, and the plan keeps about 10 m
 
 | Step | Make target | Budget | Measured |
 |---|---|---|---|
-| install and build | `tiles` | 4 min | 0.4 s (no package was missing) |
+| install and build | `tiles` | 4 min | 0.5 s (no package was missing) |
 | tcltest suites | `suites` | 3 min | 1.1 s |
-| `signoff run` tiles | `signoff` | 8 min | 4.8 s |
+| `signoff run` tiles | `signoff` | 8 min | 5.9 s |
 | `signoff run` bandpass, faults included | not built yet | 20 min | |
 | `signoff run` ldo | not built yet | 8 min | |
-| schematic runs at the corners | `schematic` | 5 min | 0.9 s (`tiles:rf`) |
+| schematic runs at the corners | `schematic` | 5 min | 0.8 s (`tiles:rf`) |
 
-The same run gave `rf_ft` of 7.26 GHz (tt), 6.50 GHz (ss_hot) and 8.39 GHz (ff_cold) on the extracted `dev_nlvt_w4_f16`, and 7.96, 7.13 and 9.18 GHz on its schematic.
+The same run gave `rf_ft` of 7.17 GHz (tt), 6.43 GHz (ss_hot) and 8.27 GHz (ff_cold) on `dev_nlvt_w4_f16` extracted with wire resistance and capacitance, and 7.96, 7.13 and 9.18 GHz on its schematic.
