@@ -80,9 +80,7 @@ proc hoya::device {name args} {
         }
     }
     hoya::draw::rect m2 {*}$sourcebus
-    if {$fingers > 0} {
-        hoya::draw::rect m2 {*}$drainbus
-    }
+    hoya::draw::rect m2 {*}$drainbus
 
     # gate buses joined at both ends
     foreach {x0 x1} [list -0.55 0 $end [expr {$end + 0.55}]] {

@@ -31,7 +31,7 @@ make          # build every tile case from source and run signoff run on every c
 make test     # the tcltest suites, everything that make runs, and the schematic runs
 ```
 
-`make test` is what CI runs (`.ci/run`, which first installs any of the tools above that Debian packages and the machine lacks).
+`make test` is what CI runs (`.ci/run`, which first installs make, Tcl, KLayout or Python from Debian where the machine lacks them, and stops with a message where Magic, ngspice, netgen or `signoff` is missing, since Debian packages none of them at the versions used here).
 Note that only a last line of `SIGNOFF PASS` from `signoff` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on the open-items list, and `make` goes on past it.
 
