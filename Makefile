@@ -3,7 +3,16 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CASES := $(sort $(wildcard tests/cases/*.tcl))
+
+# run a script in Magic; hoya/run.tcl leaves the marker only when it ran through
+define magic_run
+	@mkdir -p build
+	@rm -f build/.magic-done
+	HOYA_SCRIPT=$(1) HOYA_DONE=build/.magic-done $(MAGIC) hoya/run.tcl < /dev/null
+	@test -f build/.magic-done || { echo "make: Magic did not run $(1) through"; exit 1; }
+	@rm -f build/.magic-done
+endef
+export HOYA_CASES := $(sort $(wildcard tests/cases/*.tcl))
 SOURCES := $(wildcard hoya/*.tcl) $(wildcard leaf/*.mag)
 
 # configurations that make signs off, and benches gated on the schematic
@@ -16,9 +25,9 @@ all: signoff
 
 tiles: build/tiles/.built
 
-build/tiles/.built: $(CASES) $(SOURCES) $(MAGICRC)
+build/tiles/.built: $(HOYA_CASES) $(SOURCES) $(MAGICRC)
 	rm -rf build/tiles
-	HOYA_CASES="$(CASES)" $(MAGIC) hoya/build.tcl
+	$(call magic_run,hoya/build.tcl)
 	touch $@
 
 signoff: tiles
@@ -28,10 +37,10 @@ signoff: tiles
 	done
 
 leaves:
-	$(MAGIC) leaf/draw.tcl
+	$(call magic_run,leaf/draw.tcl)
 
 suites:
-	$(MAGIC) tests/all.tcl
+	$(call magic_run,tests/all.tcl)
 
 schematic: tiles
 	@for entry in $(SCHEMATIC_BENCHES); do \

@@ -5,14 +5,9 @@ lappend auto_path [file join $root hoya]
 package require hoya
 drc off
 
-set status 0
 foreach case $::env(HOYA_CASES) {
     puts "build: $case"
     if {[catch {uplevel #0 [list source $case]} message]} {
-        puts stderr "build: $case failed: $message"
-        puts stderr $::errorInfo
-        set status 1
-        break
+        return -code error "build: $case failed: $message"
     }
 }
-exit $status

@@ -110,5 +110,4 @@ proc draw_all {} {
 # the leaf test sources this file with draw_only set, and calls draw_all itself
 if {![info exists draw_only]} {
     draw_all
-    quit -noprompt
 }

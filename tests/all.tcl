@@ -22,4 +22,6 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
 }
 puts "tcltest: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+if {$failed} {
+    error "tcltest: $failed failed"
+}
