@@ -5,7 +5,7 @@ Each primitive writes its layout and, from the same parameters, its schematic ne
 The library will carry two blocks built only from its primitives, a Q-enhanced 900 MHz bandpass amplifier and the capless LDO that supplies it, for sub-GHz receiver front ends.
 
 This release contains the nfet_01v8_lvt multi-finger RF device and the grounded p+ guard ring.
-The other primitives and both blocks are not built yet; `signoff/pending` lists every part, row and bench that is still open.
+The other primitives and both blocks are not built yet, and `signoff/pending` lists every part, row and bench that is still open.
 
 ## Setting up
 

@@ -12,11 +12,11 @@ A status of open means that the part the finding concerns is not built yet, and 
 | R3, an n-type tile has no body port and its netlist ties the body to VSS | `signoff run signoff/tiles.toml` lvs on every n-type case (`dev_nlvt_w1_f2`, `dev_nlvt_w2_f8`, `dev_nlvt_w4_f16`, `ring_dev_nlvt_w1_f2`) | met, all four match in the run recorded in `reports/ci-budget.md` |
 | R4, Q is set by the current IQ, and the hand figure compares IQ | the `hand_q` row of the `tuned` bench | open, amplifier not built |
 | R5, inside the block only the bypass filler touches TANKR | lvs of `bandpass_amp`, and the `current` row | open, amplifier not built |
-| R6, every open item is named one by one | the lock check of `signoff run`; `signoff/pending` holds no wildcard row | in force |
+| R6, every open item is named one by one | the lock check of `signoff run`, and `signoff/pending` holds no wildcard row | in force |
 | R7, the Q search bisects on the real part of the tank admittance | a planted non-converging case in the bench's tests, and a bench run on an ideal RLC tank of known Q | open, `tuned` bench not written |
 | R8, IQ is searched again at each tuning end, with a ring-down there | `tune_low`, `tune_high` and their mismatch rows | open, amplifier not built |
 | R9, the LDO pull-down rises only during the step | the `undershoot` row at every corner | open, LDO not built |
-| R10, the Makefile gates a fixed list of schematic benches | the schematic stage of `make test` (`SCHEMATIC_BENCHES` in the Makefile), which gates `tiles:rf` | in force; the amplifier and LDO benches keep their `schematic:` rows |
+| R10, the Makefile gates a fixed list of schematic benches | the schematic stage of `make test` (`SCHEMATIC_BENCHES` in the Makefile), which gates `tiles:rf` | in force, while the amplifier and LDO benches keep their `schematic:` rows |
 | R11, the tuner's conductance swing stays well below the tank's at Q 15 | `tune_low`, `tune_high` and `current` at every corner | open, amplifier not built |
 | R12, the LDO holds 60 mV with adaptive or class-AB drive | `undershoot` and `iq` together | open, LDO not built |
 | R13, the light-load gate voltage needs a driver referred to VIN | `vout_light` at every corner | open, LDO not built |
