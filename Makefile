@@ -7,10 +7,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 # run a script in Magic; hoya/run.tcl leaves the marker only when it ran through
 define magic_run
 	@mkdir -p build
-	@rm -f build/.magic-done
-	HOYA_SCRIPT=$(1) HOYA_DONE=build/.magic-done $(MAGIC) hoya/run.tcl < /dev/null
-	@test -f build/.magic-done || { echo "make: Magic did not run $(1) through"; exit 1; }
-	@rm -f build/.magic-done
+	@rm -f build/.done-$(subst /,_,$(1))
+	HOYA_SCRIPT=$(1) HOYA_DONE=build/.done-$(subst /,_,$(1)) $(MAGIC) hoya/run.tcl < /dev/null
+	@test -f build/.done-$(subst /,_,$(1)) || { echo "make: Magic did not run $(1) through"; exit 1; }
+	@rm -f build/.done-$(subst /,_,$(1))
 endef
 export HOYA_CASES := $(sort $(wildcard tests/cases/*.tcl))
 SOURCES := $(wildcard hoya/*.tcl) $(wildcard leaf/*.mag)

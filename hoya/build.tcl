@@ -7,7 +7,5 @@ drc off
 
 foreach case $::env(HOYA_CASES) {
     puts "build: $case"
-    if {[catch {uplevel #0 [list source $case]} message]} {
-        return -code error "build: $case failed: $message"
-    }
+    uplevel #0 [list source $case]
 }

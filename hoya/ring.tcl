@@ -89,7 +89,8 @@ proc hoya::ring {name args} {
         lappend names [lindex $entry 0]
     }
     if {[lsort $names] ne [lsort $netports]} {
-        hoya::check::fail $command -cell "has layout ports [join $names] but netlist ports [join $netports]"
+        set shown [expr {[llength $names] ? [join $names] : "none"}]
+        hoya::check::fail $command -cell "has layout ports $shown but netlist ports [join $netports]"
     }
 
     hoya::draw::forget $inner

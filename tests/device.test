@@ -170,4 +170,17 @@ test ring-5 {a ring around a tile keeps its ports and adds VSS once} -body {
         [hoya::netlist::ports [testlib::read [file join $outdir outer.spice]] small]
 } -result {{D G S VSS} {D G S VSS} {D G S VSS}}
 
+test ring-6 {an inner layout that is garbled has no ports, and is refused} -setup {
+    set channel [open [file join $outdir junk.mag] w]
+    puts $channel "not a layout\n<< labels >>\nrlabel metal1 x y 0 D\n"
+    close $channel
+    set channel [open [file join $outdir junk.spice] w]
+    puts $channel ".subckt junk D VSS\n.ends"
+    close $channel
+} -body {
+    list [catch {hoya::ring around_junk -cell junk} message] $message [file exists [file join $outdir around_junk.mag]]
+} -cleanup {
+    file delete [file join $outdir junk.mag] [file join $outdir junk.spice]
+} -result {1 {hoya::ring: -cell has layout ports none but netlist ports D VSS} 0}
+
 cleanupTests
