@@ -1,0 +1,169 @@
+Design review table
+===================
+
+Each finding of a review of the plan has one row here.
+A row gives the case that fails, how severe it is, what was changed (or why nothing was), the test or run that covers it, and its status.
+A status of open means that the part the finding concerns is not built yet, and it names the row of ``signoff/pending`` that holds it until then.
+
+The severities used are these:
+
+- *blocks a binding row*: a row of the specification could not be met or measured.
+- *hides a fault*: a check or figure could pass on a broken design.
+- *overruns a budget*: CI or a current budget would be exceeded.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - A flipped voltage follower driving the LDO pass gate cannot rise above VOUT, so 1.9 mA (tt) to 5.9 mA (ff_cold) still flows at light load and VOUT rises above 1.236 V.
+     - blocks a binding row
+     - The pass gate is driven by a stage referred to VIN that spans about 0.6 to 1.55 V.
+     - ``vout_light`` and ``iq`` at every corner, with the pass gate voltage printed by the ``dc`` bench
+     - open, ``unbuilt:ldo:schematic``
+   * - R2
+     - Both LDO loops close inside ``capless_ldo``, and no probe can be inserted inside an extracted cell, so the phase-margin rows had no figure after extraction.
+     - blocks a binding row
+     - Stability is judged from the load step as ``ring_full`` and ``ring_light`` (second extreme over the first, at most 0.25), compared once with a loop-gain run on the schematic.
+     - the ``step`` bench, and the loop-gain comparison on the schematic
+     - open, ``unbuilt:ldo:schematic``
+   * - R3
+     - An n-type tile with ports D G S B inside a p+ ring extracts B and VSS as one net, so LVS with pins fails on every n-type case.
+     - blocks a binding row
+     - An n-type tile has no body port, and its netlist ties the body to VSS. A pfet tile brings out its n-well as B.
+     - lvs of ``signoff run signoff/tiles.toml`` on every n-type case in ``tests/cases/``
+     - covered, all n-type cases match in the run recorded in ``reports/ci-budget.md``
+   * - R3, also seen
+     - A pfet_01v8_lvt device reaches only 3.6 to 4.5 GHz at 10 uA per um, so an ``rf_ft`` row on an unnamed device could not be met.
+     - blocks a binding row
+     - The ``rf_ft`` row names the largest nfet_01v8_lvt device case.
+     - the ``rf`` bench on ``dev_nlvt_w4_f16``, whose choice ``rf.test`` checks against the cases
+     - covered, met at every corner
+   * - R4
+     - With a control voltage VQ, the Q-cell tail current is readable only as a device current, which a deck may read only on the schematic, so ``hand_qbias_pct`` had no figure after extraction.
+     - blocks a binding row
+     - Q is set by a current IQ into the tail mirror, and the hand figure compares IQ.
+     - the ``hand_q`` row of the ``tuned`` bench
+     - open, ``unbuilt:bandpass:sizing``
+   * - R5
+     - A metal tie between TANKR and VDD inside the block makes one net with two labels, which the written schematic cannot express without an ideal element, so LVS fails. Feeding TANKR from the bench alone would leave the tank current out of ``idd_ma``.
+     - blocks a binding row
+     - Inside the block only the bypass filler touches TANKR, every bench ties TANKR to the source that feeds VDD, and ``idd_ma`` is that source's current plus IBIAS and IQ.
+     - lvs of ``bandpass_amp``, and the ``current`` row
+     - open, ``unbuilt:bandpass:schematic``
+   * - R6
+     - A wildcard open item such as ``bandpass:spec:*`` also covers a later drop of gain below its limit, so CI stays green on a regression.
+     - hides a fault
+     - The locked open-items list names each row and each planted fault one by one, and each row gives the missing figure and where.
+     - the lock check of ``signoff run`` on every landing
+     - covered, ``signoff/pending`` holds no wildcard row
+   * - R7
+     - A fixed-step Q search that stops at Q 18 reads gain 1.6 dB high, and past the oscillation point the AC peak folds back, so the search can settle on the unstable branch.
+     - hides a fault
+     - The search bisects on the real part of the admittance into TANK, which keeps its sign on the stable side, and a search that ends outside Q 15 to 15.5 at 900 MHz prints ``q = 0`` and nothing else.
+     - a planted non-converging case in the bench's own tests, and a bench run on an ideal RLC tank of known Q
+     - open, ``unbuilt:bandpass:schematic``
+   * - R8
+     - With IQ held at its Q 15 setting, moving the tuner to its low-capacitance end removes tuner loss, so Q rises above 80 or the tank oscillates while ``f0_high_mhz`` still passes.
+     - hides a fault
+     - At each tuning end the bench searches IQ again for Q 15 and runs a ring-down, and prints the end frequency only when it decays.
+     - ``tune_low``, ``tune_high`` and their mismatch rows
+     - open, ``unbuilt:bandpass:schematic``
+   * - R9
+     - Moving 0.65 pF of pass gate by 0.4 V with 50 uA takes 5.2 ns, which leaves 14 pC of deficit and 160 mV of undershoot on 90 pF.
+     - blocks a binding row
+     - The driver's pull-down rises only during the step (adaptive or class-AB), and the output capacitance (150 to 250 pF) is sized from a transistor-level step at the slow, hot corner.
+     - the ``undershoot`` row at every corner
+     - open, ``unbuilt:ldo:schematic``
+   * - R10
+     - A row recorded as out of reach leaves ``signoff run`` OPEN, but ``signoff sim --schematic`` exits 1 on any unmet row, so ``make test`` would fail on every landing.
+     - blocks a binding row
+     - The Makefile gates a fixed list of schematic benches, a bench joins it when all its rows pass on the schematic, and a bench off the list keeps its ``schematic:`` row open.
+     - the schematic stage of ``make test`` (``SCHEMATIC_BENCHES`` in the Makefile, now ``tiles:rf``)
+     - covered, the amplifier and LDO benches keep their ``schematic:`` rows
+   * - R10, also seen
+     - The spiral model ran with its default ``l = 0`` without an ngspice error, while its comment claimed that a bench which forgets ``l`` fails.
+     - hides a fault
+     - The comment no longer makes that claim, and every instance of the model must set ``l``.
+     - the locked spiral model
+     - covered, the model's comment as locked
+   * - R11
+     - On a 2.5 pF tank, Q 15 leaves 0.94 mS of net conductance while the tuner's conductance moves by 2.4 mS over a 309 fF range, so one tuning end oscillates and the other falls to Q 6.
+     - blocks a binding row
+     - The tuner's conductance swing is bounded well below ωC/15, and IQ is trimmed again at each tuning end (R8).
+     - ``tune_low``, ``tune_high`` and ``current`` at every corner
+     - open, ``unbuilt:bandpass:sizing``
+   * - R12
+     - The LDO gate must swing 0.45 to 0.53 V into 0.45 pF, which needs 240 uA for a 1 ns response, more than the whole quiescent budget of a class-A driver.
+     - blocks a binding row
+     - The same as R9.
+     - ``undershoot`` and ``iq`` together
+     - open, ``unbuilt:ldo:schematic``
+   * - R13
+     - The pass gate must sit at 1.33 V (tt) or 1.52 V (ff_cold) at 0.5 mA, above what a driver referred to VOUT gives.
+     - blocks a binding row
+     - The same as R1.
+     - ``vout_light`` at every corner
+     - open, ``unbuilt:ldo:schematic``
+   * - R14
+     - With about 0.47 of buffer gain, a 4.1 nH spiral needs 7.6 to 8.2 mA and 5.6 nH needs 6.0 to 7.1 mA, while 12 nH needs 4.7 to 5.3 mA.
+     - overruns a budget
+     - The plan recommends 11 to 13 nH, splits the current again, and names noise figure at the slow, hot corner as the tightest row.
+     - ``gain``, ``nf`` and ``current`` at every corner, and the sizing script's hand figures
+     - open, ``unbuilt:bandpass:sizing``
+   * - R15
+     - The old step budgets added up to exactly 60 minutes, a nested Q search took about 40 s a run, and the schematic runs repeated all 147 runs.
+     - overruns a budget
+     - The plan keeps 10 minutes in hand, runs the schematic at the corners in CI and its mismatch samples outside CI, starts each sample's search from the typical solution, and times every step on two cores.
+     - ``reports/ci-budget.md``, renewed when a step's time changes
+     - covered for the steps built so far
+
+Second review
+-------------
+
+These cases were found by reading the plan against the specification.
+None was simulated, because the parts they concern are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - C1
+     - After the release to 0.5 mA, VOUT overshoots 150 mV and then swings 30 mV either side of its mean for good, so the second extreme over the first is 0.20 and ``ring_light`` passes its 0.25 limit.
+     - hides a fault
+     - The ``step`` bench prints each ring figure only when the peak deviation of VOUT in a late window is below a stated fraction of the first extreme, and otherwise prints nothing, so the row fails.
+     - a test of the ring measurement on a waveform that keeps oscillating, and ``ring_full`` and ``ring_light`` at every corner
+     - open, ``unbuilt:ldo:schematic``
+   * - C2
+     - A driver sized for 0.5 mA at ff_cold leaves about 80 uA in the pass device at no load, VOUT climbs towards VIN, and ``vout_light``, ``vout_full`` and ``iq`` still pass.
+     - hides a fault
+     - The driver's upper swing is sized for no load, and the ``dc`` bench prints ``iq_ua`` only when VOUT at no load lies within 1.164 to 1.236 V.
+     - ``iq`` at every corner
+     - open, ``unbuilt:ldo:schematic``
+   * - C3
+     - A flood from a block's border stops at the block's outer ring, so a device tile inside the block that lost its own ring passes, and LVS cannot show it.
+     - hides a fault
+     - The ring check runs on every transistor-bearing cell of a block, each flattened alone from its own border, and ``ring_deleted`` is also planted in a tile inside a block.
+     - the ring check on ``bandpass_amp`` and ``capless_ldo``, and the second ``ring_deleted`` fault
+     - open, ``unbuilt:tiles:ringcheck`` and ``unbuilt:fault:ring_deleted``
+   * - S1
+     - A block's configuration whose cell has ``layout = ""`` makes ``signoff run`` judge every row on the schematic as ``ROW/schematic``, and the locked list had no rows for those items, so the configuration could not enter CI before every row was met.
+     - blocks a binding row
+     - The locked list holds ``NAME:spec:ROW/schematic`` for every binding row of both blocks, and CI runs ``signoff run`` on a block's configuration from the change that writes its schematic and bench. The project's list takes those rows only with the configuration.
+     - ``signoff run`` on each block's configuration in ``make test``
+     - open, ``unbuilt:bandpass:schematic`` and ``unbuilt:ldo:schematic``

@@ -122,3 +122,7 @@ In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz
 | `netlist.test` | the netlist writer and the reader of subcircuit ports |
 | `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, and each is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
+
+## Design review
+
+Every finding of a review of the plan has a row in `doc/design_review.rst`, with the failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status.
