@@ -13,15 +13,19 @@ define magic_run
 	@rm -f build/.done-$(subst /,_,$(1))
 endef
 export HOYA_CASES := $(sort $(wildcard tests/cases/*.tcl))
+CASE_CELLS := $(basename $(notdir $(HOYA_CASES)))
 SOURCES := $(wildcard hoya/*.tcl) $(wildcard leaf/*.mag)
+
+# layouts that the ring check reads; a fault narrows this to one cell
+RING_CELLS ?= $(CASE_CELLS)
 
 # configurations that make signs off, and benches gated on the schematic
 CONFIGS := tiles
 SCHEMATIC_BENCHES := tiles:rf
 
-.PHONY: all tiles signoff leaves suites schematic test clean
+.PHONY: all tiles ringcheck signoff leaves suites schematic test clean
 
-all: signoff
+all: ringcheck signoff
 
 tiles: build/tiles/.built
 
@@ -29,6 +33,9 @@ build/tiles/.built: $(HOYA_CASES) $(SOURCES) $(MAGICRC)
 	rm -rf build/tiles
 	$(call magic_run,hoya/build.tcl)
 	touch $@
+
+ringcheck: tiles
+	tclsh bin/ringcheck -path leaf $(patsubst %,build/tiles/%.mag,$(RING_CELLS))
 
 signoff: tiles
 	@for config in $(CONFIGS); do \
@@ -49,7 +56,7 @@ schematic: tiles
 		signoff sim signoff/$$config.toml $$bench --schematic --samples 0 || exit 1; \
 	done
 
-test: suites signoff schematic
+test: suites ringcheck signoff schematic
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ The severities used are these:
 - *blocks a binding row*: a row of the specification could not be met or measured.
 - *hides a fault*: a check or figure could pass on a broken design.
 - *overruns a budget*: CI or a current budget would be exceeded.
+- *fails a good layout*: a check would refuse a layout that is correct.
 
 First review
 ------------
@@ -159,11 +160,51 @@ None was simulated, because the parts they concern are not built yet.
      - A flood from a block's border stops at the block's outer ring, so a device tile inside the block that lost its own ring passes, and LVS cannot show it.
      - hides a fault
      - The ring check runs on every transistor-bearing cell of a block, each flattened alone from its own border, and ``ring_deleted`` is also planted in a tile inside a block.
-     - the ring check on ``bandpass_amp`` and ``capless_ldo``, and the second ``ring_deleted`` fault
-     - open, ``unbuilt:tiles:ringcheck`` and ``unbuilt:fault:ring_deleted``
+     - ``ringcheck-12`` (a bare tile inside a ringed block), the ``ring_deleted_inner`` fault (a tile inside ``ring_dev_nlvt_w1_f2``), and later the ring check on ``bandpass_amp`` and ``capless_ldo`` with a ``ring_deleted`` fault inside each
+     - covered for tiles; open inside the blocks, ``unbuilt:bandpass:layout`` and ``unbuilt:ldo:layout``
    * - S1
      - A block's configuration whose cell has ``layout = ""`` makes ``signoff run`` judge every row on the schematic as ``ROW/schematic``, and the locked list had no rows for those items, so the configuration could not enter CI before every row was met.
      - blocks a binding row
      - The locked list holds ``NAME:spec:ROW/schematic`` for every binding row of both blocks, and CI runs ``signoff run`` on a block's configuration from the change that writes its schematic and bench. The project's list takes those rows only with the configuration.
      - ``signoff run`` on each block's configuration in ``make test``
      - open, ``unbuilt:bandpass:schematic`` and ``unbuilt:ldo:schematic``
+
+Ring check
+----------
+
+These cases were found while the ring check was written, each with a layout in ``tests/cases/ringcheck/`` or a tile built by the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - K1
+     - Two ring pieces that meet only at a corner are not joined in Magic, yet a flood that moves to four neighbours cannot pass between them and calls the ring closed.
+     - hides a fault
+     - The flood moves to all eight neighbours of a grid cell.
+     - ``ringcheck-3``
+     - covered
+   * - K2
+     - A ring strapped to VSS and also to a signal port (D) passes a check that asks only whether the ring reaches ground.
+     - hides a fault
+     - A ring net that carries a label of any other net fails, naming that net.
+     - ``ringcheck-6`` and ``ringcheck-14``
+     - covered
+   * - K3
+     - In a saved Magic layout a contact takes its area out of both planes that it joins, so p+ tap read without its contacts has a hole at every contact, and a layer's area differs from Magic's flattening wherever a via lands on another contact.
+     - fails a good layout
+     - The tap contacts are ring material and join tap to li. The check's flattening is compared with Magic's ``flatten`` as the union of all layers on each plane, by area and by the area of the union of both.
+     - ``ringcheck-16`` and ``ringcheck-17``
+     - covered
+   * - K4
+     - The inner ring of ``ring_dev_nlvt_w1_f2`` is joined to the outer VSS only through the substrate, so a check that wants the top cell's VSS label on every ring would refuse it.
+     - fails a good layout
+     - A VSS label of a subcell counts as ground, because the substrate joins the two rings as the schematic joins the two VSS ports. A ring that reaches no VSS label at any level still fails.
+     - ``ringcheck-13`` and ``ringcheck-16``
+     - covered

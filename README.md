@@ -27,7 +27,7 @@ The sky130A kit must be in `$PDK_ROOT/sky130A` (the Makefile takes `/opt/pdk` wh
 Two commands cover the work:
 
 ```
-make          # build every tile case from source and run signoff run on every configuration
+make          # build every tile case from source, run the ring check on each, and run signoff run on every configuration
 make test     # the tcltest suites, everything that make runs, and the schematic runs
 ```
 
@@ -82,6 +82,39 @@ Its netlist holds the inner cell's subcircuit and one instance of it.
 Spacing runs from 0.3 to 10 um, and strips from 1 to 4.
 Each side is a whole number of 0.72 um tap pieces, so the ring grows to fit around the inner cell.
 
+### Ring check
+
+Extraction cannot show a missing guard ring, because the substrate is one node with or without it, so the library has a layout check of its own:
+
+```
+bin/ringcheck -path leaf build/tiles/dev_nlvt_w2_f8.mag
+```
+
+The check reads a saved layout and its subcells (beside the layout, then in each `-path` folder), flattens them in 5 nm steps, and takes the p+ tap and its contacts as ring material.
+It then floods the plane from outside the cell on a grid made of the edges of the ring material and the transistors, and a transistor that the flood reaches has no closed ring.
+The flood passes diagonally between two ring pieces that meet only at a corner.
+Each piece of ring material must also be joined through tap, li and metal to a label of the ground net (`VSS`, or the net given with `-ground`), and to no label of another net.
+A label of a subcell counts, so the ring of an inner tile may be tied to that tile's own VSS port.
+
+The top cell is checked, and so is every subcell below it that has cells of its own and holds a transistor, each flattened alone from its own border.
+So a tile that lost its ring fails even inside a block whose outer ring encloses it.
+Leaves are not checked alone, because a lone finger has no ring.
+
+The check prints one line for each cell it checked, with the count of transistors of each type, and ends with `ring check: PASS` (exit 0) or `ring check: FAIL` (exit 1).
+A failure names the cell and where it lies, in um of that cell:
+
+| Failure | Meaning |
+|---|---|
+| `TYPE at (X0, Y0) to (X1, Y1) um has no closed ring` | the flood reached this transistor |
+| `ring material at (X, Y) um is not on the ground net VSS` | no label of the ground net is joined to this ring |
+| `ring material at (X, Y) um joins VSS to NET` | the ring is also joined to another net |
+| `no transistor layer that the check reads` | the layout holds no transistor, or none of a layer the check knows |
+| `FILE line N: ...` | the file is missing, is not a Magic layout, has an unknown layer or a line that cannot be read, or lacks its `<< end >>` line |
+
+Connections through diffusion or poly are not followed, so a ring tied to ground only through a transistor's source diffusion fails.
+An arrayed use is not read and fails, because the tiles place each copy on its own.
+`make ringcheck` runs the check on every case, and `make` and `make test` run it before `signoff`.
+
 ### Leaf cells
 
 The leaves in `leaf/` are drawn by `leaf/draw.tcl` with Magic's paint commands, and the committed `.mag` files are its output (`make leaves` draws them again).
@@ -109,6 +142,10 @@ It then reports fT as f times the short-circuit current gain at 1 GHz, and repor
 | `dev_nlvt_w4_f16` | device | 16 fingers of 4 um, the `rf` case |
 | `ring_dev_nlvt_w1_f2` | ring | two strips around `dev_nlvt_w1_f2` |
 
+Two planted faults test the ring check, each a patch under `tests/faults/` that `signoff` applies to a copy of the project.
+`ring_deleted` deletes the ring pieces of `dev_nlvt_w2_f8` after it is built, and `make ringcheck` must then fail naming that tile.
+`ring_deleted_inner` deletes the ring pieces of `dev_nlvt_w1_f2` after `ring_dev_nlvt_w1_f2` is built around it, so the outer ring still encloses every transistor, and the check of `ring_dev_nlvt_w1_f2` must still fail naming the inner tile.
+
 The tiles are extracted with wire resistance as well as capacitance (`parasitics = "rc"`), because gate and source resistance matter to the RF users of the device.
 In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz (tt), 6.43 GHz (ss_hot) and 8.27 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
 
@@ -121,6 +158,7 @@ In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz
 | `device.test` | every parameter check of `hoya::device` and `hoya::ring` just past its limits, missing and garbled values, and that a refused or failed call leaves no file |
 | `netlist.test` | the netlist writer and the reader of subcircuit ports |
 | `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, and each is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
+| `ringcheck.test` | the ring check on the layouts in `tests/cases/ringcheck/`, whose answers are known by construction (a closed ring, a gap of one grid step, pieces that meet only at a corner, a device abutting the ring from outside, a ring not tied to ground and one tied to another port too, two devices of which one is outside in both orders of the file, a bare tile inside a ringed block, missing and garbled files), and on a device tile built in the test, before and after its ring pieces are deleted in Magic. It also compares the check's flattening plane by plane with Magic's own `flatten` |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
 ## Design review
