@@ -23,15 +23,39 @@ proc begin {name} {
     erase *
 }
 
-# store the abutment box and write the file
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A layout without its timestamp and DRC check area, which change on every save.
+proc drawing {text} {
+    regsub -line {^timestamp .*$} $text {} text
+    regsub {<< checkpaint >>\nrect [-0-9 ]+\n} $text {} text
+    return $text
+}
+
+# Store the abutment box and write the file. Magic stamps the time into
+# every save, so a leaf whose drawing did not change gets its old file back.
 proc finish {name x0 y0 x1 y1} {
     set scale 200
     property FIXED_BBOX [format "%d %d %d %d" \
         [expr {round($x0 * $scale)}] [expr {round($y0 * $scale)}] \
         [expr {round($x1 * $scale)}] [expr {round($y1 * $scale)}]]
     property generator "leaf/draw.tcl"
+    set path [file join $::leafdir $name.mag]
+    set old [expr {[file exists $path] ? [read_text $path] : ""}]
     save [file join $::leafdir $name]
-    puts "leaf: wrote $name"
+    if {$old ne "" && [drawing $old] eq [drawing [read_text $path]]} {
+        set channel [open $path w]
+        puts -nonewline $channel $old
+        close $channel
+        puts "leaf: $name unchanged"
+    } else {
+        puts "leaf: wrote $name"
+    }
 }
 
 # nfet_01v8_lvt finger

@@ -95,6 +95,8 @@ Each leaf has its origin at the lower left of its abutment box, which its `FIXED
 
 Neighbouring fingers share a source or drain column by overlapping its identical geometry, so the finger pitch is 0.66 um.
 
+`make leaves` leaves the file of an unchanged leaf as it was, because Magic would otherwise stamp a new time into every save.
+
 ## Sign-off
 
 `signoff/tiles.toml` lists every case in `tests/cases/` as a cell and defines the `rf` bench (`benches/rf.spice`).
