@@ -58,41 +58,66 @@ proc finish {name x0 y0 x1 y1} {
     }
 }
 
-# nfet_01v8_lvt finger
-# Source and drain columns sit on both edges of the abutment box, so
-# neighbouring fingers share them by overlapping identical geometry.
-proc nlvt_finger {width} {
-    set name nlvt_finger_$width
-    set length 0.35
-    set pitch 0.66
-    set gate0 0.155
+# Finger types: transistor, diffusion and contact layers, gate length,
+# pitch, lower edge of the bottom gate bus and of the channel, and the
+# lower and upper edge of the n-tap strip (none for an nfet)
+set finger_types {
+    nlvt {fet nfetlvt diff ndiff contact ndc length 0.35 pitch 0.66 bus 0 channel 0.53 tap {}}
+    plvt {fet pfetlvt diff pdiff contact pdc length 0.35 pitch 0.66 bus 0.6 channel 1.13 tap {0.18 0.47}}
+    nnvt {fet nnfet diff mvndiff contact mvndc length 0.5 pitch 0.8 bus 0 channel 0.53 tap {}}
+}
+
+# The plvt gate bus starts 0.6 um up because its poly contacts must stay
+# 0.19 um from the n-tap (licon.14). The nnvt pitch leaves 0.065 um from
+# each diffusion contact to the 0.5 um gate, where licon.11 asks 0.055 um.
+
+# One gate finger. Source and drain columns sit on both edges of the
+# abutment box, so neighbouring fingers share them by overlapping
+# identical geometry.
+proc finger {type width} {
+    set geometry [dict get $::finger_types $type]
+    dict with geometry {}
+    set name ${type}_finger_[string map {. p} $width]
+    set gate0 [expr {($pitch - $length) / 2.0}]
     set gate1 [expr {$gate0 + $length}]
-    set diff0 0.53
+    set diff0 $channel
     set diff1 [expr {$diff0 + $width}]
-    set height [expr {$width + 1.06}]
+    set height [expr {$diff1 + 0.53}]
+    set middle [expr {$pitch / 2.0}]
     begin $name
 
-    rect ndiff -0.145 $diff0 [expr {$pitch + 0.145}] $diff1
-    rect nfetlvt $gate0 $diff0 $gate1 $diff1
-    rect poly $gate0 0.33 $gate1 $diff0
+    rect $diff -0.145 $diff0 [expr {$pitch + 0.145}] $diff1
+    rect $fet $gate0 $diff0 $gate1 $diff1
+    rect poly $gate0 [expr {$bus + 0.33}] $gate1 $diff0
     rect poly $gate0 $diff1 $gate1 [expr {$height - 0.33}]
 
     # gate buses, bottom and top
-    foreach base [list 0 [expr {$height - 0.33}]] {
+    foreach base [list $bus [expr {$height - 0.33}]] {
         rect poly 0 $base $pitch [expr {$base + 0.33}]
         rect pc $gate0 [expr {$base + 0.08}] $gate1 [expr {$base + 0.25}]
         rect li 0 [expr {$base + 0.08}] $pitch [expr {$base + 0.25}]
-        rect mcon 0.245 [expr {$base + 0.08}] 0.415 [expr {$base + 0.25}]
+        rect mcon [expr {$middle - 0.085}] [expr {$base + 0.08}] [expr {$middle + 0.085}] [expr {$base + 0.25}]
         rect m1 0 [expr {$base + 0.05}] $pitch [expr {$base + 0.28}]
     }
 
     # source and drain columns
     foreach x [list 0 $pitch] {
-        rect ndc [expr {$x - 0.085}] [expr {$diff0 + 0.06}] [expr {$x + 0.085}] [expr {$diff1 - 0.06}]
+        rect $contact [expr {$x - 0.085}] [expr {$diff0 + 0.06}] [expr {$x + 0.085}] [expr {$diff1 - 0.06}]
         rect li [expr {$x - 0.085}] [expr {$diff0 - 0.02}] [expr {$x + 0.085}] [expr {$diff0 + 0.06}]
         rect li [expr {$x - 0.085}] [expr {$diff1 - 0.06}] [expr {$x + 0.085}] [expr {$diff1 + 0.02}]
         rect mcon [expr {$x - 0.085}] [expr {$diff0 + 0.12}] [expr {$x + 0.085}] [expr {$diff1 - 0.12}]
         rect m1 [expr {$x - 0.13}] [expr {$diff0 + 0.06}] [expr {$x + 0.13}] [expr {$diff1 - 0.06}]
+    }
+
+    # n-well over the whole height, and the n-tap strip across the whole pitch
+    if {[llength $tap]} {
+        lassign $tap tap0 tap1
+        rect nwell -0.325 0 [expr {$pitch + 0.325}] $height
+        rect nsd 0 $tap0 $pitch $tap1
+        rect li 0 $tap0 $pitch $tap1
+        rect m1 0 $tap0 $pitch $tap1
+        rect nsc [expr {$middle - 0.085}] [expr {$tap0 + 0.06}] [expr {$middle + 0.085}] [expr {$tap1 - 0.06}]
+        rect mcon [expr {$middle - 0.085}] [expr {$tap0 + 0.06}] [expr {$middle + 0.085}] [expr {$tap1 - 0.06}]
     }
     finish $name 0 0 $pitch $height
 }
@@ -124,8 +149,10 @@ proc ptap_corner {} {
 proc draw_all {} {
     drc off
     snap internal
-    foreach width {1 2 4} {
-        nlvt_finger $width
+    foreach {type widths} {nlvt {1 2 4} plvt {1 3 5} nnvt {1 4}} {
+        foreach width $widths {
+            finger $type $width
+        }
     }
     ptap_side
     ptap_corner

@@ -4,7 +4,8 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set leaves {nlvt_finger_1 nlvt_finger_2 nlvt_finger_4 ptap_side ptap_corner}
+set leaves {nlvt_finger_1 nlvt_finger_2 nlvt_finger_4 plvt_finger_1 plvt_finger_3 plvt_finger_5
+    nnvt_finger_1 nnvt_finger_4 ptap_side ptap_corner}
 
 # A layout without its timestamp and DRC check area, which change on every save.
 proc body {path} {
