@@ -1,8 +1,15 @@
 # Multi-finger RF device
 
+# Each type has its gate length, the finger pitch, the lower edges of the
+# bottom gate bus and of the channel, the n-tap strip (lower and upper
+# edge, none for an nfet) and the net of the body, all as its leaves draw
+# them. The leaf height is the channel's lower edge plus W plus 0.53 um.
 namespace eval hoya::device {
-    variable pitch 0.66
-    variable lengths {nlvt 0.35}
+    variable metrics {
+        nlvt {length 0.35 pitch 0.66 bus 0 channel 0.53 tap {} body VSS}
+        plvt {length 0.35 pitch 0.66 bus 0.6 channel 1.13 tap {0.18 0.47} body B}
+        nnvt {length 0.5 pitch 0.8 bus 0 channel 0.53 tap {} body VSS}
+    }
 }
 
 # Finger widths that have a leaf, for one device type.
@@ -18,46 +25,62 @@ proc hoya::device::widths {type} {
 
 # Check every parameter and return the plan of the tile as a dict.
 proc hoya::device::plan {name arguments} {
-    variable lengths
+    variable metrics
     set command hoya::device
-    set defaults {-type nlvt -width 1 -fingers 2 -length 0.35 -spacing 0.5 -strips 1}
+    set defaults {-type nlvt -width 1 -fingers 2 -length {} -spacing 0.5 -strips 1}
     set options [hoya::check::options $command $defaults $arguments]
     hoya::check::name $command $name
-    set type [hoya::check::choice $command -type [dict get $options -type] [dict keys $lengths]]
+    set type [hoya::check::choice $command -type [dict get $options -type] [dict keys $metrics]]
     set widths [widths $type]
     if {![llength $widths]} {
         hoya::check::fail $command -type "$type has no finger leaf in $::hoya::leafdir"
     }
     set width [hoya::check::choice $command -width [dict get $options -width] $widths]
     set fingers [hoya::check::integer $command -fingers [dict get $options -fingers] 1 64]
-    set length [hoya::check::choice $command -length [dict get $options -length] [list [dict get $lengths $type]]]
+    if {![dict exists $arguments -length]} {
+        dict set options -length [dict get $metrics $type length]
+    }
+    set length [hoya::check::choice $command -length [dict get $options -length] [list [dict get $metrics $type length]]]
     set spacing [hoya::check::microns $command -spacing [dict get $options -spacing] 0.3 5]
     set strips [hoya::check::integer $command -strips [dict get $options -strips] 1 4]
     return [dict create name $name type $type width $width fingers $fingers \
         length $length spacing $spacing strips $strips]
 }
 
-# The schematic netlist, written from the plan. Every finger is its own
-# device, and the body of an n-type device is the substrate, so VSS.
-proc hoya::device::netlist {plan} {
-    set lines {}
-    for {set finger 0} {$finger < [dict get $plan fingers]} {incr finger} {
-        lappend lines [hoya::netlist::mos M$finger D G S VSS [dict get $plan type] \
-            [dict get $plan length] [dict get $plan width]]
+# Ports in netlist order: a pfet brings out its n-well as B, while the
+# body of an n-type device is the substrate, so VSS.
+proc hoya::device::ports {type} {
+    variable metrics
+    if {[dict get $metrics $type body] eq "B"} {
+        return {D G S B VSS}
     }
-    return [hoya::netlist::subckt [dict get $plan name] {D G S VSS} $lines hoya::device]
+    return {D G S VSS}
 }
 
-# hoya::device NAME ?-type nlvt? ?-width W? ?-fingers N? ?-length L? ?-spacing UM? ?-strips N?
+# The schematic netlist, written from the plan. Every finger is its own device.
+proc hoya::device::netlist {plan} {
+    variable metrics
+    set type [dict get $plan type]
+    set body [dict get $metrics $type body]
+    set lines {}
+    for {set finger 0} {$finger < [dict get $plan fingers]} {incr finger} {
+        lappend lines [hoya::netlist::mos M$finger D G S $body $type \
+            [dict get $plan length] [dict get $plan width]]
+    }
+    return [hoya::netlist::subckt [dict get $plan name] [ports $type] $lines hoya::device]
+}
+
+# hoya::device NAME ?-type nlvt|plvt|nnvt? ?-width W? ?-fingers N? ?-length L? ?-spacing UM? ?-strips N?
 proc hoya::device {name args} {
     set plan [hoya::device::plan $name $args]
     set netlist [hoya::device::netlist $plan]
     dict with plan {}
-    set pitch $hoya::device::pitch
+    set geometry [dict get $hoya::device::metrics $type]
+    dict with geometry {}
     set leaf ${type}_finger_[string map {. p} $width]
-    set height [expr {$width + 1.06}]
-    set diff0 0.53
+    set diff0 $channel
     set diff1 [expr {$diff0 + $width}]
+    set height [expr {$diff1 + 0.53}]
     set end [expr {$fingers * $pitch}]
 
     hoya::draw::begin $name
@@ -84,12 +107,18 @@ proc hoya::device {name args} {
 
     # gate buses joined at both ends
     foreach {x0 x1} [list -0.55 0 $end [expr {$end + 0.55}]] {
-        hoya::draw::rect m1 $x0 0.05 $x1 0.28
+        hoya::draw::rect m1 $x0 [expr {$bus + 0.05}] $x1 [expr {$bus + 0.28}]
         hoya::draw::rect m1 $x0 [expr {$height - 0.28}] $x1 [expr {$height - 0.05}]
     }
-    set gate [list -0.55 0.05 -0.29 [expr {$height - 0.05}]]
+    set gate [list -0.55 [expr {$bus + 0.05}] -0.29 [expr {$height - 0.05}]]
     hoya::draw::rect m1 {*}$gate
-    hoya::draw::rect m1 [expr {$end + 0.29}] 0.05 [expr {$end + 0.55}] [expr {$height - 0.05}]
+    hoya::draw::rect m1 [expr {$end + 0.29}] [expr {$bus + 0.05}] [expr {$end + 0.55}] [expr {$height - 0.05}]
+
+    # n-tap strip of a pfet, continuous across the fingers
+    if {[llength $tap]} {
+        set well [list 0 [lindex $tap 0] $end [lindex $tap 1]]
+        hoya::draw::rect m1 {*}$well
+    }
 
     # ring, then ports in netlist order
     lassign [hoya::ring::around [expr {-0.55 - $spacing}] [expr {-0.8 - $spacing}] \
@@ -97,6 +126,9 @@ proc hoya::device {name args} {
     hoya::draw::port D m2 {*}$drainbus
     hoya::draw::port G m1 {*}$gate
     hoya::draw::port S m2 {*}$sourcebus
+    if {[llength $tap]} {
+        hoya::draw::port B m1 {*}$well
+    }
     hoya::ring::label $labelbox
 
     hoya::draw::publish $name $netlist

@@ -3,6 +3,8 @@
 namespace eval hoya::netlist {
     variable models {
         nlvt sky130_fd_pr__nfet_01v8_lvt
+        plvt sky130_fd_pr__pfet_01v8_lvt
+        nnvt sky130_fd_pr__nfet_03v3_nvt
     }
 }
 

@@ -38,13 +38,29 @@ test device-4 {a width with no leaf} -body {
     refused {-width 3}
 } -result {1 {hoya::device: -width must be one of 1, 2, 4, got "3"} 1}
 
+test device-20 {a width with no leaf of that type, for plvt and nnvt} -body {
+    list [refused {-type plvt -width 2}] [refused {-type nnvt -width 2}] [lindex [refused {-type nnvt -width 5}] 1]
+} -result {{1 {hoya::device: -width must be one of 1, 3, 5, got "2"} 1} {1 {hoya::device: -width must be one of 1, 4, got "2"} 1} {hoya::device: -width must be one of 1, 4, got "5"}}
+
+test device-21 {every width of every type is accepted} -body {
+    list [accepted {-type plvt -width 1}] [accepted {-type plvt -width 3}] [accepted {-type plvt -width 5}] \
+        [accepted {-type nnvt -width 1}] [accepted {-type nnvt -width 4}]
+} -result {ok ok ok ok ok}
+
 test device-5 {an unknown device type} -body {
     refused {-type pfet_hv}
-} -result {1 {hoya::device: -type must be one of nlvt, got "pfet_hv"} 1}
+} -result {1 {hoya::device: -type must be one of nlvt, plvt, nnvt, got "pfet_hv"} 1}
 
 test device-6 {a length below the model's least, and one above the leaf's} -body {
     list [lindex [refused {-length 0.3}] 1] [lindex [refused {-length 0.4}] 1]
 } -result {{hoya::device: -length must be one of 0.35, got "0.3"} {hoya::device: -length must be one of 0.35, got "0.4"}}
+
+test device-22 {each type takes its own length, by default too} -body {
+    list [lindex [refused {-type plvt -length 0.5}] 1] [lindex [refused {-type nnvt -length 0.35}] 1] \
+        [dict get [hoya::device::plan plan_only {-type plvt}] length] \
+        [dict get [hoya::device::plan plan_only {-type nnvt}] length] \
+        [dict get [hoya::device::plan plan_only {-type nnvt -length 0.50}] length]
+} -result {{hoya::device: -length must be one of 0.35, got "0.5"} {hoya::device: -length must be one of 0.5, got "0.35"} 0.35 0.5 0.5}
 
 test device-7 {ring spacing just outside the range on both sides, and off the grid} -body {
     list [lindex [refused {-spacing 0.295}] 0] [lindex [refused {-spacing 5.005}] 0] [lindex [refused {-spacing 0.3025}] 1]
@@ -182,5 +198,43 @@ test ring-6 {an inner layout that is garbled has no ports, and is refused} -setu
 } -cleanup {
     file delete [file join $outdir junk.mag] [file join $outdir junk.spice]
 } -result {1 {hoya::ring: -cell has layout ports none but netlist ports D VSS} 0}
+
+proc port_names {cell} {
+    set names {}
+    foreach port [hoya::draw::ports_of $cell] {
+        lappend names [lindex $port 0]
+    }
+    return $names
+}
+
+test device-23 {a pfet netlist brings out the n-well as B, and each finger has its body on B} -body {
+    hoya::device small_p -type plvt -width 3 -fingers 2
+    testlib::read [file join $outdir small_p.spice]
+} -result {* small_p, written by hoya::device from its parameters
+.subckt small_p D G S B VSS
+XM0 D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3
+XM1 D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3
+.ends small_p
+}
+
+test device-24 {the layout ports of a pfet tile follow the netlist order, with B on metal1} -body {
+    list [port_names small_p] [lindex [lsearch -inline -index 0 [hoya::draw::ports_of small_p] B] 1]
+} -result {{D G S B VSS} metal1}
+
+test device-25 {a native netlist has no body port, and each finger has its body on VSS} -body {
+    hoya::device small_n -type nnvt -width 4 -fingers 3
+    list [testlib::read [file join $outdir small_n.spice]] [port_names small_n]
+} -result {{* small_n, written by hoya::device from its parameters
+.subckt small_n D G S VSS
+XM0 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4
+XM1 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4
+XM2 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4
+.ends small_n
+} {D G S VSS}}
+
+test ring-7 {a ring around a pfet tile keeps B and adds no second VSS} -body {
+    hoya::ring outer_p -cell small_p
+    list [port_names outer_p] [hoya::netlist::ports [testlib::read [file join $outdir outer_p.spice]] outer_p]
+} -result {{D G S B VSS} {D G S B VSS}}
 
 cleanupTests

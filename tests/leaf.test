@@ -4,6 +4,9 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
+lappend auto_path [file join $testlib::root hoya]
+package require hoya
+
 set leaves {nlvt_finger_1 nlvt_finger_2 nlvt_finger_4 plvt_finger_1 plvt_finger_3 plvt_finger_5
     nnvt_finger_1 nnvt_finger_4 ptap_side ptap_corner}
 
@@ -27,6 +30,25 @@ test leaf-1 {the committed leaves are what leaf/draw.tcl draws} -body {
     }
     list $differ [lsort [glob -tails -directory [file join $testlib::root leaf] *.mag]]
 } -result [list {} [lsort [lmap leaf $leaves {string cat $leaf .mag}]]]
+
+test leaf-2 {each finger leaf has the pitch of its type and the height that hoya::device expects} -body {
+    set wrong {}
+    foreach leaf $leaves {
+        if {![regexp {^([a-z]+)_finger_(\d+)$} $leaf -> type width]} {
+            continue
+        }
+        set geometry [dict get $hoya::device::metrics $type]
+        set expected [list 0 0 [dict get $geometry pitch] [expr {[dict get $geometry channel] + $width + 0.53}]]
+        lassign [hoya::draw::abutment $leaf] x0 y0 x1 y1
+        foreach found [list $x0 $y0 $x1 $y1] wanted $expected {
+            if {abs($found - $wanted) > 1e-6} {
+                lappend wrong $leaf
+                break
+            }
+        }
+    }
+    set wrong
+} -result {}
 
 # A lone finger has no tap within 15 um, which the ring of every tile gives
 # it, so the latch-up rule LU.2 is left to the sign-off DRC of the tiles.

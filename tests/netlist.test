@@ -10,14 +10,27 @@ test netlist-1 {one transistor line in um} -body {
     hoya::netlist::mos M3 D G S VSS nlvt 0.35 4
 } -result {XM3 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4}
 
+test netlist-8 {the pfet and native models} -body {
+    list [hoya::netlist::mos M0 D G S B plvt 0.35 5] [hoya::netlist::mos M1 D G S VSS nnvt 0.5 4]
+} -result {{XM0 D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5} {XM1 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4}}
+
 test netlist-2 {an unknown type is refused} -body {
     hoya::netlist::mos M0 D G S VSS nokit 0.35 1
-} -returnCodes error -result {hoya::netlist: type must be one of nlvt, got "nokit"}
+} -returnCodes error -result {hoya::netlist: type must be one of nlvt, plvt, nnvt, got "nokit"}
 
 test netlist-3 {the plan's netlist has one line per finger} -body {
     set text [hoya::device::netlist [hoya::device::plan five {-width 4 -fingers 5}]]
     llength [regexp -all -inline -line {^XM\d+ D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4$} $text]
 } -result 5
+
+test netlist-9 {the plan's netlist of a pfet and of a native device, one line per finger} -body {
+    set pfet [hoya::device::netlist [hoya::device::plan five {-type plvt -width 5 -fingers 5}]]
+    set native [hoya::device::netlist [hoya::device::plan four {-type nnvt -width 4 -fingers 4}]]
+    list [hoya::netlist::ports $pfet five] \
+        [llength [regexp -all -inline -line {^XM\d+ D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5$} $pfet]] \
+        [hoya::netlist::ports $native four] \
+        [llength [regexp -all -inline -line {^XM\d+ D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4$} $native]]
+} -result {{D G S B VSS} 5 {D G S VSS} 4}
 
 test netlist-4 {ports of a subcircuit, across a continuation line and before parameters} -body {
     hoya::netlist::ports "* x\n.subckt other A B\n.ends\n.SUBCKT amp IN OUT\n+ VDD VSS gain=2\n.ends\n" amp

@@ -4,7 +4,7 @@ hoya-tiles is a Tcl library that tiles hand-drawn Magic leaf cells into layout p
 Each primitive writes its layout and, from the same parameters, its schematic netlist, so that LVS compares two independent views.
 The library will carry two blocks built only from its primitives, a Q-enhanced 900 MHz bandpass amplifier and the capless LDO that supplies it, for sub-GHz receiver front ends.
 
-This release contains the nfet_01v8_lvt multi-finger RF device and the grounded p+ guard ring.
+This release contains the multi-finger RF device in nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, and the grounded p+ guard ring.
 The other primitives and both blocks are not built yet, and `signoff/pending` lists every part, row and bench that is still open.
 
 ## Setting up
@@ -56,22 +56,34 @@ A bad parameter stops the call with an error that names the parameter and its al
 
 | Option | Default | Allowed values |
 |---|---|---|
-| `-type` | `nlvt` | `nlvt` (nfet_01v8_lvt) |
-| `-width` | `1` | a finger width with a leaf: 1, 2 or 4 um |
+| `-type` | `nlvt` | `nlvt`, `plvt` or `nnvt` (see the next table) |
+| `-width` | `1` | a finger width that has a leaf of that type |
 | `-fingers` | `2` | 1 to 64 |
-| `-length` | `0.35` | 0.35 um |
+| `-length` | the type's length | the type's length only |
 | `-spacing` | `0.5` | 0.3 to 5 um from the device to the ring, on the 5 nm grid |
 | `-strips` | `1` | 1 to 4 tap strips in the ring |
+
+| Type | Device | Length | Widths | Finger pitch |
+|---|---|---|---|---|
+| `nlvt` | nfet_01v8_lvt | 0.35 um | 1, 2 or 4 um | 0.66 um |
+| `plvt` | pfet_01v8_lvt | 0.35 um | 1, 3 or 5 um | 0.66 um |
+| `nnvt` | nfet_03v3_nvt (native, thick oxide) | 0.5 um | 1 or 4 um | 0.8 um |
+
+The widths are ones for which the kit's model has a bin at the type's length, because ngspice stops with "could not find a valid modelname" on a size without one.
+A new width is a new leaf in `leaf/draw.tcl`, and `hoya::device` finds it from the leaf's name.
 
 | Port | Layer | Description |
 |---|---|---|
 | D | met2 | drain bus above the fingers |
 | G | met1 | gate, joining the gate buses at the left end |
 | S | met2 | source bus below the fingers |
+| B | met1 | n-well of a `plvt` tile, on its n-tap strip (a `plvt` tile only) |
 | VSS | met1 | ring and substrate |
 
+The layout and the netlist give the ports in the order of this table (D G S B VSS for a `plvt` tile, D G S VSS for the n-type tiles).
 The source columns sit on both outer edges and the drain columns between them.
-The body of an n-type device is the substrate, which the ring taps, so the tile has no body port and its netlist ties the body to VSS.
+The body of an n-type device is the substrate, which the ring taps, so an n-type tile has no body port and its netlist ties the body to VSS.
+A `plvt` tile ties the body of every finger to B, and its n-well lies inside the ring with the rest of the device.
 Each finger is a device of its own in the netlist (no `m` factor), as Magic extracts it.
 
 ### Guard ring
@@ -90,10 +102,22 @@ Each leaf has its origin at the lower left of its abutment box, which its `FIXED
 | Leaf | Contents |
 |---|---|
 | `nlvt_finger_1`, `_2`, `_4` | one nfet_01v8_lvt finger, L = 0.35 um, W = 1, 2 or 4 um, with its source and drain columns (licon, li, mcon, met1) on both edges and a poly, li and met1 gate bus at each end |
+| `plvt_finger_1`, `_3`, `_5` | one pfet_01v8_lvt finger, L = 0.35 um, W = 1, 3 or 5 um, drawn like the nfet_01v8_lvt finger over an n-tap strip, all in an n-well |
+| `nnvt_finger_1`, `_4` | one nfet_03v3_nvt finger, L = 0.5 um, W = 1 or 4 um, drawn like the nfet_01v8_lvt finger on thick-oxide diffusion |
 | `ptap_side` | 0.72 um of p+ tap strip, 0.41 um wide, with licon, li, mcon and met1 |
 | `ptap_corner` | a 0.41 um square of the same |
 
-Neighbouring fingers share a source or drain column by overlapping its identical geometry, so the finger pitch is 0.66 um.
+Neighbouring fingers share a source or drain column by overlapping its identical geometry, so the finger pitch is the width of the leaf.
+A finger leaf is W + 1.06 um high, with the channel 0.53 um above its lower edge, except the `plvt` finger.
+
+The `plvt` finger is W + 1.66 um high.
+Its n-tap strip (n+ tap with licon, li, mcon and met1, 0.29 um high) runs across the whole pitch from 0.18 um above the lower edge, so that abutted fingers form one strip.
+The bottom gate bus starts 0.6 um above the lower edge and the channel 1.13 um above it.
+The n-well covers the whole height of the leaf and reaches 0.325 um past both side edges, which gives 0.18 um around the diffusion of the outer fingers of a tile.
+
+The `nnvt` finger is drawn in Magic's `nnfet` and `mvndiff` layers with `mvndiffc` contacts.
+Magic adds the thick-oxide and native markers from these layers when it writes GDS.
+Its pitch of 0.8 um comes from the 0.5 um gate and the spacing of the diffusion contacts to the gate.
 
 `make leaves` leaves the file of an unchanged leaf as it was, because Magic would otherwise stamp a new time into every save.
 
@@ -101,7 +125,7 @@ Neighbouring fingers share a source or drain column by overlapping its identical
 
 `signoff/tiles.toml` lists every case in `tests/cases/` as a cell and defines the `rf` bench (`benches/rf.spice`).
 It includes the locked specification `signoff/tiles.limits.toml`.
-The `rf` bench searches the gate voltage by bisection (30 halvings of 0 to vdd) for 10 uA per um of width with the drain at vdd/3, on the largest device case.
+The `rf` bench searches the gate voltage by bisection (30 halvings of 0 to vdd) for 10 uA per um of width with the drain at vdd/3, on the largest nfet_01v8_lvt device case.
 It then reports fT as f times the short-circuit current gain at 1 GHz, and reports nothing when the bias cannot be reached or when the gain at 0.5 GHz does not show the 20 dB per decade slope within 3 %.
 
 | Case | Primitive | Size |
@@ -110,6 +134,11 @@ It then reports fT as f times the short-circuit current gain at 1 GHz, and repor
 | `dev_nlvt_w2_f8` | device | 8 fingers of 2 um |
 | `dev_nlvt_w4_f16` | device | 16 fingers of 4 um, the `rf` case |
 | `ring_dev_nlvt_w1_f2` | ring | two strips around `dev_nlvt_w1_f2` |
+| `dev_plvt_w1_f2` | device | 2 pfet_01v8_lvt fingers of 1 um |
+| `dev_plvt_w3_f8` | device | 8 pfet_01v8_lvt fingers of 3 um |
+| `dev_plvt_w5_f16` | device | 16 pfet_01v8_lvt fingers of 5 um |
+| `dev_nnvt_w1_f2` | device | 2 nfet_03v3_nvt fingers of 1 um |
+| `dev_nnvt_w4_f8` | device | 8 nfet_03v3_nvt fingers of 4 um |
 
 The tiles are extracted with wire resistance as well as capacitance (`parasitics = "rc"`), because gate and source resistance matter to the RF users of the device.
 In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz (tt), 6.43 GHz (ss_hot) and 8.27 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
@@ -120,9 +149,9 @@ In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz
 
 | Suite | Covers |
 |---|---|
-| `device.test` | every parameter check of `hoya::device` and `hoya::ring` just past its limits, missing and garbled values, and that a refused or failed call leaves no file |
-| `netlist.test` | the netlist writer and the reader of subcircuit ports |
-| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, and each is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
+| `device.test` | every parameter check of `hoya::device` and `hoya::ring` just past its limits, for each device type where the limits differ, missing and garbled values, that a refused or failed call leaves no file, and the ports and netlists of each type |
+| `netlist.test` | the netlist writer with each model, and the reader of subcircuit ports |
+| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, each finger leaf has the pitch and height that `hoya::device` places it at, and each leaf is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
 ## Design review
