@@ -41,8 +41,8 @@ First review
      - An n-type tile with ports D G S B inside a p+ ring extracts B and VSS as one net, so LVS with pins fails on every n-type case.
      - blocks a binding row
      - An n-type tile has no body port, and its netlist ties the body to VSS. A pfet tile brings out its n-well as B.
-     - lvs of ``signoff run signoff/tiles.toml`` on every n-type case in ``tests/cases/``
-     - covered, all n-type cases match in the run recorded in ``reports/ci-budget.md``
+     - lvs of ``signoff run signoff/tiles.toml`` on every n-type and pfet case in ``tests/cases/``
+     - covered, every nfet_01v8_lvt and nfet_03v3_nvt case, and every pfet_01v8_lvt case with its B port, match in the run recorded in ``reports/ci-budget.md``
    * - R3, also seen
      - A pfet_01v8_lvt device reaches only 3.6 to 4.5 GHz at 10 uA per um, so an ``rf_ft`` row on an unnamed device could not be met.
      - blocks a binding row
