@@ -161,6 +161,15 @@ It includes the locked specification `signoff/tiles.limits.toml`.
 The `rf` bench searches the gate voltage by bisection (30 halvings of 0 to vdd) for 10 uA per um of width with the drain at vdd/3, on the largest nfet_01v8_lvt device case.
 It then reports fT as f times the short-circuit current gain at 1 GHz, and reports nothing when the bias cannot be reached or when the gain at 0.5 GHz does not show the 20 dB per decade slope within 3 %.
 
+The `pair` bench (`benches/pair.spice`) measures the input offset of the reference pair case `pair_nlvt_w4_f32`, as the LDO's error amplifier will use it.
+Both gates sit about vdd/3 and both drains are held at 2 vdd/3, with 20 uA of ideal tail current.
+The bench searches the differential gate voltage v(GA) - v(GB) by bisection (30 halvings of -25 to +25 mV) for equal drain currents and prints it as `offset_mv`.
+It prints nothing when the balance lies outside that span, or when the two currents still differ by more than 1e-4 of their sum at the end of the search.
+
+The `mirror` bench (`benches/mirror.spice`) drives 100 uA into DIN of the reference mirror case `mirror_nlvt_w4_f4_r1`, holds DOUT at the voltage that DIN settles at, and prints `error_pct`, the output current over the ratio times the input current, less one, in percent.
+It prints nothing when DIN settles outside the supply.
+`signoff` runs both benches at every corner and over 30 fixed-seed mismatch samples at tt, which the `pair_offset` and `mirror_error_mc` rows judge as the mean plus and minus three sigma.
+
 | Case | Primitive | Size |
 |---|---|---|
 | `dev_nlvt_w1_f2` | device | 2 fingers of 1 um |
@@ -190,6 +199,7 @@ In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz
 | `netlist.test` | the netlist writer with each model, and the reader of subcircuit ports |
 | `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, each finger leaf has the pitch and height that `hoya::device` places it at, and each leaf is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
 | `ringcheck.test` | the ring check on the layouts in `tests/cases/ringcheck/`, whose answers are known by construction (a closed ring, a gap of one grid step, pieces that meet only at a corner, a device abutting the ring from outside, a ring not tied to ground and one tied to another port too, two devices of which one is outside in both orders of the file, a bare tile inside a ringed block, missing and garbled files), and on a device tile built in the test, before and after its ring pieces are deleted in Magic. It also compares the check's flattening plane by plane with Magic's own `flatten` |
+| `matchbench.test` | the `pair` bench on an ideal pair with a planted offset of either sign (read within 1 uV), an offset just inside and just past the 25 mV span on either side, and a dead side; the `mirror` bench on ideal 1:1 and 1:4 mirrors with planted errors of either sign, an output resistance that shows where DOUT is held, a wrong ratio and an input outside the supply; and both benches against their reference case files |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
 ## Design review
