@@ -27,6 +27,8 @@ proc hoya::draw::begin {name} {
 
 # Place a leaf or tile so that its abutment box has its lower left at (x, y).
 # Orientation 90 turns a leaf clockwise, so a side piece then stands upright.
+# Orientation v turns it upside down, h mirrors it left to right, and 180
+# does both.
 proc hoya::draw::place {cell x y {orientation 0}} {
     lassign [abutment $cell] left bottom right top
     switch -- $orientation {
@@ -39,8 +41,17 @@ proc hoya::draw::place {cell x y {orientation 0}} {
             }
             set origin [list $x [expr {$y + $right}]]
         }
+        v {
+            set origin [list [expr {$x - $left}] [expr {$y + $top}]]
+        }
+        h {
+            set origin [list [expr {$x + $right}] [expr {$y - $bottom}]]
+        }
+        180 {
+            set origin [list [expr {$x + $right}] [expr {$y + $top}]]
+        }
         default {
-            return -code error "hoya::draw::place: orientation must be 0 or 90, got \"$orientation\""
+            return -code error "hoya::draw::place: orientation must be 0, 90, v, h or 180, got \"$orientation\""
         }
     }
     box [um $x] [um $y] [um $x] [um $y]

@@ -122,6 +122,75 @@ proc finger {type width} {
     finish $name 0 0 $pitch $height
 }
 
+# Finger pitch of the group leaves for each gate length. The 0.5 um gate
+# keeps 0.065 um from each diffusion contact at a pitch of 0.8 um.
+set group_pitches {0.35 0.66 0.5 0.8}
+
+# Two fingers of a matched device: source column, gate, shared drain
+# column, gate, source column. Both gates are joined by a poly head at the
+# bottom only, kept inside the group so that neighbouring groups do not
+# touch. The diffusion is centred and the top keeps an empty head space, so
+# a copy turned upside down keeps its columns on the same rows. A pfet group
+# has an n-tap strip at both ends for the same reason.
+proc group {type width length} {
+    set geometry [dict get $::finger_types $type]
+    foreach key {fet diff contact bus channel tap} {
+        set $key [dict get $geometry $key]
+    }
+    set pitch [dict get $::group_pitches $length]
+    set name ${type}_group_[string map {. p} $width]_l[string map {. p} $length]
+    set diff0 $channel
+    set diff1 [expr {$diff0 + $width}]
+    set height [expr {$diff1 + $channel}]
+    set end [expr {2 * $pitch}]
+    set gates [list [expr {($pitch - $length) / 2.0}] [expr {(3 * $pitch - $length) / 2.0}]]
+    set head0 [lindex $gates 0]
+    set head1 [expr {[lindex $gates 1] + $length}]
+    begin $name
+
+    rect $diff -0.145 $diff0 [expr {$end + 0.145}] $diff1
+    foreach gate0 $gates {
+        set gate1 [expr {$gate0 + $length}]
+        rect $fet $gate0 $diff0 $gate1 $diff1
+        rect poly $gate0 [expr {$bus + 0.33}] $gate1 $diff0
+        rect poly $gate0 $diff1 $gate1 [expr {$diff1 + 0.2}]
+        # inset the contact so that the head's li and poly enclose it (li.5, licon.8)
+        rect pc [expr {$gate0 + 0.08}] [expr {$bus + 0.08}] [expr {$gate1 - 0.08}] [expr {$bus + 0.25}]
+        set middle [expr {$gate0 + $length / 2.0}]
+        rect mcon [expr {$middle - 0.085}] [expr {$bus + 0.08}] [expr {$middle + 0.085}] [expr {$bus + 0.25}]
+    }
+
+    # gate head at the bottom
+    rect poly $head0 $bus $head1 [expr {$bus + 0.33}]
+    rect li $head0 [expr {$bus + 0.08}] $head1 [expr {$bus + 0.25}]
+    rect m1 $head0 [expr {$bus + 0.05}] $head1 [expr {$bus + 0.28}]
+
+    # source, drain and source columns
+    foreach x [list 0 $pitch $end] {
+        rect $contact [expr {$x - 0.085}] [expr {$diff0 + 0.06}] [expr {$x + 0.085}] [expr {$diff1 - 0.06}]
+        rect li [expr {$x - 0.085}] [expr {$diff0 - 0.02}] [expr {$x + 0.085}] [expr {$diff0 + 0.06}]
+        rect li [expr {$x - 0.085}] [expr {$diff1 - 0.06}] [expr {$x + 0.085}] [expr {$diff1 + 0.02}]
+        rect mcon [expr {$x - 0.085}] [expr {$diff0 + 0.12}] [expr {$x + 0.085}] [expr {$diff1 - 0.12}]
+        rect m1 [expr {$x - 0.13}] [expr {$diff0 + 0.06}] [expr {$x + 0.13}] [expr {$diff1 - 0.06}]
+    }
+
+    # n-well over the whole height, n-tap strips at both ends
+    if {[llength $tap]} {
+        lassign $tap tap0 tap1
+        rect nwell -0.325 0 [expr {$end + 0.325}] $height
+        foreach {y0 y1} [list $tap0 $tap1 [expr {$height - $tap1}] [expr {$height - $tap0}]] {
+            rect nsd 0 $y0 $end $y1
+            rect li 0 $y0 $end $y1
+            rect m1 0 $y0 $end $y1
+            foreach middle [list [expr {$pitch / 2.0}] [expr {3 * $pitch / 2.0}]] {
+                rect nsc [expr {$middle - 0.085}] [expr {$y0 + 0.06}] [expr {$middle + 0.085}] [expr {$y1 - 0.06}]
+                rect mcon [expr {$middle - 0.085}] [expr {$y0 + 0.06}] [expr {$middle + 0.085}] [expr {$y1 - 0.06}]
+            }
+        }
+    }
+    finish $name 0 0 $end $height
+}
+
 # p+ tap ring side, 0.72 um long and 0.41 um wide
 proc ptap_side {} {
     begin ptap_side
@@ -152,6 +221,13 @@ proc draw_all {} {
     foreach {type widths} {nlvt {1 2 4} plvt {1 3 5} nnvt {1 4}} {
         foreach width $widths {
             finger $type $width
+        }
+    }
+    foreach {type widths} {nlvt {1 4} plvt {1 5}} {
+        foreach length {0.35 0.5} {
+            foreach width $widths {
+                group $type $width $length
+            }
         }
     }
     ptap_side

@@ -8,7 +8,10 @@ lappend auto_path [file join $testlib::root hoya]
 package require hoya
 
 set leaves {nlvt_finger_1 nlvt_finger_2 nlvt_finger_4 plvt_finger_1 plvt_finger_3 plvt_finger_5
-    nnvt_finger_1 nnvt_finger_4 ptap_side ptap_corner}
+    nnvt_finger_1 nnvt_finger_4
+    nlvt_group_1_l0p35 nlvt_group_4_l0p35 nlvt_group_1_l0p5 nlvt_group_4_l0p5
+    plvt_group_1_l0p35 plvt_group_5_l0p35 plvt_group_1_l0p5 plvt_group_5_l0p5
+    ptap_side ptap_corner}
 
 # A layout without its timestamp and DRC check area, which change on every save.
 proc body {path} {
@@ -44,6 +47,58 @@ test leaf-2 {each finger leaf has the pitch of its type and the height that hoya
             if {abs($found - $wanted) > 1e-6} {
                 lappend wrong $leaf
                 break
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# Rectangles of a leaf's layers in um, as {layer x0 y0 x1 y1}.
+proc rects {leaf} {
+    set found {}
+    set layer {}
+    foreach line [split [testlib::read [file join $testlib::root leaf $leaf.mag]] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            lappend found [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * 0.005}}]]
+        }
+    }
+    return $found
+}
+
+# An upside-down copy must keep its columns on the same rows, so the
+# diffusion, its contacts and any tap lie symmetric about the middle
+# height, while the poly contacts lie in the lower half only.
+test leaf-4 {each group leaf is symmetric in height but for its gate head, contacted at the bottom only} -body {
+    set wrong {}
+    foreach leaf $leaves {
+        if {![string match *_group_* $leaf]} {
+            continue
+        }
+        set height [lindex [hoya::draw::abutment $leaf] 3]
+        set heads 0
+        foreach rect [rects $leaf] {
+            lassign $rect layer x0 y0 x1 y1
+            if {$layer in {ndiff pdiff ndiffc pdiffc nmoslvt pmoslvt nsubdiff nsubdiffcont nwell}} {
+                lappend edges($leaf,$layer) $y0 $y1
+            }
+            if {$layer eq "polycont"} {
+                incr heads
+                if {$y1 > $height / 2.0} {
+                    lappend wrong "$leaf: poly contact in the upper half"
+                }
+            }
+        }
+        if {$heads != 2} {
+            lappend wrong "$leaf: $heads poly contacts"
+        }
+        foreach key [array names edges $leaf,*] {
+            set low [tcl::mathfunc::min {*}$edges($key)]
+            set high [tcl::mathfunc::max {*}$edges($key)]
+            if {abs($low + $high - $height) > 1e-6} {
+                lappend wrong "$key from $low to $high"
             }
         }
     }
