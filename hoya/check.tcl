@@ -55,3 +55,12 @@ proc hoya::check::microns {command parameter value least most} {
     }
     return [expr {round($value / $grid) * $grid}]
 }
+
+# An integer from least to most that is a whole multiple of step.
+proc hoya::check::multiple {command parameter value step least most} {
+    if {![string is entier -strict $value] || $value < $least || $value > $most || $value % $step} {
+        set kind [expr {$step == 2 ? "an even integer" : "a multiple of $step"}]
+        fail $command $parameter "must be $kind from $least to $most, got \"$value\""
+    }
+    return [expr {$value + 0}]
+}

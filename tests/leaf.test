@@ -68,6 +68,26 @@ proc rects {leaf} {
     return $found
 }
 
+test leaf-3 {each group leaf is two finger pitches wide and W plus twice the channel edge high} -body {
+    set wrong {}
+    foreach leaf $leaves {
+        if {![regexp {^([a-z]+)_group_(\d+)_l(\d+p\d+)$} $leaf -> type width length]} {
+            continue
+        }
+        set length [string map {p .} $length]
+        set channel [dict get $hoya::groups::metrics $type channel]
+        set expected [list 0 0 [expr {2 * [dict get $hoya::groups::pitches $length]}] [expr {$width + 2 * $channel}]]
+        lassign [hoya::draw::abutment $leaf] x0 y0 x1 y1
+        foreach found [list $x0 $y0 $x1 $y1] wanted $expected {
+            if {abs($found - $wanted) > 1e-6} {
+                lappend wrong $leaf
+                break
+            }
+        }
+    }
+    set wrong
+} -result {}
+
 # An upside-down copy must keep its columns on the same rows, so the
 # diffusion, its contacts and any tap lie symmetric about the middle
 # height, while the poly contacts lie in the lower half only.

@@ -4,7 +4,7 @@ hoya-tiles is a Tcl library that tiles hand-drawn Magic leaf cells into layout p
 Each primitive writes its layout and, from the same parameters, its schematic netlist, so that LVS compares two independent views.
 The library will carry two blocks built only from its primitives, a Q-enhanced 900 MHz bandpass amplifier and the capless LDO that supplies it, for sub-GHz receiver front ends.
 
-This release contains the multi-finger RF device in nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, and the grounded p+ guard ring.
+This release contains the multi-finger RF device in nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, the interdigitated pair and the common-centroid mirror in nfet_01v8_lvt and pfet_01v8_lvt, and the grounded p+ guard ring.
 The other primitives and both blocks are not built yet, and `signoff/pending` lists every part, row and bench that is still open.
 
 ## Setting up
@@ -44,6 +44,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 % lappend auto_path hoya
 % package require hoya
 % hoya::device my_input -type nlvt -width 4 -fingers 16
+% hoya::pair my_pair -type nlvt -width 4 -fingers 32
 ```
 
 Each call writes `NAME.mag`, `NAME.gds` and `NAME.spice` into `build/tiles/` (set `hoya::outdir` to change it).
@@ -85,6 +86,89 @@ The source columns sit on both outer edges and the drain columns between them.
 The body of an n-type device is the substrate, which the ring taps, so an n-type tile has no body port and its netlist ties the body to VSS.
 A `plvt` tile ties the body of every finger to B, and its n-well lies inside the ring with the rest of the device.
 Each finger is a device of its own in the netlist (no `m` factor), as Magic extracts it.
+
+### Interdigitated pair
+
+`hoya::pair NAME ?options?` draws two matched devices, A and B, as two-finger groups in ABBA order (A B B A A B B A ...), with dummy fingers at both ends, inside a grounded p+ ring.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-type` | `nlvt` | `nlvt` (nfet_01v8_lvt) or `plvt` (pfet_01v8_lvt) |
+| `-width` | `1` | a finger width that has a group leaf of that type and length (1 or 4 um for `nlvt`, 1 or 5 um for `plvt`) |
+| `-length` | `0.35` | `0.35` or `0.5` um |
+| `-fingers` | `4` | fingers of each device, a multiple of 4 from 4 to 32 |
+| `-dummies` | `2` | dummy fingers at each end, 2 or 4 |
+| `-spacing` | `0.5` | 0.3 to 5 um from the device to the ring, on the 5 nm grid |
+| `-strips` | `1` | 1 to 4 tap strips in the ring |
+
+| Port | Layer | Description |
+|---|---|---|
+| DA | met2 | drain bus of A below the groups |
+| DB | met2 | drain bus of B above the groups |
+| GA | met1 | gate line of A along the lower gate heads |
+| GB | met1 | gate line of B along the upper gate heads |
+| S | met3 | common source bus across the middle of the groups |
+| B | met1 | n-well, on the lower n-tap strip (a `plvt` tile only) |
+| VSS | met1 | ring and substrate |
+
+The layout and the netlist give the ports in this order (DA DB GA GB S B VSS for a `plvt` tile, DA DB GA GB S VSS for an `nlvt` tile).
+Each group holds two fingers of one device, with their shared drain column in the middle and a source column on each side, and neighbouring groups share their source columns.
+The A groups stand upright with their gate head at the bottom, and the B groups are placed upside down with the head at the top, so B is wired like A turned over.
+Each drain column runs on met2 down to DA (A) or up to DB (B), and each gate head joins its device's met1 gate line.
+Both gate lines run over every group that is not a dummy, so they have the same length.
+Every source column steps up through via1, a met2 stub and via2 to the S bus, which covers the diffusion height on met3.
+
+The dummy groups of the left end stand upright and those of the right end upside down, so each gate line has a dummy head beside one of its ends.
+Every terminal of a dummy (the gate head and all three columns) is tied to S, and LVS drops the dummies as shorted devices.
+The netlist has one line per finger, `DA GA S body` for A, `DB GB S body` for B and `S S S body` for a dummy, where the body is VSS for `nlvt` and B for `plvt`.
+
+A source column between two conducting fingers carries the current of both, while a column shared with a dummy carries the current of one finger.
+The device whose groups sit at the ends of the order (A in the pair) therefore has a smaller source drop in its two outermost fingers.
+In a pair of 32 fingers a side this is negligible, but note it when you use the smallest sizes.
+
+### Common-centroid mirror
+
+`hoya::mirror NAME ?options?` draws an input device and an output device of N times its size as two-finger groups in a common-centroid order, with dummy fingers at both ends, inside a grounded p+ ring.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-type` | `nlvt` | `nlvt` or `plvt` |
+| `-width` | `1` | as for the pair |
+| `-length` | `0.5` | `0.35` or `0.5` um |
+| `-fingers` | `4` | fingers of the input device, an even number from 2 to 16 |
+| `-ratio` | `1` | the output device's size over the input device's, 1 to 8 |
+| `-dummies` | `2` | dummy fingers at each end, 2 or 4 |
+| `-spacing` | `0.5` | 0.3 to 5 um from the device to the ring, on the 5 nm grid |
+| `-strips` | `1` | 1 to 4 tap strips in the ring |
+
+The default length is 0.5 um because the kit's mismatch at 0.35 um leaves even a 1:1 nfet_01v8_lvt mirror at 2 mA with a 3-sigma output error above 3 %.
+
+| Port | Layer | Description |
+|---|---|---|
+| DIN | met2 | input drain and every active gate, bus below the groups |
+| DOUT | met2 | output drain bus above the groups |
+| S | met3 | common source bus across the middle of the groups |
+| B | met1 | n-well, on the lower n-tap strip (a `plvt` tile only) |
+| VSS | met1 | ring and substrate |
+
+The input device has F/2 groups and the output device N F/2 groups.
+The order is a palindrome of input (I) and output (O) groups, built from the centre outwards:
+
+1. When the group count is odd, the centre group belongs to the device whose count is odd.
+2. Each half then holds h positions, counted from the centre, of which a take input groups (half the even part of the input count).
+3. Input group j of a half (from 0) takes position floor((2j + 1) h / 2a), the middle of the j-th of a equal stretches of the half, and output groups fill the rest.
+4. The left half is the mirror image of the right.
+
+Both devices are then symmetric about the centre, so their centroids fall on it.
+A palindrome can hold an odd count on one side only, so F and N that give odd group counts on both sides (F/2 and N both odd) are refused with an error that names `-fingers` and `-ratio`.
+For example, F = 4 with N = 1 gives I O O I, and F = 2 with N = 4 gives O O I O O.
+
+Every group stands upright, so all active gate heads lie on one met1 gate line along the bottom.
+The input drain columns run down on met2 to DIN, each joined to the gate line by a via where it crosses it, and the output drain columns run up to DOUT.
+Sources and dummies are wired as in the pair, and the netlist has one line per finger, `DIN DIN S body` for the input, `DOUT DIN S body` for the output and `S S S body` for a dummy.
+
+The input groups take the ends of the order in a 1:1 mirror, so they get the lighter source columns beside the dummies that the pair section describes.
+On the extracted netlist of `mirror_nlvt_w4_f4_r1` at 0.2 mA (tt, DOUT held at the voltage of DIN), this gives an output error of about -0.7 %, where the schematic gives none.
 
 ### Guard ring
 
@@ -137,6 +221,8 @@ Each leaf has its origin at the lower left of its abutment box, which its `FIXED
 | `nlvt_finger_1`, `_2`, `_4` | one nfet_01v8_lvt finger, L = 0.35 um, W = 1, 2 or 4 um, with its source and drain columns (licon, li, mcon, met1) on both edges and a poly, li and met1 gate bus at each end |
 | `plvt_finger_1`, `_3`, `_5` | one pfet_01v8_lvt finger, L = 0.35 um, W = 1, 3 or 5 um, drawn like the nfet_01v8_lvt finger over an n-tap strip, all in an n-well |
 | `nnvt_finger_1`, `_4` | one nfet_03v3_nvt finger, L = 0.5 um, W = 1 or 4 um, drawn like the nfet_01v8_lvt finger on thick-oxide diffusion |
+| `nlvt_group_1_l0p35`, `nlvt_group_4_l0p35`, `nlvt_group_1_l0p5`, `nlvt_group_4_l0p5` | two nfet_01v8_lvt fingers of W = 1 or 4 um at L = 0.35 or 0.5 um (source column, gate, drain column, gate, source column), with both gates joined by a poly, li and met1 head at the bottom only |
+| `plvt_group_1_l0p35`, `plvt_group_5_l0p35`, `plvt_group_1_l0p5`, `plvt_group_5_l0p5` | the same for pfet_01v8_lvt at W = 1 or 5 um, with an n-tap strip at both ends, all in an n-well |
 | `ptap_side` | 0.72 um of p+ tap strip, 0.41 um wide, with licon, li, mcon and met1 |
 | `ptap_corner` | a 0.41 um square of the same |
 
@@ -151,6 +237,14 @@ The n-well covers the whole height of the leaf and reaches 0.325 um past both si
 The `nnvt` finger is drawn in Magic's `nnfet` and `mvndiff` layers with `mvndiffc` contacts.
 Magic adds the thick-oxide and native markers from these layers when it writes GDS.
 Its pitch of 0.8 um comes from the 0.5 um gate and the spacing of the diffusion contacts to the gate.
+
+The group leaves of the pair and the mirror are two finger pitches wide, so 1.32 um at L = 0.35 um and 1.6 um at L = 0.5 um, where the wider gate needs a finger pitch of 0.8 um.
+An `nlvt` group is W + 1.06 um high with the channel 0.53 um above its lower edge, and a `plvt` group is W + 2.26 um high with the channel 1.13 um up.
+The gate head (0.33 um of poly) starts at the lower edge of an `nlvt` group and 0.6 um above it in a `plvt` group, and the same space is left empty at the top.
+So the diffusion is centred, and a copy turned upside down keeps its columns on the same rows and abuts its neighbours.
+The head spans the two gates only, which leaves the finger pitch less the gate length (0.31 or 0.3 um) between the heads of neighbouring groups.
+The `plvt` group has its n-tap strips (0.29 um high) 0.18 um from its lower and upper edges, across the whole width, so abutted groups form two strips.
+Neighbouring groups share a source column by overlapping its identical geometry, as the finger leaves do.
 
 `make leaves` leaves the file of an unchanged leaf as it was, because Magic would otherwise stamp a new time into every save.
 
@@ -172,6 +266,21 @@ It then reports fT as f times the short-circuit current gain at 1 GHz, and repor
 | `dev_plvt_w5_f16` | device | 16 pfet_01v8_lvt fingers of 5 um |
 | `dev_nnvt_w1_f2` | device | 2 nfet_03v3_nvt fingers of 1 um |
 | `dev_nnvt_w4_f8` | device | 8 nfet_03v3_nvt fingers of 4 um |
+| `pair_nlvt_w1_f4` | pair | 4 fingers a side of 1 um |
+| `pair_nlvt_w4_f32` | pair | 32 fingers a side of 4 um, the reference pair of the `pair` bench |
+| `pair_nlvt_w4_f8_l0p5` | pair | 8 fingers a side of 4 um at L = 0.5 um, 4 dummies at each end |
+| `pair_plvt_w1_f4` | pair | 4 pfet_01v8_lvt fingers a side of 1 um |
+| `pair_plvt_w5_f8` | pair | 8 pfet_01v8_lvt fingers a side of 5 um |
+| `pair_plvt_w5_f16_l0p5` | pair | 16 pfet_01v8_lvt fingers a side of 5 um at L = 0.5 um |
+| `mirror_nlvt_w1_f2_r2` | mirror | 2 input fingers of 1 um, ratio 2 (O I O) |
+| `mirror_nlvt_w4_f4_r1` | mirror | 4 input fingers of 4 um, ratio 1 (I O O I), the reference mirror of the `mirror` bench |
+| `mirror_nlvt_w4_f2_r4` | mirror | 2 input fingers of 4 um, ratio 4 (O O I O O) |
+| `mirror_nlvt_w4_f8_r8` | mirror | 8 input fingers of 4 um, ratio 8, 4 dummies at each end |
+| `mirror_plvt_w1_f2_r2` | mirror | 2 pfet_01v8_lvt input fingers of 1 um, ratio 2 (O I O) |
+| `mirror_plvt_w5_f4_r1` | mirror | 4 pfet_01v8_lvt input fingers of 5 um, ratio 1 (I O O I) |
+| `mirror_plvt_w5_f6_r2_l0p35` | mirror | 6 pfet_01v8_lvt input fingers of 5 um at L = 0.35 um, ratio 2, with an input group at the centre (O I O O I O O I O) |
+
+The mirror cases use L = 0.5 um unless their name says otherwise, and the pair cases L = 0.35 um.
 
 Two planted faults test the ring check, each a patch under `tests/faults/` that `signoff` applies to a copy of the project.
 `ring_deleted` deletes the ring pieces of `dev_nlvt_w2_f8` after it is built, and `make ringcheck` must then fail naming that tile.
@@ -188,8 +297,9 @@ In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz
 |---|---|
 | `device.test` | every parameter check of `hoya::device` and `hoya::ring` just past its limits, for each device type where the limits differ, missing and garbled values, that a refused or failed call leaves no file, and the ports and netlists of each type |
 | `netlist.test` | the netlist writer with each model, and the reader of subcircuit ports |
-| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, each finger leaf has the pitch and height that `hoya::device` places it at, and each leaf is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
+| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, each finger and group leaf has the pitch and height that its primitive places it at, each group leaf is symmetric in height but for its gate head, which is contacted at the bottom only, and each leaf is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
 | `ringcheck.test` | the ring check on the layouts in `tests/cases/ringcheck/`, whose answers are known by construction (a closed ring, a gap of one grid step, pieces that meet only at a corner, a device abutting the ring from outside, a ring not tied to ground and one tied to another port too, two devices of which one is outside in both orders of the file, a bare tile inside a ringed block, missing and garbled files), and on a device tile built in the test, before and after its ring pieces are deleted in Magic. It also compares the check's flattening plane by plane with Magic's own `flatten` |
+| `match.test` | every parameter check of `hoya::pair` and `hoya::mirror` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the ABBA order and the orientation of each group of the pair, the common-centroid order of every accepted fingers and ratio and of every mirror case (a palindrome with the right group counts and both centroids on the centre), and the ports and netlists of each type |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
 ## Design review
