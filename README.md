@@ -266,7 +266,7 @@ It then reports fT as f times the short-circuit current gain at 1 GHz, and repor
 | `dev_plvt_w5_f16` | device | 16 pfet_01v8_lvt fingers of 5 um |
 | `dev_nnvt_w1_f2` | device | 2 nfet_03v3_nvt fingers of 1 um |
 | `dev_nnvt_w4_f8` | device | 8 nfet_03v3_nvt fingers of 4 um |
-| `pair_nlvt_w1_f4` | pair | 4 fingers a side of 1 um |
+| `pair_nlvt_w1_f4` | pair | 4 fingers a side of 1 um, the `pair_spacing_cut` case |
 | `pair_nlvt_w4_f32` | pair | 32 fingers a side of 4 um, the reference pair of the `pair` bench |
 | `pair_nlvt_w4_f8_l0p5` | pair | 8 fingers a side of 4 um at L = 0.5 um, 4 dummies at each end |
 | `pair_plvt_w1_f4` | pair | 4 pfet_01v8_lvt fingers a side of 1 um |
@@ -282,9 +282,10 @@ It then reports fT as f times the short-circuit current gain at 1 GHz, and repor
 
 The mirror cases use L = 0.5 um unless their name says otherwise, and the pair cases L = 0.35 um.
 
-Two planted faults test the ring check, each a patch under `tests/faults/` that `signoff` applies to a copy of the project.
+Three planted faults test the checks, each a patch under `tests/faults/` that `signoff` applies to a copy of the project.
 `ring_deleted` deletes the ring pieces of `dev_nlvt_w2_f8` after it is built, and `make ringcheck` must then fail naming that tile.
 `ring_deleted_inner` deletes the ring pieces of `dev_nlvt_w1_f2` after `ring_dev_nlvt_w1_f2` is built around it, so the outer ring still encloses every transistor, and the check of `ring_dev_nlvt_w1_f2` must still fail naming the inner tile.
+`pair_spacing_cut` moves the first B group of `pair_nlvt_w1_f4` one 5 nm grid step towards its A neighbour after the tile is built, so the source columns that it shares no longer lie on its neighbours' columns, and `drc` must fail on that tile.
 
 The tiles are extracted with wire resistance as well as capacitance (`parasitics = "rc"`), because gate and source resistance matter to the RF users of the device.
 In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz (tt), 6.43 GHz (ss_hot) and 8.27 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
