@@ -21,7 +21,7 @@ RING_CELLS ?= $(CASE_CELLS)
 
 # configurations that make signs off, and benches gated on the schematic
 CONFIGS := tiles
-SCHEMATIC_BENCHES := tiles:rf
+SCHEMATIC_BENCHES := tiles:rf tiles:pair tiles:mirror
 
 .PHONY: all tiles ringcheck signoff leaves suites schematic test clean
 

@@ -11,6 +11,7 @@ The severities used are these:
 - *hides a fault*: a check or figure could pass on a broken design.
 - *overruns a budget*: CI or a current budget would be exceeded.
 - *fails a good layout*: a check would refuse a layout that is correct.
+- *none*: a weakness that puts no row at risk, recorded with its figure.
 
 First review
 ------------
@@ -207,4 +208,44 @@ These cases were found while the ring check was written, each with a layout in `
      - fails a good layout
      - A VSS label of a subcell counts as ground, because the substrate joins the two rings as the schematic joins the two VSS ports. A ring that reaches no VSS label at any level still fails.
      - ``ringcheck-13`` and ``ringcheck-16``
+     - covered
+
+Pair and mirror
+---------------
+
+These cases were found while the pair and mirror tiles were drawn and sized, with the mismatch probe of ``reports/matching-probe.md`` and the sign-off run recorded in ``reports/ci-budget.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - P1
+     - Neighbouring fingers share their diffusion columns, so a pair interleaved finger by finger (A B B A) puts a drain column between an A and a B finger and shorts DA to DB.
+     - blocks a binding row
+     - The pair and the mirror are built of two-finger groups (source, gate, shared drain, gate, source), and the ABBA order and the common-centroid order place whole groups. A pair therefore has a multiple of 4 fingers a side.
+     - lvs of every pair and mirror case, and the order tests of ``match.test``
+     - covered
+   * - P2
+     - At L = 0.35 um a 1:1 nfet_01v8_lvt mirror of 8 + 8 fingers of 4 um has an output error of 1.7 % sigma at 500 uA and 0.77 % at 2 mA, so ``mirror_error_mc`` (3 % at mean plus and minus 3 sigma) holds only near 2 mA.
+     - blocks a binding row
+     - The mirror takes group leaves at L = 0.5 and 4 um as well, and the reference mirror case is ``mirror_nlvt_w4_f4_r1_l4`` at 100 uA. This departs from the plan's single length of 0.35 um for the lvt devices, for mirrors only.
+     - ``mirror_error`` and ``mirror_error_mc`` of ``signoff run signoff/tiles.toml``
+     - covered, -1.04 to 0.90 % in the run recorded in ``reports/ci-budget.md``
+   * - P3
+     - A source column between two conducting fingers carries both their currents, but one beside a dummy carries one, so the groups at the ends of the order see less source drop. In a 1:1 mirror (I O O I) that is the input, and the output current reads low.
+     - none
+     - No fix. A centre dummy or an order that is not a palindrome would cost more than the error, which is -0.14 to -0.21 % on the reference case against the 2 % bound.
+     - ``mirror_error`` at every corner
+     - covered
+   * - P4
+     - The groups abut on shared columns, so there is no group-to-group space to cut, and the ``pair_spacing_cut`` fault that moves one group by one grid step trips the contact rule ct.1_b (merged contact cuts) rather than a spacing rule.
+     - none
+     - No fix, because the fault still fails drc on the pair case alone, which is what it must show.
+     - the ``pair_spacing_cut`` fault (``fails = "drc:pair_nlvt_w1_f4"``)
      - covered

@@ -10,7 +10,7 @@ namespace eval hoya::groups {
         nlvt {bus 0 channel 0.53 tap {} body VSS}
         plvt {bus 0.6 channel 1.13 tap {0.18 0.47} body B}
     }
-    variable pitches {0.35 0.66 0.5 0.8}
+    variable pitches {0.35 0.66 0.5 0.8 4 4.31}
 }
 
 proc hoya::groups::tag {value} {

@@ -123,8 +123,9 @@ proc finger {type width} {
 }
 
 # Finger pitch of the group leaves for each gate length. The 0.5 um gate
-# keeps 0.065 um from each diffusion contact at a pitch of 0.8 um.
-set group_pitches {0.35 0.66 0.5 0.8}
+# keeps 0.065 um from each diffusion contact at a pitch of 0.8 um, and the
+# 4 um gate of the mirrors keeps the 0.155 um margins of the 0.35 um one.
+set group_pitches {0.35 0.66 0.5 0.8 4 4.31}
 
 # Two fingers of a matched device: source column, gate, shared drain
 # column, gate, source column. Both gates are joined by a poly head at the
@@ -223,11 +224,12 @@ proc draw_all {} {
             finger $type $width
         }
     }
-    foreach {type widths} {nlvt {1 4} plvt {1 5}} {
-        foreach length {0.35 0.5} {
-            foreach width $widths {
-                group $type $width $length
-            }
+    foreach {type length widths} {
+        nlvt 0.35 {1 4}  nlvt 0.5 {1 4}  nlvt 4 {4}
+        plvt 0.35 {1 5}  plvt 0.5 {1 5}  plvt 4 {5}
+    } {
+        foreach width $widths {
+            group $type $width $length
         }
     }
     ptap_side

@@ -9,8 +9,8 @@ package require hoya
 
 set leaves {nlvt_finger_1 nlvt_finger_2 nlvt_finger_4 plvt_finger_1 plvt_finger_3 plvt_finger_5
     nnvt_finger_1 nnvt_finger_4
-    nlvt_group_1_l0p35 nlvt_group_4_l0p35 nlvt_group_1_l0p5 nlvt_group_4_l0p5
-    plvt_group_1_l0p35 plvt_group_5_l0p35 plvt_group_1_l0p5 plvt_group_5_l0p5
+    nlvt_group_1_l0p35 nlvt_group_4_l0p35 nlvt_group_1_l0p5 nlvt_group_4_l0p5 nlvt_group_4_l4
+    plvt_group_1_l0p35 plvt_group_5_l0p35 plvt_group_1_l0p5 plvt_group_5_l0p5 plvt_group_5_l4
     ptap_side ptap_corner}
 
 # A layout without its timestamp and DRC check area, which change on every save.
@@ -71,7 +71,7 @@ proc rects {leaf} {
 test leaf-3 {each group leaf is two finger pitches wide and W plus twice the channel edge high} -body {
     set wrong {}
     foreach leaf $leaves {
-        if {![regexp {^([a-z]+)_group_(\d+)_l(\d+p\d+)$} $leaf -> type width length]} {
+        if {![regexp {^([a-z]+)_group_(\d+)_l(\d+(?:p\d+)?)$} $leaf -> type width length]} {
             continue
         }
         set length [string map {p .} $length]

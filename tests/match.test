@@ -113,9 +113,10 @@ test pair-5 {every width of each type is accepted at both lengths} -body {
     set found
 } -result {ok ok ok ok ok ok ok ok}
 
-test pair-6 {a length between, below and above the leaves' lengths} -body {
-    list [refused hoya::pair {-length 0.3}] [message hoya::pair {-length 0.4}] [message hoya::pair {-type plvt -length 0.55}]
-} -result {{1 {hoya::pair: -length must be one of 0.35, 0.5, got "0.3"} 1} {hoya::pair: -length must be one of 0.35, 0.5, got "0.4"} {hoya::pair: -length must be one of 0.35, 0.5, got "0.55"}}
+test pair-6 {a length between, below and above the leaves' lengths, and a width with no leaf at 4 um} -body {
+    list [refused hoya::pair {-length 0.3}] [message hoya::pair {-length 0.4}] [message hoya::pair {-type plvt -length 0.55}] \
+        [message hoya::pair {-type plvt -length 4.05}] [message hoya::pair {-length 4 -width 1}]
+} -result {{1 {hoya::pair: -length must be one of 0.35, 0.5, 4, got "0.3"} 1} {hoya::pair: -length must be one of 0.35, 0.5, 4, got "0.4"} {hoya::pair: -length must be one of 0.35, 0.5, 4, got "0.55"} {hoya::pair: -length must be one of 0.35, 0.5, 4, got "4.05"} {hoya::pair: -width must be one of 4, got "1"}}
 
 test pair-7 {the length is 0.35 um by default, and 0.50 reads as 0.5} -body {
     list [dict get [hoya::pair::plan plan_only {}] length] [dict get [hoya::pair::plan plan_only {-length 0.50}] length]
@@ -221,7 +222,7 @@ test mirror-5 {dummies, width, length and type as for the pair} -body {
     list [message hoya::mirror {-dummies 3}] [message hoya::mirror {-type plvt -width 4}] \
         [message hoya::mirror {-length 0.45}] [message hoya::mirror {-type nnvt}] \
         [accepted hoya::mirror {-dummies 4 -type plvt -width 5 -length 0.35}]
-} -result {{hoya::mirror: -dummies must be an even integer from 2 to 4, got "3"} {hoya::mirror: -width must be one of 1, 5, got "4"} {hoya::mirror: -length must be one of 0.35, 0.5, got "0.45"} {hoya::mirror: -type must be one of nlvt, plvt, got "nnvt"} ok}
+} -result {{hoya::mirror: -dummies must be an even integer from 2 to 4, got "3"} {hoya::mirror: -width must be one of 1, 5, got "4"} {hoya::mirror: -length must be one of 0.35, 0.5, 4, got "0.45"} {hoya::mirror: -type must be one of nlvt, plvt, got "nnvt"} ok}
 
 test mirror-6 {the length is 0.5 um by default} -body {
     dict get [hoya::mirror::plan plan_only {}] length

@@ -33,7 +33,7 @@ proc ideal_pair {planted {gm_b 1e-3}} {
 # transconductance of ratio times (1 + error) mS, and an output resistance.
 proc ideal_mirror {ratio error {rout 1e12}} {
     return [join [list \
-        ".subckt mirror_nlvt_w4_f4_r1 DIN DOUT S VSS" \
+        ".subckt mirror_nlvt_w4_f4_r1_l4 DIN DOUT S VSS" \
         "GIN DIN S DIN S 1e-3" \
         "GOUT DOUT S DIN S [expr {1e-3 * $ratio * (1 + $error)}]" \
         "ROUT DOUT S $rout" \
@@ -114,9 +114,9 @@ test matchbench-cases-1 {the pair bench measures the reference pair case, an nfe
 
 test matchbench-cases-2 {the mirror bench measures the reference mirror case at its own ratio} -body {
     set deck [testlib::read [file join $testlib::root benches mirror.spice]]
-    set options [case_options mirror_nlvt_w4_f4_r1]
+    set options [case_options mirror_nlvt_w4_f4_r1_l4]
     regexp {\.param ratio=(\S+)} $deck -> ratio
-    list [regexp {\nXdut din dout 0 0 mirror_nlvt_w4_f4_r1\s} $deck] [dict get $options primitive] [expr {$ratio == [dict get $options -ratio]}]
+    list [regexp {\nXdut din dout 0 0 mirror_nlvt_w4_f4_r1_l4\s} $deck] [dict get $options primitive] [expr {$ratio == [dict get $options -ratio]}]
 } -result {1 mirror 1}
 
 test matchbench-cases-3 {a case that calls no primitive, and a missing case, are refused} -setup {

@@ -94,8 +94,8 @@ Each finger is a device of its own in the netlist (no `m` factor), as Magic extr
 | Option | Default | Allowed values |
 |---|---|---|
 | `-type` | `nlvt` | `nlvt` (nfet_01v8_lvt) or `plvt` (pfet_01v8_lvt) |
-| `-width` | `1` | a finger width that has a group leaf of that type and length (1 or 4 um for `nlvt`, 1 or 5 um for `plvt`) |
-| `-length` | `0.35` | `0.35` or `0.5` um |
+| `-width` | `1` | a finger width that has a group leaf of that type and length (1 or 4 um for `nlvt`, 1 or 5 um for `plvt`, and only 4 or 5 um at L = 4 um) |
+| `-length` | `0.35` | `0.35`, `0.5` or `4` um |
 | `-fingers` | `4` | fingers of each device, a multiple of 4 from 4 to 32 |
 | `-dummies` | `2` | dummy fingers at each end, 2 or 4 |
 | `-spacing` | `0.5` | 0.3 to 5 um from the device to the ring, on the 5 nm grid |
@@ -134,14 +134,15 @@ In a pair of 32 fingers a side this is negligible, but note it when you use the 
 |---|---|---|
 | `-type` | `nlvt` | `nlvt` or `plvt` |
 | `-width` | `1` | as for the pair |
-| `-length` | `0.5` | `0.35` or `0.5` um |
+| `-length` | `0.5` | `0.35`, `0.5` or `4` um |
 | `-fingers` | `4` | fingers of the input device, an even number from 2 to 16 |
 | `-ratio` | `1` | the output device's size over the input device's, 1 to 8 |
 | `-dummies` | `2` | dummy fingers at each end, 2 or 4 |
 | `-spacing` | `0.5` | 0.3 to 5 um from the device to the ring, on the 5 nm grid |
 | `-strips` | `1` | 1 to 4 tap strips in the ring |
 
-The default length is 0.5 um because the kit's mismatch at 0.35 um leaves even a 1:1 nfet_01v8_lvt mirror at 2 mA with a 3-sigma output error above 3 %.
+The default length is 0.5 um because the kit's mismatch at 0.35 um leaves even a 1:1 nfet_01v8_lvt mirror at 2 mA with a 3-sigma output error near 3 %.
+A mirror that must meet the 3 % bound of `mirror_error_mc` at 100 uA needs L = 4 um, as the reference mirror case has (see `reports/matching-probe.md`).
 
 | Port | Layer | Description |
 |---|---|---|
@@ -168,7 +169,7 @@ The input drain columns run down on met2 to DIN, each joined to the gate line by
 Sources and dummies are wired as in the pair, and the netlist has one line per finger, `DIN DIN S body` for the input, `DOUT DIN S body` for the output and `S S S body` for a dummy.
 
 The input groups take the ends of the order in a 1:1 mirror, so they get the lighter source columns beside the dummies that the pair section describes.
-On the extracted netlist of `mirror_nlvt_w4_f4_r1` at 0.2 mA (tt, DOUT held at the voltage of DIN), this gives an output error of about -0.7 %, where the schematic gives none.
+The lighter columns lower the output current a little. In the `make test` run recorded in `reports/ci-budget.md`, the `mirror` bench read -0.17 % (tt), -0.14 % (ss_hot) and -0.21 % (ff_cold) on the extracted reference case at L = 4 um, where the schematic gives none.
 
 ### Guard ring
 
@@ -222,6 +223,7 @@ Each leaf has its origin at the lower left of its abutment box, which its `FIXED
 | `plvt_finger_1`, `_3`, `_5` | one pfet_01v8_lvt finger, L = 0.35 um, W = 1, 3 or 5 um, drawn like the nfet_01v8_lvt finger over an n-tap strip, all in an n-well |
 | `nnvt_finger_1`, `_4` | one nfet_03v3_nvt finger, L = 0.5 um, W = 1 or 4 um, drawn like the nfet_01v8_lvt finger on thick-oxide diffusion |
 | `nlvt_group_1_l0p35`, `nlvt_group_4_l0p35`, `nlvt_group_1_l0p5`, `nlvt_group_4_l0p5` | two nfet_01v8_lvt fingers of W = 1 or 4 um at L = 0.35 or 0.5 um (source column, gate, drain column, gate, source column), with both gates joined by a poly, li and met1 head at the bottom only |
+| `nlvt_group_4_l4`, `plvt_group_5_l4` | the same two groups at L = 4 um, for mirrors whose matching needs the long gate |
 | `plvt_group_1_l0p35`, `plvt_group_5_l0p35`, `plvt_group_1_l0p5`, `plvt_group_5_l0p5` | the same for pfet_01v8_lvt at W = 1 or 5 um, with an n-tap strip at both ends, all in an n-well |
 | `ptap_side` | 0.72 um of p+ tap strip, 0.41 um wide, with licon, li, mcon and met1 |
 | `ptap_corner` | a 0.41 um square of the same |
@@ -238,7 +240,7 @@ The `nnvt` finger is drawn in Magic's `nnfet` and `mvndiff` layers with `mvndiff
 Magic adds the thick-oxide and native markers from these layers when it writes GDS.
 Its pitch of 0.8 um comes from the 0.5 um gate and the spacing of the diffusion contacts to the gate.
 
-The group leaves of the pair and the mirror are two finger pitches wide, so 1.32 um at L = 0.35 um and 1.6 um at L = 0.5 um, where the wider gate needs a finger pitch of 0.8 um.
+The group leaves of the pair and the mirror are two finger pitches wide, so 1.32 um at L = 0.35 um, 1.6 um at L = 0.5 um, where the wider gate needs a finger pitch of 0.8 um, and 8.62 um at L = 4 um, which keeps the 0.155 um margins of the 0.35 um gate.
 An `nlvt` group is W + 1.06 um high with the channel 0.53 um above its lower edge, and a `plvt` group is W + 2.26 um high with the channel 1.13 um up.
 The gate head (0.33 um of poly) starts at the lower edge of an `nlvt` group and 0.6 um above it in a `plvt` group, and the same space is left empty at the top.
 So the diffusion is centred, and a copy turned upside down keeps its columns on the same rows and abuts its neighbours.
@@ -260,7 +262,7 @@ Both gates sit about vdd/3 and both drains are held at 2 vdd/3, with 20 uA of id
 The bench searches the differential gate voltage v(GA) - v(GB) by bisection (30 halvings of -25 to +25 mV) for equal drain currents and prints it as `offset_mv`.
 It prints nothing when the balance lies outside that span, or when the two currents still differ by more than 1e-4 of their sum at the end of the search.
 
-The `mirror` bench (`benches/mirror.spice`) drives 100 uA into DIN of the reference mirror case `mirror_nlvt_w4_f4_r1`, holds DOUT at the voltage that DIN settles at, and prints `error_pct`, the output current over the ratio times the input current, less one, in percent.
+The `mirror` bench (`benches/mirror.spice`) drives 100 uA into DIN of the reference mirror case `mirror_nlvt_w4_f4_r1_l4` (L = 4 um), holds DOUT at the voltage that DIN settles at, and prints `error_pct`, the output current over the ratio times the input current, less one, in percent.
 It prints nothing when DIN settles outside the supply.
 `signoff` runs both benches at every corner and over 30 fixed-seed mismatch samples at tt, which the `pair_offset` and `mirror_error_mc` rows judge as the mean plus and minus three sigma.
 
@@ -282,14 +284,16 @@ It prints nothing when DIN settles outside the supply.
 | `pair_plvt_w5_f8` | pair | 8 pfet_01v8_lvt fingers a side of 5 um |
 | `pair_plvt_w5_f16_l0p5` | pair | 16 pfet_01v8_lvt fingers a side of 5 um at L = 0.5 um |
 | `mirror_nlvt_w1_f2_r2` | mirror | 2 input fingers of 1 um, ratio 2 (O I O) |
-| `mirror_nlvt_w4_f4_r1` | mirror | 4 input fingers of 4 um, ratio 1 (I O O I), the reference mirror of the `mirror` bench |
+| `mirror_nlvt_w4_f4_r1` | mirror | 4 input fingers of 4 um, ratio 1 (I O O I) |
+| `mirror_nlvt_w4_f4_r1_l4` | mirror | the same at L = 4 um, the reference mirror of the `mirror` bench |
+| `mirror_plvt_w5_f4_r1_l4` | mirror | 4 pfet_01v8_lvt input fingers of 5 um at L = 4 um, ratio 1, as an active load |
 | `mirror_nlvt_w4_f2_r4` | mirror | 2 input fingers of 4 um, ratio 4 (O O I O O) |
 | `mirror_nlvt_w4_f8_r8` | mirror | 8 input fingers of 4 um, ratio 8, 4 dummies at each end |
 | `mirror_plvt_w1_f2_r2` | mirror | 2 pfet_01v8_lvt input fingers of 1 um, ratio 2 (O I O) |
 | `mirror_plvt_w5_f4_r1` | mirror | 4 pfet_01v8_lvt input fingers of 5 um, ratio 1 (I O O I) |
 | `mirror_plvt_w5_f6_r2_l0p35` | mirror | 6 pfet_01v8_lvt input fingers of 5 um at L = 0.35 um, ratio 2, with an input group at the centre (O I O O I O O I O) |
 
-The mirror cases use L = 0.5 um unless their name says otherwise, and the pair cases L = 0.35 um.
+The mirror cases use L = 0.5 um unless their name says otherwise (`_l4` is L = 4 um), and the pair cases L = 0.35 um.
 
 Three planted faults test the checks, each a patch under `tests/faults/` that `signoff` applies to a copy of the project.
 `ring_deleted` deletes the ring pieces of `dev_nlvt_w2_f8` after it is built, and `make ringcheck` must then fail naming that tile.
@@ -298,6 +302,7 @@ Three planted faults test the checks, each a patch under `tests/faults/` that `s
 
 The tiles are extracted with wire resistance as well as capacitance (`parasitics = "rc"`), because gate and source resistance matter to the RF users of the device.
 In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz (tt), 6.43 GHz (ss_hot) and 8.27 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
+The same run read `pair_offset` from -2.74 to 2.59 mV (mean plus and minus 3 sigma of 30 samples, against 5 mV) and `mirror_error_mc` from -1.04 to 0.90 % (against 3 %), and ended `SIGNOFF PASS tiles`.
 
 ## Tests
 
