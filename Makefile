@@ -16,8 +16,9 @@ export HOYA_CASES := $(sort $(wildcard tests/cases/*.tcl))
 CASE_CELLS := $(basename $(notdir $(HOYA_CASES)))
 SOURCES := $(wildcard hoya/*.tcl) $(wildcard leaf/*.mag)
 
-# layouts that the ring check reads; a fault narrows this to one cell
-RING_CELLS ?= $(CASE_CELLS)
+# layouts that the ring check reads: every case but the MIM arrays and
+# resistor strings, which hold no transistor; a fault narrows this to one cell
+RING_CELLS ?= $(filter-out mim_% res_%,$(CASE_CELLS))
 
 # configurations that make signs off, and benches gated on the schematic
 CONFIGS := tiles
@@ -35,7 +36,7 @@ build/tiles/.built: $(HOYA_CASES) $(SOURCES) $(MAGICRC)
 	touch $@
 
 ringcheck: tiles
-	tclsh bin/ringcheck -path leaf $(patsubst %,build/tiles/%.mag,$(RING_CELLS))
+	tclsh bin/ringcheck -path leaf -ground VSS -ground VN $(patsubst %,build/tiles/%.mag,$(RING_CELLS))
 
 signoff: tiles
 	@for config in $(CONFIGS); do \
@@ -46,7 +47,7 @@ signoff: tiles
 leaves:
 	$(call magic_run,leaf/draw.tcl)
 
-suites:
+suites: tiles
 	$(call magic_run,tests/all.tcl)
 
 schematic: tiles

@@ -546,7 +546,9 @@ proc hoya::ringcheck::reached {ring found} {
 }
 
 # Ring material that is not joined through tap, li and metal to a label of
-# the ground net alone. Returns {x y why} for each such piece of ring.
+# the ground net alone. The ground may have several names (VSS, and VN for
+# a filler whose lower plate is the substrate); a ring net must carry one of
+# them and no other label. Returns {x y why} for each such piece of ring.
 proc hoya::ringcheck::ungrounded {paint labels ground} {
     variable planes
     variable ring_layers
@@ -623,11 +625,13 @@ proc hoya::ringcheck::ungrounded {paint labels ground} {
         lappend done $net
         set netnames [expr {[dict exists $names $net] ? [dict get $names $net] : {}}]
         lassign [lindex $rects $i] x0 y0
-        if {$ground ni $netnames} {
-            lappend problems [list $x0 $y0 "is not on the ground net $ground"]
+        set grounds [lmap name $ground {expr {$name in $netnames ? $name : [continue]}}]
+        if {![llength $grounds]} {
+            lappend problems [list $x0 $y0 "is not on the ground net [join $ground { or }]"]
         } elseif {[llength $netnames] > 1} {
-            set others [lsearch -all -inline -not -exact $netnames $ground]
-            lappend problems [list $x0 $y0 "joins $ground to [join [lsort $others] {, }]"]
+            set first [lindex $grounds 0]
+            set others [lsearch -all -inline -not -exact $netnames $first]
+            lappend problems [list $x0 $y0 "joins $first to [join [lsort $others] {, }]"]
         }
     }
     return $problems

@@ -89,6 +89,15 @@ test ringcheck-14 {a ground net of another name} -body {
         [hoya::ringcheck::check [list [file join $cases joined.mag]] -ground D -say list]
 } -result {{{ring check: closed: ring material at (0.000, 0.000) um is not on the ground net GND}} {{ring check: joined: ring material at (0.000, 0.000) um joins D to VSS}}}
 
+test ringcheck-19 {a ground of two names: either passes alone, both on one ring fail in either order} -body {
+    list [ring ground_vn] \
+        [hoya::ringcheck::check [list [file join $cases ground_vn.mag]] -ground {VSS VN} -say list] \
+        [hoya::ringcheck::check [list [file join $cases closed.mag]] -ground {VSS VN} -say list] \
+        [hoya::ringcheck::check [list [file join $cases two_grounds.mag]] -ground {VSS VN} -say list] \
+        [hoya::ringcheck::check [list [file join $cases two_grounds.mag]] -ground {VN VSS} -say list] \
+        [hoya::ringcheck::check [list [file join $cases floating.mag]] -ground {VSS VN} -say list]
+} -result {{{ring check: ground_vn: ring material at (0.000, 0.000) um is not on the ground net VSS}} {} {} {{ring check: two_grounds: ring material at (0.000, 0.000) um joins VSS to VN}} {{ring check: two_grounds: ring material at (0.000, 0.000) um joins VN to VSS}} {{ring check: floating: ring material at (0.000, 0.000) um is not on the ground net VSS or VN}}}
+
 test ringcheck-15 {union area of overlapping and abutting rectangles, by hand} -body {
     # two 10 by 10 squares overlapping by 5 by 5, and a 10 by 2 bar abutting one
     list [hoya::ringcheck::area {{0 0 10 10} {5 5 15 15} {15 0 25 2}}] \

@@ -190,7 +190,8 @@ bin/ringcheck -path leaf build/tiles/dev_nlvt_w2_f8.mag
 The check reads a saved layout and its subcells (beside the layout, then in each `-path` folder), flattens them in 5 nm steps, and takes the p+ tap and its contacts as ring material.
 It then floods the plane from outside the cell on a grid made of the edges of the ring material and the transistors, and a transistor that the flood reaches has no closed ring.
 The flood passes diagonally between two ring pieces that meet only at a corner.
-Each piece of ring material must also be joined through tap, li and metal to a label of the ground net (`VSS`, or the net given with `-ground`), and to no label of another net.
+Each piece of ring material must also be joined through tap, li and metal to a label of the ground net (`VSS`, or the nets given with `-ground`, which may be repeated), and to no label of another net.
+A ring that carries two of the ground names fails as well.
 A label of a subcell counts, so the ring of an inner tile may be tied to that tile's own VSS port.
 
 The top cell is checked, and so is every subcell below it that has cells of its own and holds a transistor, each flattened alone from its own border.
@@ -210,7 +211,7 @@ A failure names the cell and where it lies, in um of that cell:
 
 Connections through diffusion or poly are not followed, so a ring tied to ground only through a transistor's source diffusion fails.
 An arrayed use is not read and fails, because the tiles place each copy on its own.
-`make ringcheck` runs the check on every case, and `make` and `make test` run it before `signoff`.
+`make ringcheck` runs the check on every case but the MIM arrays and resistor strings (`mim_*` and `res_*`), which hold no transistor, with `VSS` and `VN` (the lower plate of a bypass filler) as ground names, and `make` and `make test` run it before `signoff`.
 
 ### Leaf cells
 
