@@ -24,7 +24,7 @@ RING_CELLS ?= $(filter-out mim_% res_%,$(CASE_CELLS))
 CONFIGS := tiles
 SCHEMATIC_BENCHES := tiles:rf tiles:pair tiles:mirror
 
-.PHONY: all tiles ringcheck signoff leaves suites schematic test clean
+.PHONY: all tiles ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
 
 all: ringcheck signoff
 
@@ -44,6 +44,15 @@ signoff: tiles
 		signoff run signoff/$$config.toml || exit 1; \
 	done
 
+datasheet: signoff
+	tclsh doc/tiles.tcl build/signoff/tiles doc/tiles.md
+
+# the committed datasheet must be the one that this run makes
+datasheet-check: signoff
+	tclsh doc/tiles.tcl build/signoff/tiles build/doc/tiles.md
+	@cmp -s build/doc/tiles.md doc/tiles.md || { diff doc/tiles.md build/doc/tiles.md | head -n 20; \
+		echo "make: doc/tiles.md is not the datasheet of this run; run make datasheet and commit it"; exit 1; }
+
 leaves:
 	$(call magic_run,leaf/draw.tcl)
 
@@ -57,7 +66,7 @@ schematic: tiles
 		signoff sim signoff/$$config.toml $$bench --schematic --samples 0 || exit 1; \
 	done
 
-test: suites ringcheck signoff schematic
+test: suites ringcheck signoff schematic datasheet-check
 
 clean:
 	rm -rf build

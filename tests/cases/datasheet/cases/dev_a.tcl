@@ -1,0 +1,3 @@
+# Small device
+package require hoya
+hoya::device dev_a -type nlvt -width 1 -fingers 2
