@@ -33,7 +33,7 @@ proc read_text {path} {
 # A layout without its timestamp and DRC check area, which change on every save.
 proc drawing {text} {
     regsub -line {^timestamp .*$} $text {} text
-    regsub {<< checkpaint >>\nrect [-0-9 ]+\n} $text {} text
+    regsub {<< checkpaint >>\n(?:rect [-0-9 ]+\n)+} $text {} text
     return $text
 }
 
@@ -216,6 +216,36 @@ proc ptap_corner {} {
     finish ptap_corner 0 0 0.41 0.41
 }
 
+# One res_xhigh_po unit standing upright: a uhrpoly body of W by L um with
+# an xpc terminal of W by 2.16 um at each end, which holds two 0.19 by 2 um
+# licon slots with the 0.08 um li margin (licon.1c, li.5). Each terminal has
+# li, mcon and a met1 pad of its own size. The body is centred in a pitch of
+# W + 0.39 um, which leaves 0.39 um between the poly of neighbouring units
+# where poly.2 asks 0.21 um.
+proc xres_unit {width length} {
+    set name xres_unit_[string map {. p} $width]_l[string map {. p} $length]
+    set pitch [expr {$width + 0.39}]
+    set terminal 2.16
+    set x0 [expr {($pitch - $width) / 2.0}]
+    set x1 [expr {$x0 + $width}]
+    set body0 $terminal
+    set body1 [expr {$terminal + $length}]
+    set height [expr {$body1 + $terminal}]
+    begin $name
+
+    rect xpc $x0 0 $x1 $body0
+    rect uhrpoly $x0 $body0 $x1 $body1
+    rect xpc $x0 $body1 $x1 $height
+
+    # terminals up to met1
+    foreach {y0 y1} [list 0 $body0 $body1 $height] {
+        rect li $x0 $y0 $x1 $y1
+        rect mcon [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
+        rect m1 $x0 $y0 $x1 $y1
+    }
+    finish $name 0 0 $pitch $height
+}
+
 proc draw_all {} {
     drc off
     snap internal
@@ -234,6 +264,7 @@ proc draw_all {} {
     }
     ptap_side
     ptap_corner
+    xres_unit 1.41 4
 }
 
 # the leaf test sources this file with draw_only set, and calls draw_all itself

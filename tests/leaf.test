@@ -11,12 +11,12 @@ set leaves {nlvt_finger_1 nlvt_finger_2 nlvt_finger_4 plvt_finger_1 plvt_finger_
     nnvt_finger_1 nnvt_finger_4
     nlvt_group_1_l0p35 nlvt_group_4_l0p35 nlvt_group_1_l0p5 nlvt_group_4_l0p5 nlvt_group_4_l4
     plvt_group_1_l0p35 plvt_group_5_l0p35 plvt_group_1_l0p5 plvt_group_5_l0p5 plvt_group_5_l4
-    ptap_side ptap_corner}
+    ptap_side ptap_corner xres_unit_1p41_l4}
 
 # A layout without its timestamp and DRC check area, which change on every save.
 proc body {path} {
     regsub -line {^timestamp .*$} [testlib::read $path] {} text
-    regsub {<< checkpaint >>\nrect [-0-9 ]+\n} $text {} text
+    regsub {<< checkpaint >>\n(?:rect [-0-9 ]+\n)+} $text {} text
     return $text
 }
 
