@@ -25,6 +25,12 @@ proc hoya::netlist::mos {instance drain gate source body type length width} {
     return "X$instance $drain $gate $source $body [model $type] L=[number $length] W=[number $width]"
 }
 
+# One resistor line of a kit subcircuit that takes its width from its
+# name, so only the length in um.
+proc hoya::netlist::resistor {instance first second substrate model length} {
+    return "X$instance $first $second $substrate $model L=[number $length]"
+}
+
 # A whole subcircuit; the header says which procedure wrote it.
 proc hoya::netlist::subckt {name ports lines writer} {
     set text "* $name, written by $writer from its parameters\n"

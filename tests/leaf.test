@@ -125,6 +125,38 @@ test leaf-4 {each group leaf is symmetric in height but for its gate head, conta
     set wrong
 } -result {}
 
+test leaf-5 {the resistor unit has the pitch, height, body and terminals that hoya::resistor expects} -body {
+    set unit $hoya::resistor::unit
+    dict with unit {}
+    set x0 [expr {($pitch - $width) / 2.0}]
+    set x1 [expr {$x0 + $width}]
+    set body1 [expr {$terminal + $length}]
+    set height [expr {$body1 + $terminal}]
+    set wanted [list [list xpolycontact $x0 0 $x1 $terminal] [list xpolyres $x0 $terminal $x1 $body1] \
+        [list xpolycontact $x0 $body1 $x1 $height]]
+    set found {}
+    foreach rect [rects $leaf] {
+        if {[lindex $rect 0] in {xpolyres xpolycontact}} {
+            lappend found $rect
+        }
+    }
+    set wrong {}
+    foreach rect [concat [list [list box {*}[hoya::draw::abutment $leaf]]] [lsort -real -index 2 $found]] \
+            expected [concat [list [list box 0 0 $pitch $height]] [lsort -real -index 2 $wanted]] {
+        if {[lindex $rect 0] ne [lindex $expected 0]} {
+            lappend wrong "$rect, not $expected"
+            continue
+        }
+        foreach one [lrange $rect 1 end] other [lrange $expected 1 end] {
+            if {$one eq "" || $other eq "" || abs($one - $other) > 1e-6} {
+                lappend wrong "$rect, not $expected"
+                break
+            }
+        }
+    }
+    list $leaf $width $length $pitch $wrong
+} -result {xres_unit_1p41_l4 1.41 4 1.8 {}}
+
 # A lone finger has no tap within 15 um, which the ring of every tile gives
 # it, so the latch-up rule LU.2 is left to the sign-off DRC of the tiles.
 proc violations {leaf} {

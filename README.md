@@ -4,7 +4,7 @@ hoya-tiles is a Tcl library that tiles hand-drawn Magic leaf cells into layout p
 Each primitive writes its layout and, from the same parameters, its schematic netlist, so that LVS compares two independent views.
 The library will carry two blocks built only from its primitives, a Q-enhanced 900 MHz bandpass amplifier and the capless LDO that supplies it, for sub-GHz receiver front ends.
 
-This release contains the multi-finger RF device in nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, the interdigitated pair and the common-centroid mirror in nfet_01v8_lvt and pfet_01v8_lvt, and the grounded p+ guard ring.
+This release contains the multi-finger RF device in nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, the interdigitated pair and the common-centroid mirror in nfet_01v8_lvt and pfet_01v8_lvt, the res_xhigh_po unit string, and the grounded p+ guard ring.
 The other primitives and both blocks are not built yet, and `signoff/pending` lists every part, row and bench that is still open.
 
 ## Setting up
@@ -45,6 +45,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 % package require hoya
 % hoya::device my_input -type nlvt -width 4 -fingers 16
 % hoya::pair my_pair -type nlvt -width 4 -fingers 32
+% hoya::resistor my_bias -units 8 -connect series
 ```
 
 Each call writes `NAME.mag`, `NAME.gds` and `NAME.spice` into `build/tiles/` (set `hoya::outdir` to change it).
@@ -171,6 +172,40 @@ Sources and dummies are wired as in the pair, and the netlist has one line per f
 The input groups take the ends of the order in a 1:1 mirror, so they get the lighter source columns beside the dummies that the pair section describes.
 The lighter columns lower the output current a little. In the `make test` run recorded in `reports/ci-budget.md`, the `mirror` bench read -0.17 % (tt), -0.14 % (ss_hot) and -0.21 % (ff_cold) on the extracted reference case at L = 4 um, where the schematic gives none.
 
+### res_xhigh_po unit string
+
+`hoya::resistor NAME ?options?` draws N res_xhigh_po units side by side on a 1.8 um pitch and joins them in series or in parallel, with dummy units at both ends.
+It has no transistor, so it has no guard ring and no ground port.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-units` | `1` | 1 to 32 |
+| `-connect` | `series` | `series` or `parallel` |
+| `-dummies` | `1` | dummy units at each end, 0 to 2 |
+
+| Port | Layer | Description |
+|---|---|---|
+| A | met2 | bus below the units |
+| B | met2 | bus above the units, which also ties every dummy |
+
+The layout and the netlist give the ports in this order (A B).
+Every unit has a body of 1.41 by 4 um and is modelled as sky130_fd_pr__res_xhigh_po_1p41 with L = 4.16 um, about 6.19 kOhm at tt and 25 C.
+A string of N units in series is N times that, and N units in parallel are a Nth of it, so one tile spans about 194 Ohm to 198 kOhm.
+The model's sheet resistance moves with temperature (about -0.25 % per degree), and its corners move it further.
+
+A series string runs up the first unit from A and turns at alternate ends, where met1 straps join the terminals of neighbouring units.
+In parallel, every bottom terminal joins A and every top terminal joins B.
+A terminal on A or B steps up through via1 to a met2 column that runs to its bus.
+When a series string has an even number of units, its last end lies at the bottom, and the met2 column of that end runs up over the last unit to B.
+
+Both terminals of every dummy are tied to B by a met2 column over the dummy, since the tile has only A and B, so no dummy floats.
+LVS drops the dummies as shorted devices.
+
+The netlist has one line per unit in the order of the row, `XR1 A n1 VSUBS sky130_fd_pr__res_xhigh_po_1p41 L=4.16` for the first unit of a series string and `XRD1 B B VSUBS ...` for a dummy.
+The third terminal is the substrate under the units, which the kit's model needs for its capacitance and its substrate voltage coefficient.
+In the schematic it is a net of the tile's own (VSUBS), while the extracted netlist ties the substrate to ground.
+Keep diffusion and other poly 0.48 um from the units (poly.9) when you place the tile, and note that the outer units lie 0.195 um inside the ends of the buses.
+
 ### Guard ring
 
 `hoya::ring NAME -cell INNER ?-spacing UM? ?-strips N?` encloses a tile that is already built in `build/tiles/` in a closed p+ tap ring tied to VSS.
@@ -228,6 +263,7 @@ Each leaf has its origin at the lower left of its abutment box, which its `FIXED
 | `plvt_group_1_l0p35`, `plvt_group_5_l0p35`, `plvt_group_1_l0p5`, `plvt_group_5_l0p5` | the same for pfet_01v8_lvt at W = 1 or 5 um, with an n-tap strip at both ends, all in an n-well |
 | `ptap_side` | 0.72 um of p+ tap strip, 0.41 um wide, with licon, li, mcon and met1 |
 | `ptap_corner` | a 0.41 um square of the same |
+| `xres_unit_1p41_l4` | one res_xhigh_po unit, a uhrpoly body of W = 1.41 um and L = 4 um with an xpc terminal at each end, and li, mcon and a met1 pad over each terminal |
 
 Neighbouring fingers share a source or drain column by overlapping its identical geometry, so the finger pitch is the width of the leaf.
 A finger leaf is W + 1.06 um high, with the channel 0.53 um above its lower edge, except the `plvt` finger.
@@ -248,6 +284,14 @@ So the diffusion is centred, and a copy turned upside down keeps its columns on 
 The head spans the two gates only, which leaves the finger pitch less the gate length (0.31 or 0.3 um) between the heads of neighbouring groups.
 The `plvt` group has its n-tap strips (0.29 um high) 0.18 um from its lower and upper edges, across the whole width, so abutted groups form two strips.
 Neighbouring groups share a source column by overlapping its identical geometry, as the finger leaves do.
+
+The resistor unit is 1.8 um wide and 8.32 um high.
+Its body is centred across the width and runs from 2.16 to 6.16 um up, between two terminals of 1.41 by 2.16 um.
+Each terminal holds two licon slots of 0.19 by 2 um with the 0.08 um li margin around them (licon.1c, li.5), which Magic generates from the `xpc` layer.
+The pitch leaves 0.39 um between the poly of neighbouring units, where poly.2 asks 0.21 um.
+Magic extracts the unit as sky130_fd_pr__res_xhigh_po_1p41 with l = 4.16 um, the body and the 0.08 um from each of its ends to the slots.
+The kit has models for widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um only.
+The width of 1.41 um keeps the body mismatch of one unit near 2 % (the model's 4.64 % over the square root of W L in square um), and the 4 um body gives a unit of a few kOhm for bias resistors and the tuner's loads.
 
 `make leaves` leaves the file of an unchanged leaf as it was, because Magic would otherwise stamp a new time into every save.
 
@@ -293,6 +337,9 @@ It prints nothing when DIN settles outside the supply.
 | `mirror_plvt_w1_f2_r2` | mirror | 2 pfet_01v8_lvt input fingers of 1 um, ratio 2 (O I O) |
 | `mirror_plvt_w5_f4_r1` | mirror | 4 pfet_01v8_lvt input fingers of 5 um, ratio 1 (I O O I) |
 | `mirror_plvt_w5_f6_r2_l0p35` | mirror | 6 pfet_01v8_lvt input fingers of 5 um at L = 0.35 um, ratio 2, with an input group at the centre (O I O O I O O I O) |
+| `res_s4` | resistor | 4 units in series, one dummy at each end (24.8 kOhm), whose last end lies at the bottom |
+| `res_s15_d2` | resistor | 15 units in series, two dummies at each end (92.9 kOhm), whose last end lies at the top |
+| `res_p4` | resistor | 4 units in parallel, one dummy at each end (1.55 kOhm) |
 
 The mirror cases use L = 0.5 um unless their name says otherwise (`_l4` is L = 4 um), and the pair cases L = 0.35 um.
 
@@ -305,6 +352,11 @@ The tiles are extracted with wire resistance as well as capacitance (`parasitics
 In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz (tt), 6.43 GHz (ss_hot) and 8.27 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
 The same run read `pair_offset` from -2.74 to 2.59 mV (mean plus and minus 3 sigma of 30 samples, against 5 mV) and `mirror_error_mc` from -1.04 to 0.90 % (against 3 %), and ended `SIGNOFF PASS tiles`.
 
+The resistor cases are extracted with wire resistance too, since Magic's resistance extraction runs through on them.
+LVS does not compare resistor bodies, and it merges units in series and in parallel into one resistor between A and B, so it cannot tell a series string from a parallel one or a wrong unit count.
+`rescheck.test` covers this by measuring each extracted case.
+In the run that added the cases, it read 24.84 kOhm for `res_s4`, 93.08 kOhm for `res_s15_d2` and 1.552 kOhm for `res_p4`, within 0.25 % of the hand figures.
+
 ## Tests
 
 `make suites` runs the tcltest suites in `tests/` inside one Magic process:
@@ -312,11 +364,13 @@ The same run read `pair_offset` from -2.74 to 2.59 mV (mean plus and minus 3 sig
 | Suite | Covers |
 |---|---|
 | `device.test` | every parameter check of `hoya::device` and `hoya::ring` just past its limits, for each device type where the limits differ, missing and garbled values, that a refused or failed call leaves no file, and the ports and netlists of each type |
-| `netlist.test` | the netlist writer with each model, and the reader of subcircuit ports |
-| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, each finger and group leaf has the pitch and height that its primitive places it at, each group leaf is symmetric in height but for its gate head, which is contacted at the bottom only, and each leaf is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
+| `netlist.test` | the netlist writer with each model and the resistor line, and the reader of subcircuit ports |
+| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, each finger and group leaf has the pitch and height that its primitive places it at, each group leaf is symmetric in height but for its gate head, which is contacted at the bottom only, the resistor unit has the body, terminals, pitch and height that `hoya::resistor` places it at, and each leaf is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
 | `ringcheck.test` | the ring check on the layouts in `tests/cases/ringcheck/`, whose answers are known by construction (a closed ring, a gap of one grid step, pieces that meet only at a corner, a device abutting the ring from outside, a ring not tied to ground and one tied to another port too, two devices of which one is outside in both orders of the file, a bare tile inside a ringed block, missing and garbled files), and on a device tile built in the test, before and after its ring pieces are deleted in Magic. It also compares the check's flattening plane by plane with Magic's own `flatten` |
 | `match.test` | every parameter check of `hoya::pair` and `hoya::mirror` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the ABBA order and the orientation of each group of the pair, the common-centroid order of every accepted fingers and ratio and of every mirror case (a palindrome with the right group counts and both centroids on the centre), and the ports and netlists of each type |
 | `matchbench.test` | the `pair` bench on an ideal pair with a planted offset of either sign (read within 1 uV), an offset just inside and just past the 25 mV span on either side, and a dead side; the `mirror` bench on ideal 1:1 and 1:4 mirrors with planted errors of either sign, an output resistance that shows where DOUT is held, a wrong ratio and an input outside the supply; and both benches against their reference case files |
+| `resistor.test` | every parameter check of `hoya::resistor` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the port order, the series and parallel netlists, the resistance in units between A and B of the netlist of every accepted size, and the same from Magic's extraction of seven tiles built in the test, which cover every kind of end (one to six units, both connections, no dummy to two) |
+| `rescheck.test` | each resistor case, extracted by `signoff extract` and measured between A and B in one ngspice DC run, against a hand figure from the drawn size and the kit's sheet and head resistance, failing past 10 %, and the judging procedure alone on values just inside and just past 10 % on both sides, garbled values, missing and garbled netlists and garbled ngspice output |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
 ## Design review
