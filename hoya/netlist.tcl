@@ -6,6 +6,7 @@ namespace eval hoya::netlist {
         plvt sky130_fd_pr__pfet_01v8_lvt
         nnvt sky130_fd_pr__nfet_03v3_nvt
     }
+    variable mim sky130_fd_pr__cap_mim_m3_1
 }
 
 proc hoya::netlist::model {type} {
@@ -23,6 +24,12 @@ proc hoya::netlist::number {value} {
 # One transistor line. Sizes are in um, as the kit's models take them.
 proc hoya::netlist::mos {instance drain gate source body type length width} {
     return "X$instance $drain $gate $source $body [model $type] L=[number $length] W=[number $width]"
+}
+
+# One MIM capacitor line, top plate first as LVS expects. Sizes in um.
+proc hoya::netlist::mim {instance top bottom width length} {
+    variable mim
+    return "X$instance $top $bottom $mim W=[number $width] L=[number $length]"
 }
 
 # A whole subcircuit; the header says which procedure wrote it.

@@ -57,9 +57,10 @@ proc hoya::ring::around {x0 y0 x1 y1 strips} {
     return [list $outer $labelbox]
 }
 
-proc hoya::ring::label {labelbox} {
+# Label the ring as the ground port, VSS unless a tile names its own ground.
+proc hoya::ring::label {labelbox {name VSS}} {
     hoya::draw::rect m1 {*}$labelbox
-    hoya::draw::port VSS m1 {*}$labelbox
+    hoya::draw::port $name m1 {*}$labelbox
 }
 
 # hoya::ring NAME -cell INNER ?-spacing UM? ?-strips N?

@@ -216,6 +216,102 @@ proc ptap_corner {} {
     finish ptap_corner 0 0 0.41 0.41
 }
 
+# Both capacitor leaves are 10 um square with a 9 um square of MIM in the
+# middle. The 1 um between the MIM of neighbouring units keeps their 0.84 um
+# spacing (capm.2a) and leaves room for the vias that must stay clear of it.
+set cap_pitch 10
+set cap_margin 0.5
+
+# The MIM of a capacitor leaf: metal3 over the whole pitch, so abutted units
+# share one bottom plate, and the top plate's contact 0.08 um inside the MIM
+# (Magic cuts the via3 squares another 0.06 um in, capm.4).
+proc mim_plates {} {
+    set pitch $::cap_pitch
+    set edge0 $::cap_margin
+    set edge1 [expr {$pitch - $::cap_margin}]
+    rect m3 0 0 $pitch $pitch
+    rect mimcap $edge0 $edge0 $edge1 $edge1
+    rect mimcc [expr {$edge0 + 0.08}] [expr {$edge0 + 0.08}] [expr {$edge1 - 0.08}] [expr {$edge1 - 0.08}]
+}
+
+# One cap_mim_m3_1 unit. Its metal4 covers the MIM only, so the tile decides
+# which units join on metal4 and which are tied off as dummies.
+proc mim_unit {} {
+    set pitch $::cap_pitch
+    set edge0 $::cap_margin
+    set edge1 [expr {$pitch - $::cap_margin}]
+    begin mim_unit
+    mim_plates
+    rect m4 $edge0 $edge0 $edge1 $edge1
+    finish mim_unit 0 0 $pitch $pitch
+}
+
+# Filler gates: four nfet_01v8_lvt fingers of L = 2 um between five
+# source and drain columns on a 2.5 um pitch, W = 8.5 um
+set filler_fingers {0.25 2.75 5.25 7.75}
+set filler_length 2
+set filler_channel {0.85 9.35}
+
+# One bypass unit: the MOS capacitor under a MIM unit. The gates (VP) are
+# joined by a poly head along the top and reach the MIM's bottom plate
+# through a via1 and via2 strip above the MIM's edge. The source and drain
+# columns and the p+ tap strip along the bottom (VN) join on metal1 and on a
+# metal2 sheet, and the MIM's top plate (VN) covers the whole pitch on
+# metal4. Abutted units share their outer columns, tap strip, metal2 sheet,
+# bottom plate and top plate; the tile joins the VN layers at its ends.
+proc filler_unit {} {
+    set pitch $::cap_pitch
+    set length $::filler_length
+    lassign $::filler_channel diff0 diff1
+    begin filler_unit
+
+    # tap strip, contacted every 0.5 um
+    rect psd 0 0.18 $pitch 0.47
+    rect li 0 0.18 $pitch 0.47
+    rect m1 0 0.18 $pitch 0.47
+    for {set x 0.25} {$x < $pitch} {set x [expr {$x + 0.5}]} {
+        rect psc [expr {$x - 0.085}] 0.24 [expr {$x + 0.085}] 0.41
+        rect mcon [expr {$x - 0.085}] 0.24 [expr {$x + 0.085}] 0.41
+    }
+
+    # diffusion, gates and the poly head
+    rect ndiff -0.145 $diff0 [expr {$pitch + 0.145}] $diff1
+    foreach gate0 $::filler_fingers {
+        set gate1 [expr {$gate0 + $length}]
+        rect nfetlvt $gate0 $diff0 $gate1 $diff1
+        rect poly $gate0 [expr {$diff0 - 0.13}] $gate1 $diff0
+        rect poly $gate0 $diff1 $gate1 [expr {$diff1 + 0.2}]
+        rect pc [expr {$gate0 + 0.08}] [expr {$diff1 + 0.28}] [expr {$gate1 - 0.08}] [expr {$diff1 + 0.45}]
+    }
+    set head0 [lindex $::filler_fingers 0]
+    set head1 [expr {[lindex $::filler_fingers end] + $length}]
+    rect poly $head0 [expr {$diff1 + 0.2}] $head1 [expr {$diff1 + 0.53}]
+    rect li $head0 [expr {$diff1 + 0.28}] $head1 [expr {$diff1 + 0.45}]
+    rect mcon 0.4 [expr {$diff1 + 0.28}] [expr {$pitch - 0.4}] [expr {$diff1 + 0.45}]
+
+    # gate strip up to the bottom plate, 0.11 um above the MIM (capm.8)
+    rect m1 0.34 [expr {$diff1 + 0.25}] [expr {$pitch - 0.34}] [expr {$diff1 + 0.53}]
+    rect via1 0.4 [expr {$diff1 + 0.27}] [expr {$pitch - 0.4}] [expr {$diff1 + 0.53}]
+    rect m2 0.355 [expr {$diff1 + 0.26}] [expr {$pitch - 0.355}] [expr {$diff1 + 0.54}]
+    rect via2 0.4 [expr {$diff1 + 0.26}] [expr {$pitch - 0.4}] [expr {$diff1 + 0.54}]
+
+    # source and drain columns, down to the tap strip on metal1
+    for {set x 0} {$x <= $pitch} {set x [expr {$x + 2.5}]} {
+        rect ndc [expr {$x - 0.085}] [expr {$diff0 + 0.06}] [expr {$x + 0.085}] [expr {$diff1 - 0.06}]
+        rect li [expr {$x - 0.085}] [expr {$diff0 - 0.02}] [expr {$x + 0.085}] [expr {$diff1 + 0.02}]
+        rect mcon [expr {$x - 0.085}] [expr {$diff0 + 0.12}] [expr {$x + 0.085}] [expr {$diff1 - 0.12}]
+        rect m1 [expr {$x - 0.13}] 0.18 [expr {$x + 0.13}] [expr {$diff1 - 0.06}]
+        rect via1 [expr {$x - 0.13}] [expr {$diff0 + 0.09}] [expr {$x + 0.13}] [expr {$diff1 - 0.15}]
+    }
+
+    # metal2 sheet of VN, 0.31 um clear of the gate strips above and below
+    rect m2 -0.13 0.2 [expr {$pitch + 0.13}] [expr {$diff1 - 0.05}]
+
+    mim_plates
+    rect m4 0 0 $pitch $pitch
+    finish filler_unit 0 0 $pitch $pitch
+}
+
 proc draw_all {} {
     drc off
     snap internal
@@ -234,6 +330,8 @@ proc draw_all {} {
     }
     ptap_side
     ptap_corner
+    mim_unit
+    filler_unit
 }
 
 # the leaf test sources this file with draw_only set, and calls draw_all itself

@@ -11,7 +11,7 @@ set leaves {nlvt_finger_1 nlvt_finger_2 nlvt_finger_4 plvt_finger_1 plvt_finger_
     nnvt_finger_1 nnvt_finger_4
     nlvt_group_1_l0p35 nlvt_group_4_l0p35 nlvt_group_1_l0p5 nlvt_group_4_l0p5 nlvt_group_4_l4
     plvt_group_1_l0p35 plvt_group_5_l0p35 plvt_group_1_l0p5 plvt_group_5_l0p5 plvt_group_5_l4
-    ptap_side ptap_corner}
+    ptap_side ptap_corner mim_unit filler_unit}
 
 # A layout without its timestamp and DRC check area, which change on every save.
 proc body {path} {
@@ -53,16 +53,21 @@ test leaf-2 {each finger leaf has the pitch of its type and the height that hoya
     set wrong
 } -result {}
 
-# Rectangles of a leaf's layers in um, as {layer x0 y0 x1 y1}.
+# Rectangles of a leaf's layers in um, as {layer x0 y0 x1 y1}. Magic saves
+# a leaf in 10 nm units unless it needs the 5 nm grid.
 proc rects {leaf} {
     set found {}
     set layer {}
+    set unit 0.01
     foreach line [split [testlib::read [file join $testlib::root leaf $leaf.mag]] \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        }
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-            lappend found [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * 0.005}}]]
+            lappend found [list $layer {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $unit}}]]
         }
     }
     return $found
@@ -125,9 +130,44 @@ test leaf-4 {each group leaf is symmetric in height but for its gate head, conta
     set wrong
 } -result {}
 
+# Each capacitor leaf is one pitch square with its MIM centred, of the side
+# that hoya::mim writes into the netlists, and the filler leaf's gates are
+# the fingers that hoya::filler writes.
+test leaf-5 {each capacitor leaf has the pitch, MIM and gates that its primitive expects} -body {
+    set pitch $hoya::mim::pitch
+    set margin $hoya::mim::margin
+    set found {}
+    foreach leaf {mim_unit filler_unit} {
+        set mim {}
+        set gates {}
+        foreach rect [rects $leaf] {
+            lassign $rect layer x0 y0 x1 y1
+            if {$layer in {mimcap mimcapcontact}} {
+                lappend mim $x0 $y0 $x1 $y1
+            } elseif {$layer eq "nmoslvt"} {
+                lappend gates [format "%g x %g" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+            }
+        }
+        set xs [lmap {x0 y0 x1 y1} $mim {list $x0 $x1}]
+        set ys [lmap {x0 y0 x1 y1} $mim {list $y0 $y1}]
+        lappend found $leaf [lmap value [hoya::draw::abutment $leaf] {format %g $value}] \
+            [format %g [tcl::mathfunc::min {*}[concat {*}$xs]]] [format %g [tcl::mathfunc::max {*}[concat {*}$xs]]] \
+            [format %g [tcl::mathfunc::min {*}[concat {*}$ys]]] [format %g [tcl::mathfunc::max {*}[concat {*}$ys]]] $gates
+    }
+    set found
+} -result [list mim_unit {0 0 10 10} 0.5 9.5 0.5 9.5 {} filler_unit {0 0 10 10} 0.5 9.5 0.5 9.5 [lrepeat 4 "2 x 8.5"]]
+
+test leaf-6 {the netlists' sizes agree with the leaves} -body {
+    list $hoya::mim::side [expr {$hoya::mim::pitch - 2 * $hoya::mim::margin}] \
+        $hoya::filler::fingers $hoya::filler::length $hoya::filler::width
+} -result {9 9.0 4 2 8.5}
+
 # A lone finger has no tap within 15 um, which the ring of every tile gives
-# it, so the latch-up rule LU.2 is left to the sign-off DRC of the tiles.
-proc violations {leaf} {
+# it, so the latch-up rule LU.2 is left to the sign-off DRC of the tiles
+# for a leaf with a transistor. A leaf without one must meet it too.
+proc violations {leaf {latchup 0}} {
+    set text [testlib::read [file join $testlib::root leaf $leaf.mag]]
+    set transistor [regexp {<< (?:nmos|pmos|nnmos)\S* >>} $text]
     load [file join $testlib::root leaf $leaf] -silent
     drc style drc(full)
     select top cell
@@ -135,7 +175,7 @@ proc violations {leaf} {
     drc catchup
     set found {}
     foreach {why boxes} [drc listall why] {
-        if {![string match {*(LU.2)*} $why]} {
+        if {$latchup || !$transistor || ![string match {*(LU.2)*} $why]} {
             lappend found $why
         }
     }
@@ -144,9 +184,15 @@ proc violations {leaf} {
 }
 
 foreach leaf $leaves {
-    test leaf-drc-$leaf "$leaf has no violation of Magic's full rules but LU.2" -body {
+    test leaf-drc-$leaf "$leaf has no violation of Magic's full rules but LU.2 where it holds a transistor" -body {
         violations $leaf
     } -result {}
 }
+
+# A filler tile is too wide for its ring alone to keep every diffusion
+# within 15 um of a tap, so each unit carries its own tap strip.
+test leaf-drc-filler_unit-latchup {filler_unit meets LU.2 on its own} -body {
+    violations filler_unit 1
+} -result {}
 
 cleanupTests

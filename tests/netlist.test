@@ -14,6 +14,10 @@ test netlist-8 {the pfet and native models} -body {
     list [hoya::netlist::mos M0 D G S B plvt 0.35 5] [hoya::netlist::mos M1 D G S VSS nnvt 0.5 4]
 } -result {{XM0 D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5} {XM1 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4}}
 
+test netlist-10 {one MIM line, top plate first, in um} -body {
+    hoya::netlist::mim C4 TOP BOT 9 9.0
+} -result {XC4 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=9 L=9}
+
 test netlist-2 {an unknown type is refused} -body {
     hoya::netlist::mos M0 D G S VSS nokit 0.35 1
 } -returnCodes error -result {hoya::netlist: type must be one of nlvt, plvt, nnvt, got "nokit"}
