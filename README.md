@@ -4,7 +4,7 @@ hoya-tiles is a Tcl library that tiles hand-drawn Magic leaf cells into layout p
 Each primitive writes its layout and, from the same parameters, its schematic netlist, so that LVS compares two independent views.
 The library will carry two blocks built only from its primitives, a Q-enhanced 900 MHz bandpass amplifier and the capless LDO that supplies it, for sub-GHz receiver front ends.
 
-This release contains the multi-finger RF device in nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, the interdigitated pair and the common-centroid mirror in nfet_01v8_lvt and pfet_01v8_lvt, and the grounded p+ guard ring.
+This release contains the multi-finger RF device in nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, the interdigitated pair and the common-centroid mirror in nfet_01v8_lvt and pfet_01v8_lvt, the MIM unit array, the bypass-capacitor filler, and the grounded p+ guard ring.
 The other primitives and both blocks are not built yet, and `signoff/pending` lists every part, row and bench that is still open.
 
 ## Setting up
@@ -45,6 +45,7 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 % package require hoya
 % hoya::device my_input -type nlvt -width 4 -fingers 16
 % hoya::pair my_pair -type nlvt -width 4 -fingers 32
+% hoya::mim my_tank -rows 3 -columns 3
 ```
 
 Each call writes `NAME.mag`, `NAME.gds` and `NAME.spice` into `build/tiles/` (set `hoya::outdir` to change it).
@@ -171,6 +172,59 @@ Sources and dummies are wired as in the pair, and the netlist has one line per f
 The input groups take the ends of the order in a 1:1 mirror, so they get the lighter source columns beside the dummies that the pair section describes.
 The lighter columns lower the output current a little. In the `make test` run recorded in `reports/ci-budget.md`, the `mirror` bench read -0.17 % (tt), -0.14 % (ss_hot) and -0.21 % (ff_cold) on the extracted reference case at L = 4 um, where the schematic gives none.
 
+### MIM unit array
+
+`hoya::mim NAME ?options?` draws a rows by columns array of `mim_unit` leaves (cap_mim_m3_1), with a border of dummy units around it.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-rows` | `1` | 1 to 16 |
+| `-columns` | `1` | 1 to 16 |
+| `-dummies` | `1` | 0 to 2 units of dummy border on each side |
+
+| Port | Layer | Description |
+|---|---|---|
+| TOP | met4 | top plates of the active units, joined over the whole active block |
+| BOT | met3 | bottom plate, shared by every unit, labelled on the apron below the units |
+
+The layout and the netlist give the ports in this order, because LVS takes the top plate of a MIM first.
+The netlist has one line per active unit, `TOP BOT sky130_fd_pr__cap_mim_m3_1 W=9 L=9`, and no line for a dummy.
+Each unit gives 2 fF/um2 times 9.15 um squared, about 167 fF at the nominal corner, since the kit's model adds 0.15 um to each side of the drawn MIM.
+So a 3 by 3 array gives about 1.5 pF for the amplifier's tank, and a single unit or a row of two suits the Miller tuner.
+The tile has no VSS port and no ring, because it holds no transistor.
+
+The units abut on a 10 um pitch, so their metal3 forms one bottom plate, and the tile adds a 0.6 um apron of metal3 around them.
+The top plates of the active units are joined by one metal4 sheet, which ends 1 um from the top plates of the dummies.
+The top plates of the dummies are joined by a metal4 frame and tied to the apron by via3 strips along all four sides, so every dummy is shorted from BOT to BOT and LVS drops it.
+With a dummy border the frame encloses TOP on metal4, so you reach TOP from metal5 through via4 over the active units.
+With `-dummies 0` there is no frame and TOP can leave the tile on metal4.
+
+### Bypass-capacitor filler
+
+`hoya::filler NAME ?options?` tiles `filler_unit` leaves, each a MIM unit stacked over an nfet_01v8_lvt MOS capacitor, inside a grounded p+ ring.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-columns` | `1` | 1 to 32 |
+| `-rows` | `1` | 1 to 32 |
+
+| Port | Layer | Description |
+|---|---|---|
+| VP | met3 | gates and the MIM's bottom plate, labelled on a 0.4 um tab below the units |
+| VN | met1 | ring and substrate, with the sources, drains, taps and the MIM's top plate |
+
+The layout and the netlist give the ports in this order.
+Each unit has four gates of L = 2 um and W = 8.5 um on VP, with their sources, drains and body on VN, and one MIM with its bottom plate (metal3) on VP and its top plate (metal4) on VN.
+The body of the MOS capacitor is the substrate, which the ring taps, so VN is the filler's ground net and the ring carries the VN label.
+The netlist has four lines `VN VP VN VN sky130_fd_pr__nfet_01v8_lvt L=2 W=8.5` and one line `VN VP sky130_fd_pr__cap_mim_m3_1 W=9 L=9` for each unit.
+
+The MIM is stacked this way round because each unit's gates reach the bottom plate through a via2 strip beside the MIM, while the top plate needs a metal3 island 1.4 um from any MIM and is brought down only at the two ends of the rows.
+At each end, the top plate steps down through such an island to a metal2 spine that joins the metal2 sheets of the rows, and the spine steps down to a metal1 band that reaches out to the ring.
+The MOS capacitor needs VP above VN to invert its channel, so tie VP to the supply and VN to ground.
+Each gate gives 135 fF with VP 1.8 V above VN, 132 fF at 1.2 V and 126 fF at 0.8 V, but only 39 fF with VP at VN.
+At VP = 1.8 V a unit gives about 740 fF, of which about 540 fF is the MOS capacitor.
+The gate length keeps the channel's resistance low at 900 MHz, and the extracted `filler_c2_r2` shows 5.7 ohm of series resistance there against 60 ohm of reactance.
+
 ### Guard ring
 
 `hoya::ring NAME -cell INNER ?-spacing UM? ?-strips N?` encloses a tile that is already built in `build/tiles/` in a closed p+ tap ring tied to VSS.
@@ -228,6 +282,8 @@ Each leaf has its origin at the lower left of its abutment box, which its `FIXED
 | `plvt_group_1_l0p35`, `plvt_group_5_l0p35`, `plvt_group_1_l0p5`, `plvt_group_5_l0p5` | the same for pfet_01v8_lvt at W = 1 or 5 um, with an n-tap strip at both ends, all in an n-well |
 | `ptap_side` | 0.72 um of p+ tap strip, 0.41 um wide, with licon, li, mcon and met1 |
 | `ptap_corner` | a 0.41 um square of the same |
+| `mim_unit` | one cap_mim_m3_1 unit, a 9 um square MIM centred on a 10 um square of metal3, with its via3 contact and metal4 over the MIM |
+| `filler_unit` | the same MIM over four nfet_01v8_lvt gates of L = 2 um and W = 8.5 um, with a p+ tap strip, a metal2 sheet and metal4 over the whole pitch |
 
 Neighbouring fingers share a source or drain column by overlapping its identical geometry, so the finger pitch is the width of the leaf.
 A finger leaf is W + 1.06 um high, with the channel 0.53 um above its lower edge, except the `plvt` finger.
@@ -248,6 +304,17 @@ So the diffusion is centred, and a copy turned upside down keeps its columns on 
 The head spans the two gates only, which leaves the finger pitch less the gate length (0.31 or 0.3 um) between the heads of neighbouring groups.
 The `plvt` group has its n-tap strips (0.29 um high) 0.18 um from its lower and upper edges, across the whole width, so abutted groups form two strips.
 Neighbouring groups share a source column by overlapping its identical geometry, as the finger leaves do.
+
+Both capacitor leaves are 10 um square, with the MIM 0.5 um inside each edge.
+Neighbouring units thus keep 1 um between their MIMs (capm.2a asks 0.84 um), and their metal3 abuts into one bottom plate.
+The MIM's contact to metal4 lies 0.08 um inside it, and Magic cuts the via3 squares another 0.06 um in, which gives the 0.14 um that capm.4 asks.
+In `mim_unit` the metal4 covers the MIM only, so the tile decides which units join.
+
+In `filler_unit` the five source and drain columns lie on a 2.5 um pitch from the left edge to the right, so neighbouring units share their outer columns, and the diffusion runs from 0.85 to 9.35 um up.
+The gates are joined by a poly head along the top, which reaches the bottom plate through a via1 and via2 strip 0.11 um above the MIM (capm.8 asks 0.1 um).
+The columns run down on metal1 to a p+ tap strip (0.18 to 0.47 um up, across the whole pitch) and up through via1 to a metal2 sheet.
+The tap strip keeps every diffusion within 15 um of a tap (LU.2), which the ring alone cannot do in a wide filler.
+Metal4 covers the whole pitch, so the top plates of abutted units join.
 
 `make leaves` leaves the file of an unchanged leaf as it was, because Magic would otherwise stamp a new time into every save.
 
@@ -293,6 +360,13 @@ It prints nothing when DIN settles outside the supply.
 | `mirror_plvt_w1_f2_r2` | mirror | 2 pfet_01v8_lvt input fingers of 1 um, ratio 2 (O I O) |
 | `mirror_plvt_w5_f4_r1` | mirror | 4 pfet_01v8_lvt input fingers of 5 um, ratio 1 (I O O I) |
 | `mirror_plvt_w5_f6_r2_l0p35` | mirror | 6 pfet_01v8_lvt input fingers of 5 um at L = 0.35 um, ratio 2, with an input group at the centre (O I O O I O O I O) |
+| `mim_r1_c1_d0` | mim | one unit with no dummy border |
+| `mim_r3_c3` | mim | 3 by 3 units with one dummy unit around them, about 1.5 pF for the tank |
+| `mim_r4_c4_d2` | mim | 4 by 4 units with a dummy border two units wide |
+| `mim_r8_c8` | mim | 8 by 8 units with one dummy unit around them |
+| `filler_c2_r2` | filler | 2 by 2 units |
+| `filler_c4_r4` | filler | 4 by 4 units |
+| `filler_c8_r4` | filler | 8 columns by 4 rows of units |
 
 The mirror cases use L = 0.5 um unless their name says otherwise (`_l4` is L = 4 um), and the pair cases L = 0.35 um.
 
@@ -302,6 +376,7 @@ Three planted faults test the checks, each a patch under `tests/faults/` that `s
 `pair_spacing_cut` moves the first B group of `pair_nlvt_w1_f4` one 5 nm grid step towards its A neighbour after the tile is built, so the source columns that it shares no longer lie on its neighbours' columns, and `drc` must fail on that tile.
 
 The tiles are extracted with wire resistance as well as capacitance (`parasitics = "rc"`), because gate and source resistance matter to the RF users of the device.
+The MIM arrays are extracted with capacitance only (`parasitics = "c"` in their `[[cell]]` entries), because Magic's resistance extraction is slow or fails on a cell with no MOS.
 In the `make test` run recorded in `reports/ci-budget.md`, `rf_ft` read 7.17 GHz (tt), 6.43 GHz (ss_hot) and 8.27 GHz (ff_cold) on the extracted netlist, against a least value of 5 GHz.
 The same run read `pair_offset` from -2.74 to 2.59 mV (mean plus and minus 3 sigma of 30 samples, against 5 mV) and `mirror_error_mc` from -1.04 to 0.90 % (against 3 %), and ended `SIGNOFF PASS tiles`.
 
@@ -312,12 +387,28 @@ The same run read `pair_offset` from -2.74 to 2.59 mV (mean plus and minus 3 sig
 | Suite | Covers |
 |---|---|
 | `device.test` | every parameter check of `hoya::device` and `hoya::ring` just past its limits, for each device type where the limits differ, missing and garbled values, that a refused or failed call leaves no file, and the ports and netlists of each type |
-| `netlist.test` | the netlist writer with each model, and the reader of subcircuit ports |
-| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, each finger and group leaf has the pitch and height that its primitive places it at, each group leaf is symmetric in height but for its gate head, which is contacted at the bottom only, and each leaf is clean in Magic's full rules but the latch-up tap distance (LU.2), which a lone finger cannot meet and which the sign-off DRC checks on every tile |
+| `netlist.test` | the netlist writer with each model and the MIM, and the reader of subcircuit ports |
+| `leaf.test` | the committed leaves equal what `leaf/draw.tcl` draws, each finger and group leaf has the pitch and height that its primitive places it at, each group leaf is symmetric in height but for its gate head, which is contacted at the bottom only, each capacitor leaf has the pitch, MIM and gates that its primitive writes into the netlist, and each leaf is clean in Magic's full rules but the latch-up tap distance (LU.2) in a leaf with a transistor, which a lone finger cannot meet and which the sign-off DRC checks on every tile. `filler_unit` must meet LU.2 as well |
+| `capacitors.test` | every parameter check of `hoya::mim` and `hoya::filler` just past its limits on both sides, the defaults, missing and garbled values and names, that a refused call leaves no file, the ports, their layers and netlists of both, the dummy border and the extent of TOP, and the ring check of a filler with VN as its ground |
+| `capacitance.test` | the comparison of an extracted capacitance with a hand figure, on figures just inside and just past 10 % on both sides, missing, doubled and garbled ngspice output, missing, garbled and refused netlists, the measurement of an ideal 1 pF, and the cross-check of `mim_r3_c3` and `filler_c2_r2` that follows |
 | `ringcheck.test` | the ring check on the layouts in `tests/cases/ringcheck/`, whose answers are known by construction (a closed ring, a gap of one grid step, pieces that meet only at a corner, a device abutting the ring from outside, a ring not tied to ground and one tied to another port too, two devices of which one is outside in both orders of the file, a bare tile inside a ringed block, missing and garbled files), and on a device tile built in the test, before and after its ring pieces are deleted in Magic. It also compares the check's flattening plane by plane with Magic's own `flatten` |
 | `match.test` | every parameter check of `hoya::pair` and `hoya::mirror` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the ABBA order and the orientation of each group of the pair, the common-centroid order of every accepted fingers and ratio and of every mirror case (a palindrome with the right group counts and both centroids on the centre), and the ports and netlists of each type |
 | `matchbench.test` | the `pair` bench on an ideal pair with a planted offset of either sign (read within 1 uV), an offset just inside and just past the 25 mV span on either side, and a dead side; the `mirror` bench on ideal 1:1 and 1:4 mirrors with planted errors of either sign, an output resistance that shows where DOUT is held, a wrong ratio and an input outside the supply; and both benches against their reference case files |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
+
+The cross-check runs `signoff extract signoff/tiles.toml mim_r3_c3 filler_c2_r2` on the tiles that `make suites` builds first, and measures each extracted netlist with one ngspice AC point at 1 MHz, with the kit's models at tt.
+The first port is driven with 1 V of AC and the second is held at 0 V, so the current into the second port gives C = Im(I) / (2 pi f V) between the ports alone.
+The hand figure of a MIM unit is the kit's ca (W + dw) (L + dw), with ca and dw read from the kit's nominal capacitor parameters, which is 162 fF of area and 5.4 fF of perimeter capacitance for the drawn 9 um square.
+A filler unit adds the gate oxide capacitance per area of nfet_01v8_lvt (epsrox e0 / toxe of the model's bin, 8.32 fF/um2) times its 68 um2 of drawn gate, with VP held 1.8 V above VN.
+The extracted figure must lie within 10 % of the hand figure.
+
+| Case | Hand | Extracted | Difference |
+|---|---|---|---|
+| `mim_r3_c3` | 1507 fF | 1590 fF | +5.5 % |
+| `filler_c2_r2` | 2934 fF | 2956 fF | +0.8 % |
+
+The MIM array reads high by the wiring capacitance from the edges of its top plates to the metal3 around them.
+In the filler, the kit's model leaves each gate about 5 % under the oxide figure, and the wiring between the plates adds about as much back.
 
 ## Design review
 
