@@ -192,6 +192,7 @@ The netlist has one line per active unit, `TOP BOT sky130_fd_pr__cap_mim_m3_1 W=
 Each unit gives 2 fF/um2 times 9.15 um squared, about 167 fF at the nominal corner, since the kit's model adds 0.15 um to each side of the drawn MIM.
 So a 3 by 3 array gives about 1.5 pF for the amplifier's tank, and a single unit or a row of two suits the Miller tuner.
 The tile has no VSS port and no ring, because it holds no transistor.
+The bottom plate carries nearly all of the array's capacitance to the substrate (48 fF in the extracted `mim_r3_c3`, where TOP has none), so put TOP on the sensitive node and BOT on the grounded or driven one.
 
 The units abut on a 10 um pitch, so their metal3 forms one bottom plate, and the tile adds a 0.6 um apron of metal3 around them.
 The top plates of the active units are joined by one metal4 sheet, which ends 1 um from the top plates of the dummies.
