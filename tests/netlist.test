@@ -18,6 +18,10 @@ test netlist-10 {one resistor line, with the substrate third and the length only
     hoya::netlist::resistor R2 n2 n1 VSUBS sky130_fd_pr__res_xhigh_po_1p41 4.16
 } -result {XR2 n2 n1 VSUBS sky130_fd_pr__res_xhigh_po_1p41 L=4.16}
 
+test netlist-11 {one MIM line, top plate first, in um} -body {
+    hoya::netlist::mim C4 TOP BOT 9 9.0
+} -result {XC4 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=9 L=9}
+
 test netlist-2 {an unknown type is refused} -body {
     hoya::netlist::mos M0 D G S VSS nokit 0.35 1
 } -returnCodes error -result {hoya::netlist: type must be one of nlvt, plvt, nnvt, got "nokit"}
