@@ -62,6 +62,32 @@ namespace eval datasheet {
                 -strips 1 "1 to 4 tap strips in the ring"
             }
         }
+        mim {
+            title "MIM unit array"
+            text "a rows by columns array of 10 um cap_mim_m3_1 units with a border of dummy units tied to BOT, top plates joined on metal4."
+            options {
+                -rows 1 "1 to 16"
+                -columns 1 "1 to 16"
+                -dummies 1 "0 to 2 units of dummy border on each side"
+            }
+        }
+        filler {
+            title "Bypass-capacitor filler"
+            text "columns by rows of 10 um units, each a MIM unit over an nfet_01v8_lvt MOS capacitor (VP on the gates, VN on the channel and the substrate), inside a p+ ring on VN."
+            options {
+                -columns 1 "1 to 32"
+                -rows 1 "1 to 32"
+            }
+        }
+        resistor {
+            title "res_xhigh_po unit string"
+            text "N res_xhigh_po units of W 1.41 um and L 4 um side by side, joined in series or in parallel, with dummy units tied to B at both ends."
+            options {
+                -units 1 "1 to 32"
+                -connect series "series or parallel"
+                -dummies 1 "dummy units at each end, 0 to 2"
+            }
+        }
     }
 }
 
@@ -161,7 +187,11 @@ proc datasheet::spec_rows {run} {
     return $rows
 }
 
+# Four significant figures, but whole numbers from 1000 up.
 proc datasheet::number {value} {
+    if {abs($value) >= 1000} {
+        return [format %.0f $value]
+    }
     return [format %.4g $value]
 }
 

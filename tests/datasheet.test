@@ -48,8 +48,9 @@ test datasheet-1 {the fixture gives its spec row, each case with options, ports 
         [regexp {\| fT of the device case \| at least 5 \| 6.4284 \| GHz \| ss_hot \| met \|} $text] \
         [regexp {\| `dev_a` \| `-type nlvt -width 1 -fingers 2` \| D G S VSS \| 28.53 \| 2.991 \| pass \| pass \(2 devices and 4 ports match\) \| pass \|} $text] \
         [regexp {\| `pair_a` \| [^|]+ \| DA DB GA GB S VSS \| 436.8 \| 120.1 \|} $text] \
+        [regexp {\| `ring_a` \| [^|]+ \| D G S VSS \| 1235 \| 4 \|} $text] \
         [regexp {## Common-centroid mirror\n\n[^\n]+\n\n[^#]*No size of this primitive is signed off yet} $text]
-} -result {0 1 1 1 1 1}
+} -result {0 1 1 1 1 1 1}
 
 test datasheet-2 {a missing report fails and writes nothing} -body {
     generate [variant no_report {file delete run/report.json}]

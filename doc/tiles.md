@@ -100,3 +100,51 @@ Every size below is a case in `tests/cases/`, built from source and checked by t
 | `mirror_plvt_w5_f4_r1` | `-type plvt -width 5 -fingers 4 -ratio 1` | DIN DOUT S B VSS | 148.4 | 34.38 | pass | pass (12 devices and 5 ports match) | pass |
 | `mirror_plvt_w5_f4_r1_l4` | `-type plvt -width 5 -length 4 -fingers 4 -ratio 1 -dummies 2` | DIN DOUT S B VSS | 614 | 117.9 | pass | pass (12 devices and 5 ports match) | pass |
 | `mirror_plvt_w5_f6_r2_l0p35` | `-type plvt -width 5 -length 0.35 -fingers 6 -ratio 2` | DIN DOUT S B VSS | 204.6 | 58.96 | pass | pass (22 devices and 5 ports match) | pass |
+
+## MIM unit array
+
+`hoya::mim NAME ?options?` draws a rows by columns array of 10 um cap_mim_m3_1 units with a border of dummy units tied to BOT, top plates joined on metal4.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-rows` | `1` | 1 to 16 |
+| `-columns` | `1` | 1 to 16 |
+| `-dummies` | `1` | 0 to 2 units of dummy border on each side |
+
+| Case | Options | Ports | Area (um2) | Wiring (fF) | DRC | LVS | PEX |
+|---|---|---|---|---|---|---|---|
+| `mim_r1_c1_d0` | `-rows 1 -columns 1 -dummies 0` | TOP BOT | 125.4 | 13.1 | pass | pass (1 devices and 2 ports match) | pass |
+| `mim_r3_c3` | `-rows 3 -columns 3 -dummies 1` | TOP BOT | 2621 | 131.3 | pass | pass (9 devices and 2 ports match) | pass |
+| `mim_r4_c4_d2` | `-rows 4 -columns 4 -dummies 2` | TOP BOT | 6593 | 251.1 | pass | pass (16 devices and 2 ports match) | pass |
+| `mim_r8_c8` | `-rows 8 -columns 8 -dummies 1` | TOP BOT | 10241 | 716.1 | pass | pass (64 devices and 2 ports match) | pass |
+
+## Bypass-capacitor filler
+
+`hoya::filler NAME ?options?` draws columns by rows of 10 um units, each a MIM unit over an nfet_01v8_lvt MOS capacitor (VP on the gates, VN on the channel and the substrate), inside a p+ ring on VN.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-columns` | `1` | 1 to 32 |
+| `-rows` | `1` | 1 to 32 |
+
+| Case | Options | Ports | Area (um2) | Wiring (fF) | DRC | LVS | PEX |
+|---|---|---|---|---|---|---|---|
+| `filler_c2_r2` | `-columns 2 -rows 2` | VP VN | 595.5 | 126.2 | pass | pass (20 devices and 2 ports match) | pass |
+| `filler_c4_r4` | `-columns 4 -rows 4` | VP VN | 1955 | 491.5 | pass | pass (80 devices and 2 ports match) | pass |
+| `filler_c8_r4` | `-columns 8 -rows 4` | VP VN | 3653 | 971.8 | pass | pass (160 devices and 2 ports match) | pass |
+
+## res_xhigh_po unit string
+
+`hoya::resistor NAME ?options?` draws N res_xhigh_po units of W 1.41 um and L 4 um side by side, joined in series or in parallel, with dummy units tied to B at both ends.
+
+| Option | Default | Allowed values |
+|---|---|---|
+| `-units` | `1` | 1 to 32 |
+| `-connect` | `series` | series or parallel |
+| `-dummies` | `1` | dummy units at each end, 0 to 2 |
+
+| Case | Options | Ports | Area (um2) | Wiring (fF) | DRC | LVS | PEX |
+|---|---|---|---|---|---|---|---|
+| `res_p4` | `-units 4 -connect parallel -dummies 1` | A B | 107.2 | 8.171 | pass | pass (6 devices and 2 ports match) | pass |
+| `res_s15_d2` | `-units 15 -connect series -dummies 2` | A B | 339.4 | 30.18 | pass | pass (19 devices and 2 ports match) | pass |
+| `res_s4` | `-units 4 -connect series -dummies 1` | A B | 107.2 | 11.17 | pass | pass (6 devices and 2 ports match) | pass |

@@ -1,17 +1,18 @@
 # CI budget
 
-Each step of `make test` was timed on two cores (`taskset -c 0,1 make STEP`) from an empty `build/` on 2026-12-22, with the 24 tile cases of this release, the `rf`, `pair` and `mirror` benches and the three tile faults.
+Each step of `make test` was timed on two cores (`taskset -c 0,1 make STEP`) from an empty `build/` on 2026-12-22, with the 34 tile cases of this release, the `rf`, `pair` and `mirror` benches and the three tile faults.
 The whole of `.ci/run` must end within 60 minutes, and the plan keeps about 10 minutes in hand.
 
 | Step | Make target | Budget | Measured |
 |---|---|---|---|
-| install and build | `tiles` | 4 min | 1.4 s (no package was missing) |
-| tcltest suites | `suites` | 3 min | 3.7 s |
-| ring check on every case | `ringcheck` | inside the build budget | 12.1 s |
-| `signoff run` tiles, faults included | `signoff` | 8 min | 75 s |
+| install and build | `tiles` | 4 min | 1.9 s (no package was missing) |
+| tcltest suites | `suites` | 3 min | 16.2 s, with the extraction cross-checks of the passive tiles |
+| ring check on every case | `ringcheck` | inside the build budget | 18.9 s |
+| `signoff run` tiles, faults included | `signoff` | 8 min | 108 s |
 | `signoff run` bandpass, faults included | not built yet | 20 min | |
 | `signoff run` ldo | not built yet | 8 min | |
-| schematic runs at the corners | `schematic` | 5 min | 3.2 s (`tiles:rf`, `tiles:pair`, `tiles:mirror`) |
+| schematic runs at the corners | `schematic` | 5 min | 3.3 s (`tiles:rf`, `tiles:pair`, `tiles:mirror`) |
+| datasheet check | `datasheet-check` | inside the sign-off budget | under 1 s after the sign-off run |
 
 The `signoff run` of this timing ended `SIGNOFF PASS tiles`, with these figures on the netlists extracted with wire resistance and capacitance:
 
