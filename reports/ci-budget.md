@@ -1,6 +1,6 @@
 # CI budget
 
-Each step of `make test` was timed on two cores (`taskset -c 0,1 make STEP`) from an empty `build/` on 2026-12-22, with the 34 tile cases of this release, the `rf`, `pair` and `mirror` benches and the three tile faults.
+Each step of `make test` was timed on two cores (`taskset -c 0,1 make STEP`) from an empty `build/` on 2026-12-23, with the 34 tile cases of this release, the `rf`, `pair` and `mirror` benches and the three tile faults.
 The whole of `.ci/run` must end within 60 minutes, and the plan keeps about 10 minutes in hand.
 
 | Step | Make target | Budget | Measured |
