@@ -58,6 +58,16 @@ proc finish {name x0 y0 x1 y1} {
     }
 }
 
+# A source or drain column at x over diffusion from diff0 to diff1: its
+# contact, li, mcon and a met1 strip that neighbouring leaves overlap.
+proc column {contact x diff0 diff1} {
+    rect $contact [expr {$x - 0.085}] [expr {$diff0 + 0.06}] [expr {$x + 0.085}] [expr {$diff1 - 0.06}]
+    rect li [expr {$x - 0.085}] [expr {$diff0 - 0.02}] [expr {$x + 0.085}] [expr {$diff0 + 0.06}]
+    rect li [expr {$x - 0.085}] [expr {$diff1 - 0.06}] [expr {$x + 0.085}] [expr {$diff1 + 0.02}]
+    rect mcon [expr {$x - 0.085}] [expr {$diff0 + 0.12}] [expr {$x + 0.085}] [expr {$diff1 - 0.12}]
+    rect m1 [expr {$x - 0.13}] [expr {$diff0 + 0.06}] [expr {$x + 0.13}] [expr {$diff1 - 0.06}]
+}
+
 # Finger types: transistor, diffusion and contact layers, gate length,
 # pitch, lower edge of the bottom gate bus and of the channel, and the
 # lower and upper edge of the n-tap strip (none for an nfet)
@@ -102,11 +112,7 @@ proc finger {type width} {
 
     # source and drain columns
     foreach x [list 0 $pitch] {
-        rect $contact [expr {$x - 0.085}] [expr {$diff0 + 0.06}] [expr {$x + 0.085}] [expr {$diff1 - 0.06}]
-        rect li [expr {$x - 0.085}] [expr {$diff0 - 0.02}] [expr {$x + 0.085}] [expr {$diff0 + 0.06}]
-        rect li [expr {$x - 0.085}] [expr {$diff1 - 0.06}] [expr {$x + 0.085}] [expr {$diff1 + 0.02}]
-        rect mcon [expr {$x - 0.085}] [expr {$diff0 + 0.12}] [expr {$x + 0.085}] [expr {$diff1 - 0.12}]
-        rect m1 [expr {$x - 0.13}] [expr {$diff0 + 0.06}] [expr {$x + 0.13}] [expr {$diff1 - 0.06}]
+        column $contact $x $diff0 $diff1
     }
 
     # n-well over the whole height, and the n-tap strip across the whole pitch
@@ -168,11 +174,7 @@ proc group {type width length} {
 
     # source, drain and source columns
     foreach x [list 0 $pitch $end] {
-        rect $contact [expr {$x - 0.085}] [expr {$diff0 + 0.06}] [expr {$x + 0.085}] [expr {$diff1 - 0.06}]
-        rect li [expr {$x - 0.085}] [expr {$diff0 - 0.02}] [expr {$x + 0.085}] [expr {$diff0 + 0.06}]
-        rect li [expr {$x - 0.085}] [expr {$diff1 - 0.06}] [expr {$x + 0.085}] [expr {$diff1 + 0.02}]
-        rect mcon [expr {$x - 0.085}] [expr {$diff0 + 0.12}] [expr {$x + 0.085}] [expr {$diff1 - 0.12}]
-        rect m1 [expr {$x - 0.13}] [expr {$diff0 + 0.06}] [expr {$x + 0.13}] [expr {$diff1 - 0.06}]
+        column $contact $x $diff0 $diff1
     }
 
     # n-well over the whole height, n-tap strips at both ends
