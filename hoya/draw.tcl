@@ -62,6 +62,15 @@ proc hoya::draw::place {cell x y {orientation 0}} {
     return $instance
 }
 
+# Place columns by rows copies of a square leaf on its pitch from the origin.
+proc hoya::draw::array {cell columns rows pitch} {
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            place $cell [expr {$column * $pitch}] [expr {$row * $pitch}]
+        }
+    }
+}
+
 # The saved layout of a cell, from the build folder or the leaves.
 proc hoya::draw::path {cell} {
     foreach folder [list $::hoya::outdir $::hoya::leafdir] {

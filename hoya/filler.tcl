@@ -88,11 +88,7 @@ proc hoya::filler {name args} {
     hoya::draw::begin $name
 
     # units
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            hoya::draw::place filler_unit [expr {$column * $pitch}] [expr {$row * $pitch}]
-        }
-    }
+    hoya::draw::array filler_unit $columns $rows $pitch
 
     # ring, then the VN joins at both ends and metal1 bands out to the ring
     lassign [hoya::ring::around [expr {-2.1 - $spacing}] [expr {-$spacing}] \

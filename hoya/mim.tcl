@@ -47,11 +47,7 @@ proc hoya::mim {name args} {
     hoya::draw::begin $name
 
     # units, bottom plates joined by abutment
-    for {set row 0} {$row < $up} {incr row} {
-        for {set column 0} {$column < $across} {incr column} {
-            hoya::draw::place mim_unit [expr {$column * $pitch}] [expr {$row * $pitch}]
-        }
-    }
+    hoya::draw::array mim_unit $across $up $pitch
 
     # metal3 apron around the units; painted beside them and not over them,
     # because metal3 painted over a MIM would replace it
