@@ -14,13 +14,14 @@ namespace eval hoya::resistor {
 
 proc hoya::resistor::plan {name arguments} {
     set command hoya::resistor
-    set defaults {-units 1 -connect series -dummies 1}
+    set defaults {-units 1 -connect series -dummies 1 -substrate internal}
     set options [hoya::check::options $command $defaults $arguments]
     hoya::check::name $command $name
     set units [hoya::check::integer $command -units [dict get $options -units] 1 32]
     set connect [hoya::check::choice $command -connect [dict get $options -connect] {series parallel}]
     set dummies [hoya::check::integer $command -dummies [dict get $options -dummies] 0 2]
-    return [dict create name $name units $units connect $connect dummies $dummies]
+    set substrate [hoya::check::choice $command -substrate [dict get $options -substrate] {internal port}]
+    return [dict create name $name units $units connect $connect dummies $dummies substrate $substrate]
 }
 
 # Each unit from left to right as {kind bottom top}, with the nets of its
@@ -47,7 +48,9 @@ proc hoya::resistor::ends {plan} {
 }
 
 # The schematic netlist, written from the plan: one line per unit in the
-# order of the row, with the substrate as the model's third terminal.
+# order of the row, with the substrate as the model's third terminal. A
+# block ties the substrate to its ground, so -substrate port brings it out
+# as VSUBS, the name that Magic gives the substrate when it extracts.
 proc hoya::resistor::netlist {plan} {
     variable unit
     set lines {}
@@ -63,10 +66,14 @@ proc hoya::resistor::netlist {plan} {
         lappend lines [hoya::netlist::resistor $instance $bottom $top VSUBS \
             [dict get $unit model] [dict get $unit l]]
     }
-    return [hoya::netlist::subckt [dict get $plan name] {A B} $lines hoya::resistor]
+    set ports {A B}
+    if {[dict get $plan substrate] eq "port"} {
+        lappend ports VSUBS
+    }
+    return [hoya::netlist::subckt [dict get $plan name] $ports $lines hoya::resistor]
 }
 
-# hoya::resistor NAME ?-units N? ?-connect series|parallel? ?-dummies D?
+# hoya::resistor NAME ?-units N? ?-connect series|parallel? ?-dummies D? ?-substrate internal|port?
 proc hoya::resistor {name args} {
     set plan [hoya::resistor::plan $name $args]
     set netlist [hoya::resistor::netlist $plan]
