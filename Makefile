@@ -15,16 +15,17 @@ endef
 export HOYA_CASES := $(sort $(wildcard tests/cases/*.tcl))
 CASE_CELLS := $(basename $(notdir $(HOYA_CASES)))
 SOURCES := $(wildcard hoya/*.tcl) $(wildcard leaf/*.mag)
+BANDPASS_SOURCES := $(wildcard blocks/bandpass/*.tcl) $(SOURCES)
 
 # layouts that the ring check reads: every case but the MIM arrays and
 # resistor strings, which hold no transistor; a fault narrows this to one cell
 RING_CELLS ?= $(filter-out mim_% res_%,$(CASE_CELLS))
 
 # configurations that make signs off, and benches gated on the schematic
-CONFIGS := tiles
-SCHEMATIC_BENCHES := tiles:rf tiles:pair tiles:mirror
+CONFIGS := tiles bandpass
+SCHEMATIC_BENCHES := tiles:rf tiles:pair tiles:mirror bandpass:tuned
 
-.PHONY: all tiles ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
+.PHONY: all tiles bandpass ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
 
 all: ringcheck signoff
 
@@ -35,10 +36,16 @@ build/tiles/.built: $(HOYA_CASES) $(SOURCES) $(MAGICRC)
 	$(call magic_run,hoya/build.tcl)
 	touch $@
 
+# the amplifier's schematic, parameters and hand figures, from its sizing
+bandpass: build/bandpass/bandpass_amp.spice
+
+build/bandpass/bandpass_amp.spice: $(BANDPASS_SOURCES)
+	tclsh blocks/bandpass/size.tcl
+
 ringcheck: tiles
 	tclsh bin/ringcheck -path leaf -ground VSS -ground VN $(patsubst %,build/tiles/%.mag,$(RING_CELLS))
 
-signoff: tiles
+signoff: tiles bandpass
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run signoff/$$config.toml"; \
 		signoff run signoff/$$config.toml || exit 1; \

@@ -68,13 +68,13 @@ let step = 0
 let vop = 0
 let early = 0
 let late = 0
+let te = 0
+let tl = 0
 let decay = 0
 let tkick = 0.5e-9
 let period = 0
 let t1 = 0
 let t2 = 0
-let t3 = 0
-let t4 = 0
 let tstop = 0
 let f0_end = 0
 let decay_end = 0
@@ -209,17 +209,25 @@ while point lt 3
     let period = 1 / f0
     let t1 = tkick + 8 * period
     let t2 = tkick + 10 * period
-    let t3 = tkick + 18 * period
-    let t4 = tkick + 20 * period
     let tstop = tkick + 21 * period
     op
     let vop = v(tank)
     destroy all
     tran 20p $&tstop 0 20p
     let swing = abs(v(tank) - vop)
-    let early = vecmax(swing * (time ge t1) * (time le t2))
-    let late = vecmax(swing * (time ge t3) * (time le t4))
-    let decay = late / early
+
+    * Find each peak again within a quarter period of the pick, since the
+    * largest sample of a window can sit on its edge, on the flank of a
+    * peak outside it; then scale the ratio to ten periods exactly.
+    let w = swing * (time ge t1) * (time le t2)
+    let te = vecmax(time * (w ge vecmax(w)))
+    let w = swing * (time ge (te - period / 4)) * (time le (te + period / 4))
+    let early = vecmax(w)
+    let te = vecmax(time * (w ge early))
+    let w = swing * (time ge (te + 9.75 * period)) * (time le (te + 10.25 * period))
+    let late = vecmax(w)
+    let tl = vecmax(time * (w ge late))
+    let decay = exp(ln(late / early) * 10 * period / (tl - te))
     destroy all
   end
 

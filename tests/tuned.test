@@ -4,9 +4,6 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# never enabled; a case that fails because of the bench stays in under it
-testConstraint listedMiss 0
-
 set pi [expr {acos(-1)}]
 
 # spiral of the bench, and the reference stand-in
@@ -243,11 +240,10 @@ test tuned-5 {a ring decaying to 0.45 and one to 0.55 read their ratios and thei
     set result
 } -result {1 1 1 1}
 
-# Listed miss: the bench takes the largest sample in each window. That sample
-# can sit on the window's edge, on the flank of a peak just outside it, and
-# the two picks then lie up to half a ring period off ten f0 periods apart.
-# Here the ratios read 4 and 7 percent low.
-test tuned-5-deep {a ring decaying to 0.2, and the reference ring at Q 15.25, read their ratios} -constraints listedMiss -body {
+# The bench finds each peak again within a quarter period of its pick and
+# scales the ratio to ten periods, since the largest sample of a window can
+# sit on its edge, on the flank of a peak just outside it.
+test tuned-5-deep {a ring decaying to 0.2, and the reference ring at Q 15.25, read their ratios} -body {
     # 0.2 as in tuned-5; the reference ring has g + R C / L = w0^3 L C^2 / 15.25
     # and decays by exp(-10 sigma / f0) = 0.159
     set deep [figures ring_0.2 [standin extra [extra_for_ratio 0.2]]]

@@ -556,9 +556,19 @@ proc size::main {} {
         + [dict get $tuner mid_current]}]
     say "current: [format %.2f [expr {$current * 1e3}]] mA"
 
-    # targets
+    targets $gain $factor $current
+    write $params [dict create l $inductance ibias $ibias iq_max [expr {3 * $iq}] \
+        vtune_mid $vtune_mid vtune_cmax $vtune_cmax vtune_cmin $vtune_cmin \
+        hand_f0 $hand_f0 hand_iq $iq hand_gain $gain hand_f $factor]
+}
+
+# Stop when a hand figure misses its target
+proc size::targets {gain factor current} {
+    variable gain_floor
+    variable nf_ceiling
+    variable current_ceiling
     if {20 * log10($gain) < $gain_floor} {
-        fail "hand gain [format %.1f [expr {20 * log10($gain)}]] dB is below $gain_floor dB"
+        fail "hand gain [format %.2f [expr {20 * log10($gain)}]] dB is below $gain_floor dB"
     }
     if {10 * log10($factor) > $nf_ceiling} {
         fail "hand noise figure [format %.2f [expr {10 * log10($factor)}]] dB is above $nf_ceiling dB"
@@ -566,10 +576,6 @@ proc size::main {} {
     if {$current > $current_ceiling} {
         fail "hand current [format %.2f [expr {$current * 1e3}]] mA is above [expr {$current_ceiling * 1e3}] mA"
     }
-
-    write $params [dict create l $inductance ibias $ibias iq_max [expr {3 * $iq}] \
-        vtune_mid $vtune_mid vtune_cmax $vtune_cmax vtune_cmin $vtune_cmin \
-        hand_f0 $hand_f0 hand_iq $iq hand_gain $gain hand_f $factor]
 }
 
 # Write the schematic, the parameters and the hand figures under

@@ -1,0 +1,114 @@
+# Tests of the bandpass sizing script
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $testlib::root blocks bandpass size.tcl]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+# A whole sizing into a scratch folder, with some of its settings changed;
+# returns the error, or "" when it wrote its files.
+proc sizing {name changes} {
+    set folder [testlib::scratch size-$name]
+    set kept {}
+    foreach {variable value} [concat [list out [file join $folder out] scratch [file join $folder runs]] $changes] {
+        lappend kept $variable [set size::$variable]
+        set size::$variable $value
+    }
+    puts "size.test: sizing $name"
+    set status [catch {size::main} message]
+    foreach {variable value} $kept {
+        set size::$variable $value
+    }
+    return [list [expr {$status ? $message : ""}] [testlib::files [file join $folder out]]]
+}
+
+test size-1 {the spiral's figures at 12 nH match the hand values} -body {
+    # R = 2 pi 900 MHz 12 nH / 2.9 = 23.40 ohm, Lp = L (1 + 1 / 2.9^2) and
+    # G = 1 / (R (1 + 2.9^2)) = 4.541 mS, the 4.54 mS of the budget
+    set coil [size::coil 12e-9]
+    list [near [dict get $coil series] 23.400 0.001] [near [dict get $coil parallel] 13.4269e-9 0.001] \
+        [near [dict get $coil conductance] 4.5413e-3 0.001]
+} -result {1 1 1}
+
+test size-2 {complex arithmetic and a follower's gain into a capacitance} -body {
+    # (1 + 2j)(3 - 1j) = 5 + 5j, and (5 + 5j) / (3 - 1j) = 1 + 2j; a follower
+    # of gm 10 mS, gmb + gds 2 mS into 1 pF at 900 MHz: 10 / |12 + 5.655j| = 0.754
+    set product [size::mul {1 2} {3 -1}]
+    set quotient [size::div $product {3 -1}]
+    set gain [size::mag [size::follower {gm 1e-3 gmb 1.5e-4 gds 5e-5} 10 1e-12]]
+    list $product [expr {abs([lindex $quotient 0] - 1) < 1e-12 && abs([lindex $quotient 1] - 2) < 1e-12}] \
+        [near $gain 0.7538 0.001]
+} -result {{5 5} 1 1}
+
+test size-3 {a one-unit string is R in series with half its capacitance, the other half on B} -body {
+    # with A grounded: Y = 1 / (R + 1 / (jwC/2 + big)) + jwC/2, so about
+    # 1 / R + jwC/2 when the far end is a short
+    set unit {r 6000.0 c 4e-15}
+    set admittance [size::ladder $unit 1 0]
+    set omega [expr {2 * acos(-1) * 900e6}]
+    list [near [lindex $admittance 0] [expr {1 / 6000.0}] 0.001] [near [lindex $admittance 1] [expr {$omega * 2e-15}] 0.01]
+} -result {1 1}
+
+test size-4 {a device run that fails, prints no figure or prints a garbled one stops the sizing} -setup {
+    set kept $size::scratch
+    set size::scratch [testlib::scratch size-runs]
+} -body {
+    set results {}
+    foreach {name body} {
+        crash "X1 a 0 no_such_model\n.control\nop\n.endc"
+        silent ".control\necho nothing\n.endc"
+        garbled ".control\necho \"gm = nan\"\n.endc"
+    } {
+        catch {size::run $name "V1 a 0 1\nR1 a 0 1\n$body" gm} message
+        lappend results [string range $message 0 [string length "size: the device run $name"]]
+    }
+    set results
+} -cleanup {
+    set size::scratch $kept
+} -result {{size: the device run crash } {size: the device run silent } {size: the device run garbled }}
+
+test size-5 {a missing model folder stops the sizing and names it} -setup {
+    set kept $size::pdk
+    set size::pdk /nonexistent
+} -body {
+    catch {size::header} message
+    set message
+} -cleanup {
+    set size::pdk $kept
+} -match glob -result {size: no model file /nonexistent/sky130A/libs.tech/combined/*; set PDK_ROOT}
+
+test size-6 {an inductance range that the tank cannot use stops the sizing and writes nothing} -body {
+    sizing coil {coil_range {12.5e-9 13e-9}}
+} -match glob -result {{size: the tank needs * nH, outside 12.5 to 13.0 nH} {}}
+
+test size-7 {hand figures just inside and just past each target} -body {
+    # 14 dB is a gain of 5.0119, 8 dB a noise factor of 6.3096
+    set results {}
+    foreach {gain factor current} {
+        5.02 6.30 5.99e-3
+        5.00 6.30 5.99e-3
+        5.02 6.32 5.99e-3
+        5.02 6.30 6.01e-3
+    } {
+        lappend results [expr {[catch {size::targets $gain $factor $current} message] ? $message : "met"}]
+    }
+    set results
+} -result {met {size: hand gain 13.98 dB is below 14.0 dB} {size: hand noise figure 8.01 dB is above 8.0 dB} {size: hand current 6.01 mA is above 6.0 mA}}
+
+test size-8 {a target that the sizing cannot meet stops it and writes nothing} -body {
+    sizing gain {gain_floor 40.0}
+} -match glob -result {{size: hand gain * dB is below 40.0 dB} {}}
+
+test size-9 {the plan's sizing writes the schematic, the parameters and the hand figures} -body {
+    lassign [sizing plan {}] message files
+    set folder [file join $testlib::root build tests size-plan out]
+    regexp {\.param bp_l=(\S+)} [testlib::read [file join $folder hand.spice]] -> inductance
+    list $message $files [expr {$inductance >= 11e-9 && $inductance <= 13e-9}] \
+        [llength [regexp -all -inline -line {^xin\d+ CASN GIN VSS VSS bp_in$} [testlib::read [file join $folder bandpass_amp.spice]]]]
+} -result {{} {bandpass_amp.spice hand.spice params.tcl} 1 2}
+
+cleanupTests
