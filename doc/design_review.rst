@@ -54,14 +54,14 @@ First review
      - With a control voltage VQ, the Q-cell tail current is readable only as a device current, which a deck may read only on the schematic, so ``hand_qbias_pct`` had no figure after extraction.
      - blocks a binding row
      - Q is set by a current IQ into the tail mirror, and the hand figure compares IQ.
-     - the ``hand_q`` row of the ``tuned`` bench
-     - open, ``unbuilt:bandpass:sizing``
+     - the ``hand_q`` row, met on the schematic at 15.7 % (tt) in the run of ``reports/ci-budget.md``
+     - covered on the schematic; after extraction with ``unbuilt:bandpass:layout``
    * - R5
      - A metal tie between TANKR and VDD inside the block makes one net with two labels, which the written schematic cannot express without an ideal element, so LVS fails. Feeding TANKR from the bench alone would leave the tank current out of ``idd_ma``.
      - blocks a binding row
      - Inside the block only the bypass filler touches TANKR, every bench ties TANKR to the source that feeds VDD, and ``idd_ma`` is that source's current plus IBIAS and IQ.
      - lvs of ``bandpass_amp``, and the ``current`` row
-     - open, ``unbuilt:bandpass:schematic``
+     - covered on the schematic for ``current`` (TANKR and VDD share the bench's source, and only ``xftankr`` touches TANKR in ``bandpass_amp``); lvs open, ``unbuilt:bandpass:layout``
    * - R6
      - A wildcard open item such as ``bandpass:spec:*`` also covers a later drop of gain below its limit, so CI stays green on a regression.
      - hides a fault
@@ -72,14 +72,14 @@ First review
      - A fixed-step Q search that stops at Q 18 reads gain 1.6 dB high, and past the oscillation point the AC peak folds back, so the search can settle on the unstable branch.
      - hides a fault
      - The search bisects on the real part of the admittance into TANK, which keeps its sign on the stable side, and a search that ends outside Q 15 to 15.5 at 900 MHz prints ``q = 0`` and nothing else.
-     - a planted non-converging case in the bench's own tests, and a bench run on an ideal RLC tank of known Q
-     - open, ``unbuilt:bandpass:schematic``
+     - ``tuned-1``, ``tuned-2`` and ``tuned-6-top`` and ``tuned-6-bottom`` in ``tests/tuned.test`` (stand-in tanks of known Q, one that cannot reach 15, and the window's edges just inside and just past)
+     - covered
    * - R8
      - With IQ held at its Q 15 setting, moving the tuner to its low-capacitance end removes tuner loss, so Q rises above 80 or the tank oscillates while ``f0_high_mhz`` still passes.
      - hides a fault
      - At each tuning end the bench searches IQ again for Q 15 and runs a ring-down, and prints the end frequency only when it decays.
-     - ``tune_low``, ``tune_high`` and their mismatch rows
-     - open, ``unbuilt:bandpass:schematic``
+     - ``tuned-3`` (one end oscillates in the transient only, and that end prints no frequency), and ``tune_low``, ``tune_high`` and their mismatch rows
+     - covered on the schematic
    * - R9
      - Moving 0.65 pF of pass gate by 0.4 V with 50 uA takes 5.2 ns, which leaves 14 pC of deficit and 160 mV of undershoot on 90 pF.
      - blocks a binding row
@@ -103,7 +103,7 @@ First review
      - blocks a binding row
      - The tuner's conductance swing is bounded well below ωC/15, and IQ is trimmed again at each tuning end (R8).
      - ``tune_low``, ``tune_high`` and ``current`` at every corner
-     - open, ``unbuilt:bandpass:sizing``
+     - covered on the schematic: the tuner moves 241 fF with 0.40 mS of loss by hand, and IQ is searched again at each end
    * - R12
      - The LDO gate must swing 0.45 to 0.53 V into 0.45 pF, which needs 240 uA for a 1 ns response, more than the whole quiescent budget of a class-A driver.
      - blocks a binding row
@@ -121,7 +121,7 @@ First review
      - overruns a budget
      - The plan recommends 11 to 13 nH, splits the current again, and names noise figure at the slow, hot corner as the tightest row.
      - ``gain``, ``nf`` and ``current`` at every corner, and the sizing script's hand figures
-     - open, ``unbuilt:bandpass:sizing``
+     - covered on the schematic: 11.53 nH, 5.0 mA at ss_hot
    * - R15
      - The old step budgets added up to exactly 60 minutes, a nested Q search took about 40 s a run, and the schematic runs repeated all 147 runs.
      - overruns a budget
@@ -168,7 +168,112 @@ None was simulated, because the parts they concern are not built yet.
      - blocks a binding row
      - The locked list holds ``NAME:spec:ROW/schematic`` for every binding row of both blocks, and CI runs ``signoff run`` on a block's configuration from the change that writes its schematic and bench. The project's list takes those rows only with the configuration.
      - ``signoff run`` on each block's configuration in ``make test``
-     - open, ``unbuilt:bandpass:schematic`` and ``unbuilt:ldo:schematic``
+     - covered for the amplifier, whose configuration ``make test`` runs whole; open for the LDO, ``unbuilt:ldo:schematic``
+
+
+Amplifier budget
+----------------
+
+These cases were found by reviewing the amplifier's budget against the specification, with single-stage ngspice runs fed by ideal sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R16
+     - The kit's nfet_01v8_lvt at L 0.35 um has a drain noise current of about 1.7 times 4kT gm, so a 96 um input device at 1.15 mA (gm 11.8 mS) already gives 7.1 dB at tt with a noiseless negative conductance, and the 8 dB row fails at ss_hot.
+     - blocks a binding row
+     - The input device is wide and in moderate inversion (1.5 to 2.0 mA, 300 to 400 um), and the sizing script takes its noise from a ``.noise`` run. It picks 88 fingers of 4 um (352 um) at 2.0 mA, the fewest with gm/ID of 14 or more, and reads 1.74 times 4kT gm.
+     - ``nf`` and ``nf_mc`` at every corner, and ``hand_nf``
+     - covered on the schematic: 7.16 dB at ss_hot
+   * - R17
+     - A half-width input device halves its mirrored current and costs 6 dB, while the noise-driven design keeps 21 to 23 dB at ss_hot, so the gain row still passes with the fault planted.
+     - hides a fault
+     - The design is not weakened. The gain entry stays, and two more entries of the same patch must fail ``nf`` (the input's share of F - 1 doubles) and ``hand_gain`` (the hand gain is then twice the simulated one).
+     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught, and ``cascode_half_width`` survives with 15.7 dB at ss_hot
+     - the surviving entry stands in ``signoff/pending`` as ``bandpass:faults:cascode_half_width``
+   * - R18
+     - A Q cell of 1.0 to 1.5 mA cannot cancel the 3.66 mS that Q 15 needs at ss_hot once the tuner's loss is added, so the IQ search ends outside its window at the high-capacitance end.
+     - blocks a binding row
+     - The budget gives the Q cell 1.6 to 1.9 mA and lets the IQ search reach about 2 mA, and takes the current from the buffer. The built cell reaches Q 15 with a tail of about 1.4 mA at tt and 1.6 mA at ss_hot (IQ times 8), and the search reaches 3.6 mA.
+     - ``q``, ``tune_low`` and ``tune_high`` at ss_hot and in the mismatch rows
+     - covered on the schematic
+   * - R19
+     - The kit's MIM corners move the tank's MIM by +13.6 % and -12.7 %, about 4 % of f0 either way, three times what the CI corners need, and a tuner wide enough for that loses more than the Q cell has left at ss with the MIM low.
+     - blocks a binding row
+     - The tuner is sized for the CI corners with a margin (880 to 923 MHz at tt), and its loss stays at 0.42 mS by hand at the high-capacitance end. The crossings run outside CI is not built yet, and a miss there will stand as a listed row.
+     - the crossings run outside CI
+     - open, ``unbuilt:bandpass:crossings``
+
+Amplifier on the schematic
+--------------------------
+
+These cases were found while the amplifier was sized and its schematic and ``tuned`` bench were built, with bench runs at the three corners and the stand-in tests of ``tests/tuned.test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - B1
+     - The Q cell's tail was a mirror tile of ratio 8, whose input diode's channel noise reaches the tail multiplied by 8. It was a third of the output noise, and the noise figure read 8.76 dB at ss_hot.
+     - blocks a binding row
+     - The tail is now a device tile whose gate is fed from a diode tile on IQ through a four-unit resistor tile, with a filler on the gate node, so the diode's noise is filtered long before 900 MHz. This departs from the plan's mirror tile, and the IQ search trims out the diode and tail's mismatch. The noise figure fell to 7.78 dB, then to 7.16 dB with the input at 2.0 mA.
+     - ``nf`` at ss_hot, and ``nf_mc``
+     - covered on the schematic
+   * - B2
+     - With a 1 kOhm load and a follower whose tail is two 64 um mirror outputs, the tuner lagged by 28 degrees at 900 MHz and loaded the tank with 3.7 mS at its high-capacitance end.
+     - blocks a binding row
+     - The load is 12 units in parallel (516 Ohm), the follower is 64 um at about 0.55 mA, and the feedback MIM is one unit (167 fF). By hand the tuner then moves 241 fF with 0.42 mS of loss at VTUNE 0.8 V.
+     - ``tune_low`` at every corner and ``tune_low_mc``
+     - covered on the schematic
+   * - B3
+     - The tuner's common-source device is nearly off below a VTUNE of 0.45 V, so the capacitance at mid tuning lies near the low end of the range. With 900 MHz placed at mid tuning, ss_hot could not reach 900 MHz and printed ``q = 0``.
+     - blocks a binding row
+     - The sizing script places 900 MHz at the centre of the tuning range in capacitance, from its hand figures at both ends and at mid tuning, and the hand f0 at mid tuning is then 909 MHz.
+     - ``tune_low`` and ``tune_high`` at every corner
+     - covered on the schematic
+   * - B4
+     - The common-gate device's gate sits at VDD, above TANK, so it takes about 2.5 times the follower's share of the tail. A hand model with an even split put the cell's conductance 22 % above an AC run of the cell.
+     - none
+     - The sizing script runs one finger of each device at the cell's bias, with an ideal tail, and takes the cell's admittance from its AC point.
+     - ``hand_q`` at tt
+     - covered
+   * - B5
+     - The bench's q is f dB/df / 2G of the admittance into TANK, while the ring-down sees the tank's poles. With the spiral's series R the two differ by about 1 - R^2 C / L, so q 15.25 goes with a ring-down Q near 17.
+     - none
+     - No fix. The bench prints ``ring_q`` beside ``q`` as the second simulation, and the difference is the one that the series R gives.
+     - ``tuned-5-deep`` (the reference stand-in's ring at Q 15.25)
+     - covered
+   * - B6
+     - The ring-down took the largest sample in each window, which can sit on the window's edge on the flank of a peak outside it, so ratios below about 0.25 read up to 7 % low.
+     - none
+     - The bench finds each peak again within a quarter period of its pick and scales the ratio to ten periods.
+     - ``tuned-5`` and ``tuned-5-deep``
+     - covered
+   * - B7
+     - ngspice reads a hand value with trailing letters (``0.45x``) as 0.45 without an error.
+     - none
+     - No fix in the bench. Such a value is caught by its ``hand_*`` row, which then reads far past 30 %, and a missing file or a value of letters stops the run.
+     - ``tuned-8`` and ``tuned-8-unit``
+     - covered
+   * - B8
+     - ``$&`` substitution in ngspice rounds a vector to six significant figures, so the AC points around f0 at a tuning end are placed to the nearest kHz, which moves q there by up to 0.1 %.
+     - none
+     - No fix. The q window at the ends is 15 to 15.5, and 0.1 % is well inside it.
+     - ``tuned-1-ends``
+     - covered
 
 Ring check
 ----------
@@ -268,9 +373,9 @@ These cases were found while the MIM array, the bypass filler, the res_xhigh_po 
    * - T1
      - The res_xhigh_po model has a third terminal, the substrate under the body. The resistor tile has only A and B, so its netlist puts that terminal on a net of the tile's own (VSUBS), which floats in a schematic simulation and is a separate net for each tile, while the layout of a block has one substrate tied to VSS.
      - blocks a binding row
-     - No fix yet, because no block uses the tile. A block's schematic must tie that terminal to VSS (a substrate port on the tile, or a VSS port with a ring), or its LVS will fail.
-     - lvs of ``bandpass_amp`` and ``capless_ldo``
-     - open, ``unbuilt:bandpass:schematic`` and ``unbuilt:ldo:schematic``
+     - ``hoya::resistor -substrate port`` brings the substrate out as a third port, VSUBS, the name Magic gives the substrate, and ``bandpass_amp`` ties it to VSS on every resistor tile. The tile cases keep the two-port form.
+     - ``resistor.test`` (the port list of both forms), and later lvs of ``bandpass_amp`` and ``capless_ldo``
+     - covered on the amplifier's schematic; lvs open, ``unbuilt:bandpass:layout`` and ``unbuilt:ldo:schematic``
    * - T2
      - The filler's MOS capacitor has the substrate as its lower plate, so its ring is on VN, not on a VSS port, and the ring check with VSS alone refuses every filler.
      - fails a good layout

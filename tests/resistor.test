@@ -190,7 +190,7 @@ test resistor-4 {a connection that is neither series nor parallel} -body {
 
 test resistor-5 {an option with its value missing, and an unknown option} -body {
     list [refused {-units 4 -dummies}] [message {-width 0.69}]
-} -result {{1 {hoya::resistor: -dummies has no value; options are -units, -connect, -dummies} 1} {hoya::resistor: -width is not an option; options are -units, -connect, -dummies}}
+} -result {{1 {hoya::resistor: -dummies has no value; options are -units, -connect, -dummies, -substrate} 1} {hoya::resistor: -width is not an option; options are -units, -connect, -dummies, -substrate}}
 
 test resistor-6 {garbled values and names} -body {
     list [message {-units abc}] [message {-units 4.0}] [message {-units {}}] [message {-dummies one}] \
@@ -200,7 +200,13 @@ test resistor-6 {garbled values and names} -body {
 
 test resistor-7 {the defaults are one unit in series with one dummy at each end} -body {
     dict get [hoya::resistor::plan plan_only {}]
-} -result {name plan_only units 1 connect series dummies 1}
+} -result {name plan_only units 1 connect series dummies 1 substrate internal}
+
+test resistor-17 {a substrate port is VSUBS after A and B, on every unit; other values are refused} -body {
+    set text [hoya::resistor::netlist [hoya::resistor::plan tied {-units 2 -substrate port}]]
+    list [hoya::netlist::ports $text tied] [lsort -unique [lmap line [resistors $text] {lindex $line 2}]] \
+        [message {-substrate VSS}] [message {-substrate {}}]
+} -result {{A B VSUBS} VSUBS {hoya::resistor: -substrate must be one of internal, port, got "VSS"} {hoya::resistor: -substrate must be one of internal, port, got ""}}
 
 # outputs and ports
 

@@ -607,7 +607,7 @@ proc size::hand_deck {hand} {
 }
 
 # run only as a script, so that tests can load the procedures
-if {[file normalize [info script]] eq [file normalize $::argv0]} {
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
     if {[catch {size::main} message]} {
         foreach name {bandpass_amp.spice params.tcl hand.spice} {
             file delete -force [file join $size::out $name.part]

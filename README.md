@@ -2,10 +2,11 @@
 
 hoya-tiles is a Tcl library that tiles hand-drawn Magic leaf cells into layout primitives on SKY130 (sky130A).
 Each primitive writes its layout and, from the same parameters, its schematic netlist, so that LVS compares two independent views.
-The library will carry two blocks built only from its primitives, a Q-enhanced 900 MHz bandpass amplifier and the capless LDO that supplies it, for sub-GHz receiver front ends.
+The library carries two blocks built only from its primitives, a Q-enhanced 900 MHz bandpass amplifier and the capless LDO that supplies it, for sub-GHz receiver front ends.
 
 This release contains every primitive of the library: the multi-finger RF device in nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, the interdigitated pair and the common-centroid mirror in nfet_01v8_lvt and pfet_01v8_lvt, the MIM unit array, the bypass-capacitor filler, the res_xhigh_po unit string, and the grounded p+ guard ring.
-Both blocks are not built yet, and `signoff/pending` lists every part, row and bench that is still open.
+It also contains the bandpass amplifier as a schematic written from the primitives, sized by `blocks/bandpass/size.tcl` and judged on that schematic at every corner and over 30 mismatch samples (see `doc/bandpass.md`).
+The amplifier's layout and the LDO are not built yet, and `signoff/pending` lists every part, row and bench that is still open.
 
 ## Setting up
 
@@ -28,7 +29,7 @@ The sky130A kit must be in `$PDK_ROOT/sky130A` (the Makefile takes `/opt/pdk` wh
 Two commands cover the work:
 
 ```
-make          # build every tile case from source, run the ring check on each, and run signoff run on every configuration
+make          # build every tile case and the amplifier's schematic from source, run the ring check on each tile, and run signoff run on every configuration
 make test     # the tcltest suites, everything that make runs, the schematic runs, and the datasheet check
 ```
 
@@ -187,13 +188,15 @@ It has no transistor, so it has no guard ring and no ground port.
 | `-units` | `1` | 1 to 32 |
 | `-connect` | `series` | `series` or `parallel` |
 | `-dummies` | `1` | dummy units at each end, 0 to 2 |
+| `-substrate` | `internal` | `internal`, or `port` to bring the substrate out as VSUBS |
 
 | Port | Layer | Description |
 |---|---|---|
 | A | met2 | bus below the units |
 | B | met2 | bus above the units, which also ties every dummy |
+| VSUBS | | the substrate under the units, with `-substrate port` only |
 
-The layout and the netlist give the ports in this order (A B).
+The layout and the netlist give the ports in this order (A B, then VSUBS with `-substrate port`).
 Every unit has a body of 1.41 by 4 um and is modelled as sky130_fd_pr__res_xhigh_po_1p41 with L = 4.16 um, about 6.19 kOhm at tt and 25 C.
 A string of N units in series is N times that, and N units in parallel are a Nth of it, so one tile spans about 194 Ohm to 198 kOhm.
 The model's sheet resistance moves with temperature (about -0.25 % per degree), and its corners move it further.
@@ -209,6 +212,7 @@ LVS drops the dummies as shorted devices.
 The netlist has one line per unit in the order of the row, `XR1 A n1 VSUBS sky130_fd_pr__res_xhigh_po_1p41 L=4.16` for the first unit of a series string and `XRD1 B B VSUBS ...` for a dummy.
 The third terminal is the substrate under the units, which the kit's model needs for its capacitance and its substrate voltage coefficient.
 In the schematic it is a net of the tile's own (VSUBS), while the extracted netlist ties the substrate to ground.
+A block must tie it to its ground, so use `-substrate port` in a block and connect VSUBS to VSS, as `bandpass_amp` does.
 Keep diffusion and other poly 0.48 um from the units (poly.9) when you place the tile, and note that the outer units lie 0.195 um inside the ends of the buses.
 
 ### MIM unit array
@@ -366,6 +370,20 @@ Metal4 covers the whole pitch, so the top plates of abutted units join.
 
 `make leaves` leaves the file of an unchanged leaf as it was, because Magic would otherwise stamp a new time into every save.
 
+## Bandpass amplifier
+
+`make bandpass` runs the sizing script `blocks/bandpass/size.tcl`, which writes three files into `build/bandpass/`:
+
+| File | Contents |
+|---|---|
+| `bandpass_amp.spice` | the schematic, every tile's subcircuit as its own netlist writer gives it, then `bandpass_amp` |
+| `params.tcl` | the tile parameters, which the layout script will read |
+| `hand.spice` | the hand figures, the inductance, IBIAS, the top of the IQ search and the tuning range, as `.param` lines that the `tuned` bench reads |
+
+The script reads its device figures from ngspice runs of the kit's models at tt and prints each step as it goes.
+It stops with an error that names the cause, and writes none of the three files, when a device run fails or prints no number, when the inductance falls outside 11 to 13 nH, or when a hand figure misses its target (gain below 14 dB, noise figure above 8 dB, current above 6 mA).
+`doc/bandpass.md` describes the circuit, its pins and how to drive it.
+
 ## Sign-off
 
 `signoff/tiles.toml` lists every case in `tests/cases/` as a cell and defines the `rf` bench (`benches/rf.spice`).
@@ -421,7 +439,14 @@ It prints nothing when DIN settles outside the supply.
 
 The mirror cases use L = 0.5 um unless their name says otherwise (`_l4` is L = 4 um), and the pair cases L = 0.35 um.
 
-Three planted faults test the checks, each a patch under `tests/faults/` that `signoff` applies to a copy of the project.
+`signoff/bandpass.toml` lists `bandpass_amp` with `layout = ""` and its schematic from `build/bandpass/`, so `signoff run` judges every row of the amplifier on the schematic as `ROW/schematic`, at the three corners and over 30 fixed-seed mismatch samples at tt.
+Its `tuned` bench (`benches/tuned.spice`) is described in `doc/bandpass.md`.
+The rows without `/schematic` stay open in `signoff/pending` until the layout is drawn, and the bench is also run by `make schematic`.
+Three fault entries use one patch, `tests/faults/cascode_half_width.patch`, which halves the input device's finger count in what the sizing script writes, after the sizing.
+`cascode_half_width_nf` must fail `nf/schematic` and `cascode_half_width_hand` must fail `hand_gain/schematic`, and both are caught.
+`cascode_half_width` must fail `gain/schematic`, but the half-width device still gives more than 14 dB, as the design review's R17 expects, so it stands in `signoff/pending` with that cause.
+
+Three planted faults test the tile checks, each a patch under `tests/faults/` that `signoff` applies to a copy of the project.
 `ring_deleted` deletes the ring pieces of `dev_nlvt_w2_f8` after it is built, and `make ringcheck` must then fail naming that tile.
 `ring_deleted_inner` deletes the ring pieces of `dev_nlvt_w1_f2` after `ring_dev_nlvt_w1_f2` is built around it, so the outer ring still encloses every transistor, and the check of `ring_dev_nlvt_w1_f2` must still fail naming the inner tile.
 `pair_spacing_cut` moves the first B group of `pair_nlvt_w1_f4` one 5 nm grid step towards its A neighbour after the tile is built, so the source columns that it shares no longer lie on its neighbours' columns, and `drc` must fail on that tile.
@@ -451,8 +476,10 @@ In the run that added the cases, it read 24.84 kOhm for `res_s4`, 93.08 kOhm for
 | `ringcheck.test` | the ring check on the layouts in `tests/cases/ringcheck/`, whose answers are known by construction (a closed ring, a gap of one grid step, pieces that meet only at a corner, a device abutting the ring from outside, a ring not tied to ground and one tied to another port too, two devices of which one is outside in both orders of the file, a bare tile inside a ringed block, missing and garbled files), and on a device tile built in the test, before and after its ring pieces are deleted in Magic. It also compares the check's flattening plane by plane with Magic's own `flatten` |
 | `match.test` | every parameter check of `hoya::pair` and `hoya::mirror` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the ABBA order and the orientation of each group of the pair, the common-centroid order of every accepted fingers and ratio and of every mirror case (a palindrome with the right group counts and both centroids on the centre), and the ports and netlists of each type |
 | `matchbench.test` | the `pair` bench on an ideal pair with a planted offset of either sign (read within 1 uV), an offset just inside and just past the 25 mV span on either side, and a dead side; the `mirror` bench on ideal 1:1 and 1:4 mirrors with planted errors of either sign, an output resistance that shows where DOUT is held, a wrong ratio and an input outside the supply; and both benches against their reference case files |
-| `resistor.test` | every parameter check of `hoya::resistor` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the port order, the series and parallel netlists, the resistance in units between A and B of the netlist of every accepted size, and the same from Magic's extraction of seven tiles built in the test, which cover every kind of end (one to six units, both connections, no dummy to two) |
+| `resistor.test` | every parameter check of `hoya::resistor` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the port order with and without the substrate port, the series and parallel netlists, the resistance in units between A and B of the netlist of every accepted size, and the same from Magic's extraction of seven tiles built in the test, which cover every kind of end (one to six units, both connections, no dummy to two) |
 | `rescheck.test` | each resistor case, extracted by `signoff extract` and measured between A and B in one ngspice DC run, against a hand figure from the drawn size and the kit's sheet and head resistance, failing past 10 %, and the judging procedure alone on values just inside and just past 10 % on both sides, garbled values, missing and garbled netlists and garbled ngspice output |
+| `size.test` | the sizing script's spiral figures, complex arithmetic, follower gain and resistor ladder against hand values, device runs that crash, print nothing or print a garbled figure, a missing model folder, hand figures just inside and just past each target, and two whole sizings, one that cannot meet its targets and writes nothing and one that writes its three files |
+| `tuned.test` | the `tuned` bench on stand-in tanks whose answers are known by calculation: the IQ and VTUNE searches, the tuning ends and one end that oscillates in the transient only, a Q that cannot reach 15, the Q window's edges just inside and just past, the noise figure of a resistive stand-in, decaying and growing rings, the hand-figure percentages above and below, a missing, garbled and mistyped hand file, and the supply current |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
 The cross-check runs `signoff extract signoff/tiles.toml mim_r3_c3 filler_c2_r2` on the tiles that `make suites` builds first, and measures each extracted netlist with one ngspice AC point at 1 MHz, with the kit's models at tt.
