@@ -87,6 +87,7 @@ let nf = 0
 let factor = 0
 let idd = 0
 let f0_sim_mid = 0
+let f0_mid_mhz = 0
 let f1 = 0
 let f2 = 0
 let ringq = 0
@@ -282,6 +283,7 @@ while point lt 3
       let step = step + 1
     end
     let f0_sim_mid = (lo + hi) / 2
+    let f0_mid_mhz = f0_sim_mid / 1e6
 
     let hand_f0_pct = 100 * abs(hand_f0 - f0_sim_mid) / f0_sim_mid
     let hand_qbias_pct = 100 * abs(hand_iq - iqset) / iqset
@@ -299,6 +301,7 @@ while point lt 3
     echo "idd_ma = $&idd_ma"
     echo "iq_ua = $&iq_ua"
     echo "vtune_v = $&vt_found"
+    echo "f0_mid_mhz = $&f0_mid_mhz"
     echo "hand_f0_pct = $&hand_f0_pct"
     echo "hand_qbias_pct = $&hand_qbias_pct"
     echo "hand_gain_pct = $&hand_gain_pct"

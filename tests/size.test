@@ -9,11 +9,14 @@ proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
-# A whole sizing into a scratch folder, with some of its settings changed;
-# returns the error, or "" when it wrote its files.
-proc sizing {name changes} {
+# A whole sizing into a scratch folder, with some of its settings and plan
+# entries changed; returns the error, or "" when it wrote its files.
+proc sizing {name changes {entries {}}} {
     set folder [testlib::scratch size-$name]
-    set kept {}
+    set kept [list plan $size::plan]
+    foreach {entry value} $entries {
+        dict set size::plan $entry $value
+    }
     foreach {variable value} [concat [list out [file join $folder out] scratch [file join $folder runs]] $changes] {
         lappend kept $variable [set size::$variable]
         set size::$variable $value
@@ -102,6 +105,16 @@ test size-7 {hand figures just inside and just past each target} -body {
 test size-8 {a target that the sizing cannot meet stops it and writes nothing} -body {
     sizing gain {gain_floor 40.0}
 } -match glob -result {{size: hand gain * dB is below 40.0 dB} {}}
+
+test size-10 {a crossing shift just past what the largest feedback MIM reaches stops the sizing} -body {
+    # two units reach 4.5 % either way by hand, so 4.6 % with at most two fails
+    sizing crossing {crossing_shift 0.046} {cf_most 2}
+} -match glob -result {{size: no feedback MIM of up to 2 units moves f0 by 4.6 % either way} {}}
+
+test size-11 {a Q cell that cannot cover the tuner's loss at ss_hot stops the sizing} -body {
+    # a MIM 600 % low leaves no tank capacitance, so Q 15 needs the whole loss
+    sizing slow {mim_low 6.0}
+} -match glob -result {{size: the Q cell at ss_hot leaves the tuner's loss at its high-capacitance end uncovered with the MIM low} {}}
 
 test size-9 {the plan's sizing writes the schematic, the parameters and the hand figures} -body {
     lassign [sizing plan {}] message files

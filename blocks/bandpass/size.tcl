@@ -24,6 +24,9 @@ namespace eval size {
     variable gain_floor 14.0
     variable nf_ceiling 8.0
     variable current_ceiling 6.0e-3
+    variable crossing_shift 0.04
+    variable mim_low 0.127
+    variable slow_corner {process ss vdd 1.14 temp 85}
 
     # planned bias and the tiles that do not follow from an equation
     variable plan {
@@ -32,7 +35,7 @@ namespace eval size {
         block_rows 5 block_columns 6 tank_rows 2
         q_fingers 40 qref_fingers 2 qtail_fingers 16 qfilt_units 4
         tune_fingers 4 couple_units 6 tbias_units 16 load_units 12
-        tsf_fingers 16 ttail_copies 2 cf_units 1
+        tsf_fingers 16 ttail_copies 2 cf_most 4
         buf_fingers 16 fill_columns 4
         vtune_cmin 0.4 vtune_mid 0.6 vtune_cmax 0.8
     }
@@ -351,7 +354,7 @@ echo \"gm4 = \$&gm4\"
 echo \"yreal = \$&yreal\"
 echo \"yimag = \$&yimag\"
 .endc"
-    set cell [run qcell_$tag $body {gm3 gm4 yreal yimag}]
+    set cell [run qcell_[dict get $corner process]_$tag $body {gm3 gm4 yreal yimag}]
     return [dict create \
         admittance [cx [expr {$fingers * [dict get $cell yreal]}] [expr {$fingers * [dict get $cell yimag]}]] \
         gm3 [expr {$fingers * [dict get $cell gm3]}] gm4 [expr {$fingers * [dict get $cell gm4]}]]
@@ -384,6 +387,9 @@ proc size::main {} {
     variable gain_floor
     variable nf_ceiling
     variable current_ceiling
+    variable crossing_shift
+    variable mim_low
+    variable slow_corner
     set params $plan
     dict with plan {}
     set omega [expr {2 * $pi * $f0}]
@@ -433,27 +439,56 @@ proc size::main {} {
 
     # tuner at mid tuning and at both ends: common-source gain into the
     # resistor load and its node capacitance, then the follower into the
-    # feedback MIM
+    # feedback MIM. The feedback MIM takes the fewest units whose range
+    # covers the capacitor crossings, whose MIM corners move f0 by about
+    # crossing_shift either way.
     set unit [mim_unit]
     set runit [resistor_unit]
     set rload [expr {[dict get $runit r] / $load_units}]
     set tsf [finger tune_sf nlvt $finger 0.35 [expr {$tail_each * $ttail_copies / $tsf_fingers}] 0.45 1.2]
-    set cf [expr {$cf_units * $unit}]
-    set af [follower $tsf $tsf_fingers [expr {$cf + $ttail_copies * $tail_cap}]]
     set couple [expr {$couple_units * $unit}]
+    set gmf [expr {$tsf_fingers * [dict get $tsf gm]}]
+    set estimate [expr {1 / ($omega * $omega * [dict get [coil $coil_start] parallel])}]
     foreach {end vtune} [list mid $vtune_mid cmin $vtune_cmin cmax $vtune_cmax] {
-        set cs [biased tune_cs_$end nlvt $finger 0.35 $vtune 0.9]
-        set gm5 [expr {$tune_fingers * [dict get $cs gm]}]
-        set td [expr {$tune_fingers * [dict get $cs cdd] + [lindex [follower_gate $tsf $tsf_fingers $af] 1] / (2 * $pi * $f0)}]
-        set acs [div [cx [expr {-$gm5 * $rload}]] [add [cx 1] [cap [expr {$rload * $td}]]]]
-        set atune [mul $acs $af]
-        set miller [mul [cap $cf] [add [cx 1] [mul [cx -1] $atune]]]
-        set cs_gate [add [cap [expr {$tune_fingers * ([dict get $cs cgg] + [dict get $cs cgd] * $gm5 * $rload)}]] \
-            [ladder $runit $tbias_units 1]]
-        set coupled [div [mul [cap $couple] $cs_gate] [add [cap $couple] $cs_gate]]
-        dict set tuner $end [add $miller $coupled]
-        dict set tuner ${end}_current [expr {$tune_fingers * [dict get $cs id]}]
-        say "tuner at VTUNE $vtune V: gain [format %.2f [mag $atune]],\
+        set cs($end) [biased tune_cs_$end nlvt $finger 0.35 $vtune 0.9]
+    }
+    for {set cf_units 1} {$cf_units <= $cf_most} {incr cf_units} {
+        set cf [expr {$cf_units * $unit}]
+        set af [follower $tsf $tsf_fingers [expr {$cf + $ttail_copies * $tail_cap}]]
+
+        # The follower's output also carries the current that TANK drives
+        # through the feedback MIM, so its output resistance in series
+        # with the MIM loads the tank even with the common-source device off.
+        set output [add [cx [expr {$gmf + $tsf_fingers * ([dict get $tsf gmb] + [dict get $tsf gds])}]] \
+            [cap [expr {$cf + $ttail_copies * $tail_cap}]]]
+        set tuner {}
+        foreach end {mid cmin cmax} {
+            set gm5 [expr {$tune_fingers * [dict get $cs($end) gm]}]
+            set td [expr {$tune_fingers * [dict get $cs($end) cdd] + [lindex [follower_gate $tsf $tsf_fingers $af] 1] / $omega}]
+            set acs [div [cx [expr {-$gm5 * $rload}]] [add [cx 1] [cap [expr {$rload * $td}]]]]
+            set follows [div [add [mul [cx $gmf] $acs] [cap $cf]] $output]
+            set miller [mul [cap $cf] [add [cx 1] [mul [cx -1] $follows]]]
+            set cs_gate [add [cap [expr {$tune_fingers * ([dict get $cs($end) cgg] + [dict get $cs($end) cgd] * $gm5 * $rload)}]] \
+                [ladder $runit $tbias_units 1]]
+            set coupled [div [mul [cap $couple] $cs_gate] [add [cap $couple] $cs_gate]]
+            dict set tuner $end [add $miller $coupled]
+            dict set tuner ${end}_gain [mag [mul $acs $af]]
+            dict set tuner ${end}_current [expr {$tune_fingers * [dict get $cs($end) id]}]
+        }
+        set span [expr {([lindex [dict get $tuner cmax] 1] - [lindex [dict get $tuner cmin] 1]) / $omega}]
+        set reach [expr {$span / $estimate / 4}]
+        say "tuner with $cf_units feedback MIM units: [format %.0f [expr {$span * 1e15}]] fF of range,\
+            f0 [format %.1f [expr {100 * $reach}]] % either way"
+        if {$reach >= $crossing_shift} {
+            break
+        }
+    }
+    if {$cf_units > $cf_most} {
+        fail "no feedback MIM of up to $cf_most units moves f0 by [expr {100 * $crossing_shift}] % either way"
+    }
+    dict set params cf_units $cf_units
+    foreach {end vtune} [list mid $vtune_mid cmin $vtune_cmin cmax $vtune_cmax] {
+        say "tuner at VTUNE $vtune V: gain [format %.2f [dict get $tuner ${end}_gain]],\
             [format %.0f [expr {[lindex [dict get $tuner $end] 1] / $omega * 1e15}]] fF,\
             loss [format %.3f [expr {[lindex [dict get $tuner $end] 0] * 1e3}]] mS"
     }
@@ -528,6 +563,26 @@ proc size::main {} {
     say "on TANK: Q cell [format %.0f [expr {[lindex [dict get $cell admittance] 1] / $omega * 1e15}]] fF, [format %.3f [expr {[lindex [dict get $cell admittance] 0] * 1e3}]] mS"
     say "Q cell: Q [format %.2f [dict get $tank q]] from a [format %.2f [expr {$tail * 1e3}]] mA tail, IQ [format %.1f [expr {$iq * 1e6}]] uA"
 
+    # The Q cell at ss_hot, at the top of the IQ search, must still cover
+    # the tank's loss at the tuner's high-capacitance end with the MIM at
+    # its low corner, where Q 15 needs the least conductance.
+    set top [expr {3 * $tail}]
+    set kept $corner
+    set corner $slow_corner
+    set slowdc [expr {[dict get $corner vdd] - ($in_current + $top / 2) * [dict get $coil series]}]
+    set slow [qcell $top $q_fingers $qtail_cap $slowdc]
+    set corner $kept
+    set mims [expr {($units + $cf_units) * $unit}]
+    set loaded [add $fixed [cx [expr {-[lindex [dict get $tuner mid] 0] + [lindex [dict get $tuner cmax] 0]}]]]
+    set lowcap [expr {$total - $mim_low * $mims + ([lindex [dict get $tuner cmax] 1] - [lindex [dict get $tuner mid] 1]) / $omega}]
+    set needed [expr {[dict get $coil conductance] + [lindex $loaded 0] - $omega * $lowcap / $q}]
+    set given [expr {-[lindex [dict get $slow admittance] 0]}]
+    say "Q cell at ss_hot: [format %.2f [expr {$given * 1e3}]] mS from a [format %.2f [expr {$top * 1e3}]] mA tail,\
+        [format %.2f [expr {$needed * 1e3}]] mS needed at the high-capacitance end with the MIM [expr {100 * $mim_low}] % low"
+    if {$given < $needed} {
+        fail "the Q cell at ss_hot leaves the tuner's loss at its high-capacitance end uncovered with the MIM low"
+    }
+
     # voltage gain at Q, from IN through the DC block to the gate
     set conductance [expr {$omega * $total / $q}]
     set gate [expr {$in_total * [dict get $input cgg]}]
@@ -557,7 +612,7 @@ proc size::main {} {
     say "current: [format %.2f [expr {$current * 1e3}]] mA"
 
     targets $gain $factor $current
-    write $params [dict create l $inductance ibias $ibias iq_max [expr {3 * $iq}] \
+    write $params [dict create l $inductance ibias $ibias iq_max [expr {$top * $qref_fingers / double($qtail_fingers)}] \
         vtune_mid $vtune_mid vtune_cmax $vtune_cmax vtune_cmin $vtune_cmin \
         hand_f0 $hand_f0 hand_iq $iq hand_gain $gain hand_f $factor]
 }

@@ -1,20 +1,25 @@
 # CI budget
 
-Each step of `make test` was timed on two cores (`taskset -c 0,1 make STEP`) from an empty `build/` on 2026-12-23, with the 34 tile cases of this release, the `rf`, `pair` and `mirror` benches and the three tile faults.
+Each step of `make test` was timed on two cores (`taskset -c 0,1`) on 2026-12-23, with the 34 tile cases, the `rf`, `pair` and `mirror` benches, the three tile faults, the amplifier's schematic, its `tuned` bench and its three faults.
 The whole of `.ci/run` must end within 60 minutes, and the plan keeps about 10 minutes in hand.
+A clean clone beside a copy of the shared folder ran `CI=true HOME=$(mktemp -d) bash .ci/run` in 13 min 22 s of wall time on two cores.
+The two sign-off steps are read from that run's log, and the other steps were timed again with `taskset -c 0,1 make STEP` in the same clone.
 
 | Step | Make target | Budget | Measured |
 |---|---|---|---|
 | install and build | `tiles` | 4 min | 1.9 s (no package was missing) |
-| tcltest suites | `suites` | 3 min | 16.2 s, with the extraction cross-checks of the passive tiles |
+| amplifier sizing | `bandpass` | inside the build budget | 6.4 s |
+| tcltest suites | `suites` | 3 min | 33.2 s, with the extraction cross-checks of the passive tiles, two whole sizings in `size.test` and 17 stand-in runs in `tuned.test` |
 | ring check on every case | `ringcheck` | inside the build budget | 18.9 s |
 | `signoff run` tiles, faults included | `signoff` | 8 min | 108 s |
-| `signoff run` bandpass, faults included | not built yet | 20 min | |
+| `signoff run` bandpass, faults included | `signoff` | 20 min | 460 s for spec (3 corners and 30 samples on the schematic) and 120 s for the three faults |
 | `signoff run` ldo | not built yet | 8 min | |
-| schematic runs at the corners | `schematic` | 5 min | 3.3 s (`tiles:rf`, `tiles:pair`, `tiles:mirror`) |
+| schematic runs at the corners | `schematic` | 5 min | 55.4 s (`tiles:rf`, `tiles:pair`, `tiles:mirror` and `bandpass:tuned`) |
 | datasheet check | `datasheet-check` | inside the sign-off budget | under 1 s after the sign-off run |
 
-The `signoff run` of this timing ended `SIGNOFF PASS tiles`, with these figures on the netlists extracted with wire resistance and capacitance:
+A `tuned` run of the amplifier's schematic at ss_hot took 24.7 s of wall time on one core (`taskset` on one core, 21.5 s of user time), against the 40 s that the plan allows a run.
+
+The `signoff run` on the tiles of this timing ended `SIGNOFF PASS tiles`, with these figures on the netlists extracted with wire resistance and capacitance:
 
 | Row | Figure | Where |
 |---|---|---|
@@ -24,3 +29,5 @@ The `signoff run` of this timing ended `SIGNOFF PASS tiles`, with these figures 
 | `mirror_error_mc` | -1.04 to 0.90 % | mean plus and minus 3 sigma of 30 samples at tt |
 
 The schematic of `dev_nlvt_w4_f16` gave `rf_ft` of 7.96, 7.13 and 9.18 GHz.
+
+The `signoff run` on the amplifier ended `SIGNOFF OPEN bandpass`, with every `ROW/schematic` item met and its figures in `doc/bandpass.md`, the rows after extraction open until the layout is drawn, and the surviving `cascode_half_width` entry open with its cause.

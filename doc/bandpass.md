@@ -1,0 +1,103 @@
+# Q-enhanced 900 MHz bandpass amplifier
+
+`bandpass_amp` is a tuned amplifier for a sub-GHz receiver front end on a 1.2 V rail.
+It follows the reference chip (The Design of a 3-V 900-MHz CMOS Bandpass Amplifier, Sections III and IV): a cascode gain stage drives an LC tank whose spiral loss is cancelled by a Q-enhancement cell, a Miller tuner sets the centre frequency, and two source followers drive the mixer.
+Every device is an instance of a hoya-tiles primitive, written by that primitive's own netlist writer with the parameters that the layout will use.
+This release contains the schematic only, and the spiral is the locked lumped model between TANK and TANKR.
+
+## Circuit
+
+| Stage | Tiles | Size | Role |
+|---|---|---|---|
+| Input device | `bp_in`, two instances | nfet_01v8_lvt, 44 fingers of 4 um each (352 um) | about 2.0 mA, gm 28 mS at tt |
+| Cascode | `bp_cas` | nfet_01v8_lvt, 48 fingers of 4 um, gate on VDD | drives TANK |
+| DC block and gate bias | `bp_block`, `bp_gate` | 5 by 6 MIM units (5 pF) from IN, 16 units in series (99 kOhm) from IBIAS | the input device mirrors the bias diodes through the resistor, so its current follows its width |
+| Tank | `bp_tank` | 2 by 5 MIM units (1.67 pF) from TANK to VSS | with the spiral, sets f0 |
+| Q-enhancement cell | `bp_qf` (two instances), `bp_qtail`, `bp_qref`, `bp_qfilt` | follower and common-gate device of 40 fingers of 4 um each, a tail of 16 fingers fed from a 2-finger diode on IQ through 4 resistor units and a filler | adds negative conductance, set by IQ (tail 8 times IQ) |
+| Miller tuner | `bp_tcs`, `bp_tcouple`, `bp_tbias`, `bp_tload`, `bp_tsf`, `bp_tcf` | common-source device of 4 fingers, AC-coupled from TANK (6 MIM units) and biased from VTUNE (16 units), 516 Ohm load (12 units in parallel), follower of 16 fingers, one feedback MIM unit (167 fF) | adds a Miller capacitance to TANK, set by VTUNE |
+| Output buffer | `bp_buf`, two instances | nfet_03v3_nvt, 16 fingers of 4 um at L = 0.5 um | two followers into the 200 fF load |
+| Bias mirrors | `bp_bias`, four instances | nfet_01v8_lvt at L = 0.35 um, 2 input fingers and ratio 6 | tails of both followers (about 270 uA each) and of the tuner's follower (two instances) |
+| Bypass | `bp_fill`, four instances | 4 by 2 filler units | on VDD, TANKR, IBIAS and the Q cell's tail gate |
+
+Every resistor tile brings its substrate out with `-substrate port`, and the block ties it to VSS.
+Inside the block only the filler `xftankr` touches TANKR.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| IN | input | RF input from a 50 ohm source, DC-blocked inside the block |
+| OUT | output | buffered output into the mixer's 200 fF, about 1.0 V DC |
+| TANK | inout | tank node, one end of the spiral |
+| TANKR | inout | tank return, the other end of the spiral; tie it to the supply that feeds VDD |
+| VTUNE | input | centre-frequency control voltage, 0.4 V (low-capacitance end) to 0.8 V (high-capacitance end) |
+| IQ | input | Q control current into the Q cell's diode, about 155 to 210 uA for Q 15 |
+| IBIAS | input | 182 uA reference current into the bias diodes |
+| VDD | supply | 1.2 V rail from the LDO |
+| VSS | ground | ground and guard rings |
+
+## Using the block
+
+Drive IBIAS with 182 uA and set VTUNE for the centre frequency, then raise IQ until Q reaches its target.
+Q rises steeply with IQ near 15, and past the point where the cell cancels the whole tank loss the amplifier oscillates, so a Q loop must approach its setting from below.
+The IQ that gives Q 15 moves with process, temperature and mismatch (see the table below), and it changes with VTUNE because the tuner's loss grows towards its high-capacitance end.
+Below a VTUNE of about 0.45 V the tuner's common-source device is nearly off, so the tuning curve is flat there and steep above it.
+
+## Inductance
+
+The sizing script sets the spiral to 11.53 nH.
+A larger inductance raises the tank's parallel resistance and the gain per milliampere, and leaves less capacitance for the tuner and the devices, so the 6 mA budget closes only near 11 to 13 nH, as the design review's R14 found.
+The script first places as many MIM units as the tank needs at 12 nH, then sets the inductance so that 900 MHz lies at the centre of the tuning range in capacitance.
+The script stops with an error when the result falls outside 11 to 13 nH.
+
+## Sizing and hand figures
+
+`blocks/bandpass/size.tcl` reads its device figures from ngspice runs of the kit's models at tt (one finger at its bias for gm, gmb, gds and the gate and drain capacitance, a `.noise` run for the input device's drain noise, one finger pair for the Q cell's admittance, and one unit each of the MIM and the resistor).
+It then applies the reference paper's design equations (Section IV-A): f0 from the spiral's parallel inductance and the tank capacitance (equations 5 and 10), Q from the tank's conductance less the Q cell's (equation 6, with the cell's conductance from equation 3), the gain as the input's gm over the tank conductance at Q 15 times the buffer's gain (equation 8), and the noise factor from the input device, the spiral's loss and the Q cell referred to the 50 ohm source at 290 K (equation 9).
+The input device has the fewest fingers that give gm of 22 mS or more and gm/ID of 14 or more at 2.0 mA.
+
+The `tuned` bench compares each hand figure with its simulated value at tt.
+The simulated figures come from the clean-clone `.ci/run` of this release recorded in `reports/ci-budget.md`, and f0 at mid tuning, which that run printed only as its difference, from `signoff sim signoff/bandpass.toml tuned --schematic --corner tt` on the same schematic.
+
+| Figure | Hand | Simulated at tt | Difference | Limit |
+|---|---|---|---|---|
+| f0 at mid tuning (VTUNE 0.6 V) | 909.2 MHz | 908.0 MHz | 0.13 % | 30 % |
+| IQ for Q 15 | 149.4 uA | 177.3 uA | 15.7 % | 30 % |
+| voltage gain at Q 15 | 18.19 (25.2 dB) | 15.95 (24.06 dB) | 14.0 % | 30 % |
+| noise factor at Q 15 | 3.51 (5.45 dB) | 3.81 (5.81 dB) | 8.0 % | 30 % |
+
+The hand model gives the Q cell's conductance from an AC run of the cell at its bias, because the common-gate device's gate at VDD draws about 2.5 times the follower's share of the tail.
+It still places the IQ for Q 15 about 16 % below the simulated one.
+Part of that is the tail's mirror error, since the diode and the tail sit at different drain voltages (the tail carried 3.7 % less than 8 times IQ in a run of the cell alone).
+
+## Performance on the schematic
+
+The figures below come from the `signoff run signoff/bandpass.toml` of the clean-clone `.ci/run` recorded in `reports/ci-budget.md`, on the schematic, which met every `ROW/schematic` item.
+The last column gives the least and greatest of 30 fixed-seed mismatch samples at tt, where the bench searches VTUNE and IQ again for each sample.
+
+| Row | Limit | tt | ss_hot | ff_cold | 30 samples at tt |
+|---|---|---|---|---|---|
+| `tune_low` (`f0_low_mhz`) | at most 900 MHz | 879.9 | 886.9 | 869.3 | 879.3 to 880.7 |
+| `tune_high` (`f0_high_mhz`) | at least 900 MHz | 922.9 | 921.3 | 925.1 | 922.4 to 923.4 |
+| `q` | at least 15 | 15.255 | 15.252 | 15.251 | 15.246 to 15.254 |
+| `ringdown` (`ring_decay`) | at most 0.5 | 0.155 | 0.155 | 0.155 | 0.155 to 0.155 |
+| `gain` (`gain_db`) | at least 14 dB | 24.06 | 21.97 | 26.42 | 23.59 to 24.29 |
+| `nf` (`nf_db`) | at most 8 dB | 5.81 | 7.16 | 4.24 | 5.73 to 5.95 |
+| `current` (`idd_ma`) | at most 6 mA | 4.84 | 5.01 | 4.71 | 4.65 to 4.97 |
+
+IQ for Q 15 read 177 uA at tt, 205 uA at ss_hot and 157 uA at ff_cold, and 170 to 186 uA over the samples.
+The noise figure at ss_hot is the tightest row, with 0.84 dB in hand.
+
+The first buffer follower runs close to triode at ss_hot (0.13 V across it against a saturation voltage of 0.15 V), which costs some gain there and will show in IIP3, which no bench measures yet.
+
+## The tuned bench
+
+`benches/tuned.spice` puts the locked spiral model between TANK and TANKR, with TANKR and VDD on one source, a 50 ohm noiseless source at IN and 200 fF on OUT, and drives a 1 A AC probe current into TANK to read the tank's admittance.
+At mid tuning it searches VTUNE by bisection (14 steps over the tuning range) for zero susceptance at 900 MHz, then IQ (14 steps from 0 to three times the hand figure) for Q 15.25 on the conductance at 900 MHz, three times over.
+Q is f dB/df / 2G of the admittance, from points 0.5 MHz either side.
+A search that ends outside Q 15 to 15.5, or more than 1 MHz from 900 MHz, prints `q = 0` and nothing else.
+At the setting found, it prints the gain from IN to OUT, the noise figure against the source at 290 K (the source resistor is noiseless in the run and its noise is added at 290 K), `idd_ma` (the VDD and TANKR source plus IBIAS and IQ), and a ring-down after a 40 ps current kick into TANK.
+`ring_decay` is the peak of the whole TANK waveform ten f0 cycles after an early peak, over that early peak, and `ring_q` is the Q that this decay gives.
+The ring-down Q reads about 1.1 times `q`, because the spiral's series resistance makes the admittance's Q lower than the Q of the tank's poles by about 1 - R^2 C / L.
+At each end of the tuning range the bench searches f0 (15 steps from 600 to 1200 MHz) and IQ again for Q 15, twice over, runs a ring-down there, and prints `f0_low_mhz` or `f0_high_mhz` only when that ring-down decays.
+A run takes about 25 s of one core on the schematic (ss_hot, timed with `taskset` on one core).
