@@ -103,7 +103,7 @@ First review
      - blocks a binding row
      - The tuner's conductance swing is bounded well below ωC/15, and IQ is trimmed again at each tuning end (R8).
      - ``tune_low``, ``tune_high`` and ``current`` at every corner
-     - covered on the schematic: the tuner moves 241 fF with 0.40 mS of loss by hand, and IQ is searched again at each end
+     - covered on the schematic: the hand model's tuner moves 423 fF with 1.52 mS of loss at its high-capacitance end, and IQ is searched again at each end
    * - R12
      - The LDO gate must swing 0.45 to 0.53 V into 0.45 pF, which needs 240 uA for a 1 ns response, more than the whole quiescent budget of a class-A driver.
      - blocks a binding row
@@ -121,7 +121,7 @@ First review
      - overruns a budget
      - The plan recommends 11 to 13 nH, splits the current again, and names noise figure at the slow, hot corner as the tightest row.
      - ``gain``, ``nf`` and ``current`` at every corner, and the sizing script's hand figures
-     - covered on the schematic: 11.53 nH, 5.0 mA at ss_hot
+     - covered on the schematic: 11.98 nH, 5.5 mA at ss_hot
    * - R15
      - The old step budgets added up to exactly 60 minutes, a nested Q search took about 40 s a run, and the schematic runs repeated all 147 runs.
      - overruns a budget
@@ -196,18 +196,18 @@ These cases were found by reviewing the amplifier's budget against the specifica
      - A half-width input device halves its mirrored current and costs 6 dB, while the noise-driven design keeps 21 to 23 dB at ss_hot, so the gain row still passes with the fault planted.
      - hides a fault
      - The design is not weakened. The gain entry stays, and two more entries of the same patch must fail ``nf`` (the input's share of F - 1 doubles) and ``hand_gain`` (the hand gain is then twice the simulated one).
-     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught, and ``cascode_half_width`` survives with 15.7 dB at ss_hot
+     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught, and ``cascode_half_width`` survives with 16.6 dB at ss_hot
      - the surviving entry stands in ``signoff/pending`` as ``bandpass:faults:cascode_half_width``
    * - R18
      - A Q cell of 1.0 to 1.5 mA cannot cancel the 3.66 mS that Q 15 needs at ss_hot once the tuner's loss is added, so the IQ search ends outside its window at the high-capacitance end.
      - blocks a binding row
-     - The budget gives the Q cell 1.6 to 1.9 mA and lets the IQ search reach about 2 mA, and takes the current from the buffer. The built cell reaches Q 15 with a tail of about 1.4 mA at tt and 1.6 mA at ss_hot (IQ times 8), and the search reaches 3.6 mA.
+     - The budget gives the Q cell 1.6 to 1.9 mA and lets the IQ search reach about 2 mA, and takes the current from the buffer. The built cell reaches Q 15 with a tail of about 1.8 mA at tt and 2.2 mA at ss_hot (IQ times 8), and the search reaches 4.1 mA.
      - ``q``, ``tune_low`` and ``tune_high`` at ss_hot and in the mismatch rows
      - covered on the schematic
    * - R19
      - The kit's MIM corners move the tank's MIM by +13.6 % and -12.7 %, about 4 % of f0 either way, three times what the CI corners need, and a tuner wide enough for that loses more than the Q cell has left at ss with the MIM low.
      - blocks a binding row
-     - The tuner is sized for the CI corners with a margin (880 to 923 MHz at tt), and its loss stays at 0.42 mS by hand at the high-capacitance end. The crossings run outside CI is not built yet, and a miss there will stand as a listed row.
+     - The sizing script gives the feedback MIM the fewest units that move f0 by 4 % either way in its hand model (two units, 4.5 %), and checks that the Q cell at ss_hot, at the top of the IQ search, covers the loss at the high-capacitance end with the MIM 12.7 % low (8.32 mS against 5.21 mS). On the schematic the range is 863 to 945 MHz at tt and 879 to 945 MHz at ss_hot, so ss_hot with the MIM low may still miss 900 MHz. The crossings run outside CI is not built yet, and a miss there will stand as a listed row.
      - the crossings run outside CI
      - open, ``unbuilt:bandpass:crossings``
 
@@ -235,7 +235,7 @@ These cases were found while the amplifier was sized and its schematic and ``tun
    * - B2
      - With a 1 kOhm load and a follower whose tail is two 64 um mirror outputs, the tuner lagged by 28 degrees at 900 MHz and loaded the tank with 3.7 mS at its high-capacitance end.
      - blocks a binding row
-     - The load is 12 units in parallel (516 Ohm), the follower is 64 um at about 0.55 mA, and the feedback MIM is one unit (167 fF). By hand the tuner then moves 241 fF with 0.42 mS of loss at VTUNE 0.8 V.
+     - The load is 12 units in parallel (516 Ohm) and the follower is 64 um at about 0.55 mA. With the two feedback MIM units that the crossings ask for (R19), the hand model's tuner moves 423 fF, with 0.46 mS of loss at VTUNE 0.4 V and 1.52 mS at 0.8 V.
      - ``tune_low`` at every corner and ``tune_low_mc``
      - covered on the schematic
    * - B3
@@ -274,6 +274,18 @@ These cases were found while the amplifier was sized and its schematic and ``tun
      - No fix. The q window at the ends is 15 to 15.5, and 0.1 % is well inside it.
      - ``tuned-1-ends``
      - covered
+   * - B9
+     - The tuner's follower also carries the current that TANK drives through the feedback MIM, so its output resistance in series with that MIM loads the tank even with the common-source device off. A hand model without it put the tuner's loss at 0.02 mS at VTUNE 0.4 V, against 0.57 mS in an AC run of the schematic, and the hand IQ 32 % under the simulated one.
+     - none
+     - The hand model takes the follower's output node with both drives, from the common-source stage and through the MIM. It now reads 0.46 mS at 0.4 V and 1.52 mS at 0.8 V, about 0.1 mS under the AC run at each point.
+     - ``hand_q`` at tt
+     - covered
+   * - B10
+     - At ss_hot the first buffer follower has 0.14 V across it against a saturation voltage of 0.15 V, because its gate sits on TANK, close to VDD.
+     - none
+     - No fix yet. The gain rows are met with 8.8 dB in hand at ss_hot. The loss in linearity will show in the ``twotone`` bench, which is not built yet.
+     - ``gain`` at ss_hot, and later ``iip3``
+     - open, ``unbuilt:bandpass:twotone``
 
 Ring check
 ----------

@@ -107,7 +107,7 @@ test size-8 {a target that the sizing cannot meet stops it and writes nothing} -
 } -match glob -result {{size: hand gain * dB is below 40.0 dB} {}}
 
 test size-10 {a crossing shift just past what the largest feedback MIM reaches stops the sizing} -body {
-    # two units reach 4.5 % either way by hand, so 4.6 % with at most two fails
+    # two units reach 4.5 % either way in the hand model, so 4.6 % with at most two fails
     sizing crossing {crossing_shift 0.046} {cf_most 2}
 } -match glob -result {{size: no feedback MIM of up to 2 units moves f0 by 4.6 % either way} {}}
 

@@ -12,9 +12,9 @@ This release contains the schematic only, and the spiral is the locked lumped mo
 | Input device | `bp_in`, two instances | nfet_01v8_lvt, 44 fingers of 4 um each (352 um) | about 2.0 mA, gm 28 mS at tt |
 | Cascode | `bp_cas` | nfet_01v8_lvt, 48 fingers of 4 um, gate on VDD | drives TANK |
 | DC block and gate bias | `bp_block`, `bp_gate` | 5 by 6 MIM units (5 pF) from IN, 16 units in series (99 kOhm) from IBIAS | the input device mirrors the bias diodes through the resistor, so its current follows its width |
-| Tank | `bp_tank` | 2 by 5 MIM units (1.67 pF) from TANK to VSS | with the spiral, sets f0 |
+| Tank | `bp_tank` | 2 by 4 MIM units (1.33 pF) from TANK to VSS | with the spiral, sets f0 |
 | Q-enhancement cell | `bp_qf` (two instances), `bp_qtail`, `bp_qref`, `bp_qfilt` | follower and common-gate device of 40 fingers of 4 um each, a tail of 16 fingers fed from a 2-finger diode on IQ through 4 resistor units and a filler | adds negative conductance, set by IQ (tail 8 times IQ) |
-| Miller tuner | `bp_tcs`, `bp_tcouple`, `bp_tbias`, `bp_tload`, `bp_tsf`, `bp_tcf` | common-source device of 4 fingers, AC-coupled from TANK (6 MIM units) and biased from VTUNE (16 units), 516 Ohm load (12 units in parallel), follower of 16 fingers, one feedback MIM unit (167 fF) | adds a Miller capacitance to TANK, set by VTUNE |
+| Miller tuner | `bp_tcs`, `bp_tcouple`, `bp_tbias`, `bp_tload`, `bp_tsf`, `bp_tcf` | common-source device of 4 fingers, AC-coupled from TANK (6 MIM units) and biased from VTUNE (16 units), 516 Ohm load (12 units in parallel), follower of 16 fingers, two feedback MIM units (333 fF) | adds a Miller capacitance to TANK, set by VTUNE |
 | Output buffer | `bp_buf`, two instances | nfet_03v3_nvt, 16 fingers of 4 um at L = 0.5 um | two followers into the 200 fF load |
 | Bias mirrors | `bp_bias`, four instances | nfet_01v8_lvt at L = 0.35 um, 2 input fingers and ratio 6 | tails of both followers (about 270 uA each) and of the tuner's follower (two instances) |
 | Bypass | `bp_fill`, four instances | 4 by 2 filler units | on VDD, TANKR, IBIAS and the Q cell's tail gate |
@@ -31,7 +31,7 @@ Inside the block only the filler `xftankr` touches TANKR.
 | TANK | inout | tank node, one end of the spiral |
 | TANKR | inout | tank return, the other end of the spiral; tie it to the supply that feeds VDD |
 | VTUNE | input | centre-frequency control voltage, 0.4 V (low-capacitance end) to 0.8 V (high-capacitance end) |
-| IQ | input | Q control current into the Q cell's diode, about 155 to 210 uA for Q 15 |
+| IQ | input | Q control current into the Q cell's diode, about 190 to 270 uA for Q 15 |
 | IBIAS | input | 182 uA reference current into the bias diodes |
 | VDD | supply | 1.2 V rail from the LDO |
 | VSS | ground | ground and guard rings |
@@ -45,7 +45,7 @@ Below a VTUNE of about 0.45 V the tuner's common-source device is nearly off, so
 
 ## Inductance
 
-The sizing script sets the spiral to 11.53 nH.
+The sizing script sets the spiral to 11.98 nH.
 A larger inductance raises the tank's parallel resistance and the gain per milliampere, and leaves less capacitance for the tuner and the devices, so the 6 mA budget closes only near 11 to 13 nH, as the design review's R14 found.
 The script first places as many MIM units as the tank needs at 12 nH, then sets the inductance so that 900 MHz lies at the centre of the tuning range in capacitance.
 The script stops with an error when the result falls outside 11 to 13 nH.
@@ -55,20 +55,23 @@ The script stops with an error when the result falls outside 11 to 13 nH.
 `blocks/bandpass/size.tcl` reads its device figures from ngspice runs of the kit's models at tt (one finger at its bias for gm, gmb, gds and the gate and drain capacitance, a `.noise` run for the input device's drain noise, one finger pair for the Q cell's admittance, and one unit each of the MIM and the resistor).
 It then applies the reference paper's design equations (Section IV-A): f0 from the spiral's parallel inductance and the tank capacitance (equations 5 and 10), Q from the tank's conductance less the Q cell's (equation 6, with the cell's conductance from equation 3), the gain as the input's gm over the tank conductance at Q 15 times the buffer's gain (equation 8), and the noise factor from the input device, the spiral's loss and the Q cell referred to the 50 ohm source at 290 K (equation 9).
 The input device has the fewest fingers that give gm of 22 mS or more and gm/ID of 14 or more at 2.0 mA.
+The feedback MIM of the tuner has the fewest units whose range in the hand model moves f0 by 4 % either way, which is what the kit's MIM corners (+13.6 % and -12.7 %) ask of the tank, and two units give 4.5 %.
+The hand model of the tuner counts the follower's output resistance in series with the feedback MIM, which loads the tank by about 0.46 mS even with the common-source device off.
+The script then checks that the Q cell at ss_hot, at the top of the IQ search, covers the tank's loss at the tuner's high-capacitance end with the MIM 12.7 % low (8.32 mS against 5.21 mS needed), and stops when it does not.
 
 The `tuned` bench compares each hand figure with its simulated value at tt.
-The simulated figures come from the clean-clone `.ci/run` of this release recorded in `reports/ci-budget.md`, and f0 at mid tuning, which that run printed only as its difference, from `signoff sim signoff/bandpass.toml tuned --schematic --corner tt` on the same schematic.
+The simulated figures come from the `signoff run signoff/bandpass.toml` of the clean-clone `.ci/run` recorded in `reports/ci-budget.md`.
 
 | Figure | Hand | Simulated at tt | Difference | Limit |
 |---|---|---|---|---|
-| f0 at mid tuning (VTUNE 0.6 V) | 909.2 MHz | 908.0 MHz | 0.13 % | 30 % |
-| IQ for Q 15 | 149.4 uA | 177.3 uA | 15.7 % | 30 % |
-| voltage gain at Q 15 | 18.19 (25.2 dB) | 15.95 (24.06 dB) | 14.0 % | 30 % |
-| noise factor at Q 15 | 3.51 (5.45 dB) | 3.81 (5.81 dB) | 8.0 % | 30 % |
+| f0 at mid tuning (VTUNE 0.6 V) | 917.4 MHz | 916.3 MHz | 0.12 % | 30 % |
+| IQ for Q 15 | 171.7 uA | 221.9 uA | 22.6 % | 30 % |
+| voltage gain at Q 15 | 19.24 (25.7 dB) | 17.23 (24.73 dB) | 11.7 % | 30 % |
+| noise factor at Q 15 | 3.54 (5.49 dB) | 3.98 (6.00 dB) | 11.0 % | 30 % |
 
 The hand model gives the Q cell's conductance from an AC run of the cell at its bias, because the common-gate device's gate at VDD draws about 2.5 times the follower's share of the tail.
-It still places the IQ for Q 15 about 16 % below the simulated one.
-Part of that is the tail's mirror error, since the diode and the tail sit at different drain voltages (the tail carried 3.7 % less than 8 times IQ in a run of the cell alone).
+It still places the IQ for Q 15 below the simulated one.
+Part of that is the tail's mirror error, since the diode and the tail sit at different drain voltages (the tail carried 3.7 % less than 8 times IQ in a run of the cell alone), and part is the tuner's loss, which the hand model puts about 0.1 mS under an AC run of the tuner on the schematic.
 
 ## Performance on the schematic
 
@@ -77,18 +80,19 @@ The last column gives the least and greatest of 30 fixed-seed mismatch samples a
 
 | Row | Limit | tt | ss_hot | ff_cold | 30 samples at tt |
 |---|---|---|---|---|---|
-| `tune_low` (`f0_low_mhz`) | at most 900 MHz | 879.9 | 886.9 | 869.3 | 879.3 to 880.7 |
-| `tune_high` (`f0_high_mhz`) | at least 900 MHz | 922.9 | 921.3 | 925.1 | 922.4 to 923.4 |
-| `q` | at least 15 | 15.255 | 15.252 | 15.251 | 15.246 to 15.254 |
-| `ringdown` (`ring_decay`) | at most 0.5 | 0.155 | 0.155 | 0.155 | 0.155 to 0.155 |
-| `gain` (`gain_db`) | at least 14 dB | 24.06 | 21.97 | 26.42 | 23.59 to 24.29 |
-| `nf` (`nf_db`) | at most 8 dB | 5.81 | 7.16 | 4.24 | 5.73 to 5.95 |
-| `current` (`idd_ma`) | at most 6 mA | 4.84 | 5.01 | 4.71 | 4.65 to 4.97 |
+| `tune_low` (`f0_low_mhz`) | at most 900 MHz | 862.9 | 879.3 | 839.9 | 862.0 to 864.7 |
+| `tune_high` (`f0_high_mhz`) | at least 900 MHz | 945.2 | 944.7 | 946.4 | 944.9 to 945.7 |
+| `q` | at least 15 | 15.252 | 15.248 | 15.247 | 15.245 to 15.254 |
+| `ringdown` (`ring_decay`) | at most 0.5 | 0.147 | 0.146 | 0.147 | 0.146 to 0.147 |
+| `gain` (`gain_db`) | at least 14 dB | 24.73 | 22.82 | 26.93 | 24.26 to 24.95 |
+| `nf` (`nf_db`) | at most 8 dB | 6.00 | 7.38 | 4.39 | 5.93 to 6.15 |
+| `current` (`idd_ma`) | at most 6 mA | 5.21 | 5.53 | 4.99 | 5.03 to 5.33 |
 
-IQ for Q 15 read 177 uA at tt, 205 uA at ss_hot and 157 uA at ff_cold, and 170 to 186 uA over the samples.
-The noise figure at ss_hot is the tightest row, with 0.84 dB in hand.
+IQ for Q 15 read 222 uA at tt, 269 uA at ss_hot and 192 uA at ff_cold, and 213 to 234 uA over the samples.
+The noise figure at ss_hot is the tightest row, with 0.62 dB in hand, and the current at ss_hot has 0.47 mA in hand.
+The tuning range covers about 4 % of f0 below 900 MHz at tt but only 2.3 % at ss_hot, so ss_hot with the MIM at its low corner may not reach 900 MHz. The crossings that would show this are not run yet.
 
-The first buffer follower runs close to triode at ss_hot (0.13 V across it against a saturation voltage of 0.15 V), which costs some gain there and will show in IIP3, which no bench measures yet.
+The first buffer follower runs close to triode at ss_hot (0.14 V across it against a saturation voltage of 0.15 V), which costs some gain there and will show in IIP3, which no bench measures yet.
 
 ## The tuned bench
 

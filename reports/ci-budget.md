@@ -2,19 +2,19 @@
 
 Each step of `make test` was timed on two cores (`taskset -c 0,1`) on 2026-12-23, with the 34 tile cases, the `rf`, `pair` and `mirror` benches, the three tile faults, the amplifier's schematic, its `tuned` bench and its three faults.
 The whole of `.ci/run` must end within 60 minutes, and the plan keeps about 10 minutes in hand.
-A clean clone beside a copy of the shared folder ran `CI=true HOME=$(mktemp -d) bash .ci/run` in 13 min 22 s of wall time on two cores.
-The two sign-off steps are read from that run's log, and the other steps were timed again with `taskset -c 0,1 make STEP` in the same clone.
+A clean clone beside a copy of the shared folder ran `CI=true HOME=$(mktemp -d) bash .ci/run` in 13 min 12 s of wall time on two cores.
+The amplifier's sign-off step is read from that run's log, and the other steps were timed again with `taskset -c 0,1 make STEP` (or `signoff run signoff/tiles.toml`) in the same clone.
 
 | Step | Make target | Budget | Measured |
 |---|---|---|---|
-| install and build | `tiles` | 4 min | 1.9 s (no package was missing) |
-| amplifier sizing | `bandpass` | inside the build budget | 6.4 s |
-| tcltest suites | `suites` | 3 min | 33.2 s, with the extraction cross-checks of the passive tiles, two whole sizings in `size.test` and 17 stand-in runs in `tuned.test` |
-| ring check on every case | `ringcheck` | inside the build budget | 18.9 s |
-| `signoff run` tiles, faults included | `signoff` | 8 min | 108 s |
-| `signoff run` bandpass, faults included | `signoff` | 20 min | 460 s for spec (3 corners and 30 samples on the schematic) and 120 s for the three faults |
+| install and build | `tiles` | 4 min | 2.0 s from an empty `build/tiles/` (no package was missing) |
+| amplifier sizing | `bandpass` | inside the build budget | 7.1 s |
+| tcltest suites | `suites` | 3 min | 54.3 s, with the extraction cross-checks of the passive tiles, four sizings in `size.test` and 17 stand-in runs in `tuned.test` |
+| ring check on every case | `ringcheck` | inside the build budget | 14.3 s |
+| `signoff run` tiles, faults included | `signoff` | 8 min | 103 s |
+| `signoff run` bandpass, faults included | `signoff` | 20 min | 441 s for spec (3 corners and 30 samples on the schematic) and 131 s for the three faults |
 | `signoff run` ldo | not built yet | 8 min | |
-| schematic runs at the corners | `schematic` | 5 min | 55.4 s (`tiles:rf`, `tiles:pair`, `tiles:mirror` and `bandpass:tuned`) |
+| schematic runs at the corners | `schematic` | 5 min | 68.0 s (`tiles:rf`, `tiles:pair`, `tiles:mirror` and `bandpass:tuned`) |
 | datasheet check | `datasheet-check` | inside the sign-off budget | under 1 s after the sign-off run |
 
 A `tuned` run of the amplifier's schematic at ss_hot took 24.7 s of wall time on one core (`taskset` on one core, 21.5 s of user time), against the 40 s that the plan allows a run.
