@@ -90,7 +90,8 @@ The last column gives the least and greatest of 30 fixed-seed mismatch samples a
 
 IQ for Q 15 read 222 uA at tt, 269 uA at ss_hot and 192 uA at ff_cold, and 213 to 234 uA over the samples.
 The noise figure at ss_hot is the tightest row, with 0.62 dB in hand, and the current at ss_hot has 0.47 mA in hand.
-The tuning range covers about 4 % of f0 below 900 MHz at tt but only 2.3 % at ss_hot, so ss_hot with the MIM at its low corner may not reach 900 MHz. The crossings that would show this are not run yet.
+The tuning range covers about 4 % of f0 below 900 MHz at tt but only 2.3 % at ss_hot, so ss_hot with the MIM at its low corner may not reach 900 MHz.
+The crossings that would show this are not run yet.
 
 The first buffer follower runs close to triode at ss_hot (0.14 V across it against a saturation voltage of 0.15 V), which costs some gain there and will show in IIP3, which no bench measures yet.
 
@@ -100,8 +101,9 @@ The first buffer follower runs close to triode at ss_hot (0.14 V across it again
 At mid tuning it searches VTUNE by bisection (14 steps over the tuning range) for zero susceptance at 900 MHz, then IQ (14 steps from 0 to three times the hand figure) for Q 15.25 on the conductance at 900 MHz, three times over.
 Q is f dB/df / 2G of the admittance, from points 0.5 MHz either side.
 A search that ends outside Q 15 to 15.5, or more than 1 MHz from 900 MHz, prints `q = 0` and nothing else.
-At the setting found, it prints the gain from IN to OUT, the noise figure against the source at 290 K (the source resistor is noiseless in the run and its noise is added at 290 K), `idd_ma` (the VDD and TANKR source plus IBIAS and IQ), and a ring-down after a 40 ps current kick into TANK.
+At the setting found, it prints the gain from IN to OUT, the noise figure against the source at 290 K (the source resistor is noiseless in the run and its noise is added at 290 K), `idd_ma` (the VDD and TANKR source plus IBIAS and IQ), and a ring-down after a current pulse of 2 mA for about 60 ps (0.12 pC) into TANK.
 `ring_decay` is the peak of the whole TANK waveform ten f0 cycles after an early peak, over that early peak, and `ring_q` is the Q that this decay gives.
-The ring-down Q reads about 1.1 times `q`, because the spiral's series resistance makes the admittance's Q lower than the Q of the tank's poles by about 1 - R^2 C / L.
+The ring-down Q read 16.36 against a `q` of 15.25 at tt in the run above.
+The two differ because the spiral's series resistance makes the admittance's Q lower than the Q of the tank's poles, and their ratio of 0.93 compares with 0.89 (1 - R^2 C / L) for a plain tank of the same series RL and parallel C.
 At each end of the tuning range the bench searches f0 (15 steps from 600 to 1200 MHz) and IQ again for Q 15, twice over, runs a ring-down there, and prints `f0_low_mhz` or `f0_high_mhz` only when that ring-down decays.
 A run takes about 25 s of one core on the schematic (ss_hot, timed with `taskset` on one core).
