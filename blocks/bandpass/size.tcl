@@ -390,6 +390,7 @@ proc size::main {} {
     variable crossing_shift
     variable mim_low
     variable slow_corner
+    variable coil_q
     set params $plan
     dict with plan {}
     set omega [expr {2 * $pi * $f0}]
@@ -411,7 +412,7 @@ proc size::main {} {
         }
     }
     if {!$fingers} {
-        fail "no input device of up to [expr {$in_copies * 64}] fingers reaches gm of $in_gm S at $in_current A"
+        fail "no input device of up to [expr {$in_copies * 64}] fingers reaches gm of $in_gm S and gm/ID of $in_efficiency at $in_current A"
     }
     set in_total [expr {$in_copies * $fingers}]
     set gamma [expr {[dict get $input sid] / (4 * $boltzmann * $temp * [dict get $input gm])}]
@@ -547,7 +548,7 @@ proc size::main {} {
         set cell [qcell $tail $q_fingers $qtail_cap $tankdc]
         set tank [tank_admittance $fixed $cell $coil $units $unit]
         set centre [expr {[dict get $tank capacitance] + $shift}]
-        set inductance [expr {1 / ($omega * $omega * $centre * (1 + 1 / (2.9 * 2.9)))}]
+        set inductance [expr {1 / ($omega * $omega * $centre * (1 + 1 / ($coil_q * $coil_q)))}]
     }
     lassign $coil_range lowest highest
     if {$inductance < $lowest || $inductance > $highest} {
@@ -565,7 +566,7 @@ proc size::main {} {
 
     # The Q cell at ss_hot, at the top of the IQ search, must still cover
     # the tank's loss at the tuner's high-capacitance end with the MIM at
-    # its low corner, where Q 15 needs the least conductance.
+    # its low corner, where Q 15 leaves the least net conductance.
     set top [expr {3 * $tail}]
     set kept $corner
     set corner $slow_corner
