@@ -56,23 +56,34 @@ test size-3 {a one-unit string is R in series with half its capacitance, the oth
     list [near [lindex $admittance 0] [expr {1 / 6000.0}] 0.001] [near [lindex $admittance 1] [expr {$omega * 2e-15}] 0.01]
 } -result {1 1}
 
-test size-4 {a device run that fails, prints no figure or prints a garbled one stops the sizing} -setup {
+test size-4 {a device run that fails, reports an error, prints no figure or prints a garbled one stops the sizing} -setup {
     set kept $size::scratch
     set size::scratch [testlib::scratch size-runs]
 } -body {
     set results {}
-    foreach {name body} {
-        crash "X1 a 0 no_such_model\n.control\nop\n.endc"
-        silent ".control\necho nothing\n.endc"
-        garbled ".control\necho \"gm = nan\"\n.endc"
+    foreach {name netlist control} {
+        crash "X1 a 0 no_such_model" "op"
+        error "V1 a 0 1\nR1 a 0 1" "op\nlet gm = @m.nothing\[gm\]"
+        silent "V1 a 0 1\nR1 a 0 1" "op\nquit"
+        garbled "V1 a 0 1\nR1 a 0 1" "op\nlet gm = ln(0)"
     } {
-        catch {size::run $name "V1 a 0 1\nR1 a 0 1\n$body" gm} message
-        lappend results [string range $message 0 [string length "size: the device run $name"]]
+        catch {size::run $name [subst -nocommands -novariables $netlist] [subst -nocommands -novariables $control] gm} message
+        lappend results [lindex [split $message \n] 0]
     }
     set results
 } -cleanup {
     set size::scratch $kept
-} -result {{size: the device run crash } {size: the device run silent } {size: the device run garbled }}
+} -match glob -result {{size: the device run crash failed: *} {size: the device run error reported "Error: no such device*"} {size: the device run silent printed no gm} {size: the device run garbled printed gm = -INF}}
+
+test size-4a {a device run prints its figures} -setup {
+    set kept $size::scratch
+    set size::scratch [testlib::scratch size-runs-good]
+} -body {
+    # 1 V across 4 ohm draws 0.25 A
+    dict get [size::run good "V1 a 0 1\nR1 a 0 4" "op\nlet current = -i(v1)" current] current
+} -cleanup {
+    set size::scratch $kept
+} -result 0.25
 
 test size-5 {a missing model folder stops the sizing and names it} -setup {
     set kept $size::pdk

@@ -75,17 +75,27 @@ proc size::header {} {
     return $text
 }
 
-# Run one deck and return the figures that it printed. A run that fails,
-# or that lacks a figure that the caller needs, stops the sizing.
-proc size::run {name body needs} {
+# Run one deck and return the figures that it printed. The control part
+# gets each needed figure defined before its first analysis, so that it
+# outlives the analyses' plots, and echoed at the end. A run that fails,
+# reports an error, or lacks a figure that the caller needs stops the sizing.
+proc size::run {name netlist control needs} {
     variable scratch
     file mkdir $scratch
     set deck [file join $scratch $name.spice]
+    set text "* $name\n[header]$netlist\n.control\nset num_threads=1\n"
+    append text "foreach name $needs\n  let \$name = 0\nend\n$control\n"
+    foreach figure $needs {
+        append text "echo \"$figure = \$&$figure\"\n"
+    }
     set channel [open $deck w]
-    puts $channel "* $name\n[header]$body\n.end"
+    puts $channel "$text.endc\n.end"
     close $channel
     if {[catch {exec ngspice -b $deck 2>@1} output] && ![string match "*Simulation executed*" $output]} {
         fail "the device run $name failed: [string range $output end-300 end]"
+    }
+    if {[regexp {Error:[^\n]*} $output error]} {
+        fail "the device run $name reported \"$error\""
     }
     set figures {}
     foreach line [split $output \n] {
@@ -110,18 +120,13 @@ proc size::run {name body needs} {
 proc size::finger {name type width length current vs vd} {
     variable f0
     set model [hoya::netlist::model $type]
-    set body "
+    set netlist "
 Vg g 0 dc [expr {$vs + 0.5}] ac 0
 Vs s 0 dc $vs
 Vd dsup 0 dc $vd ac 0
 Rsense dsup d 1 noisy=0
-X1 d g s 0 $model L=$length W=$width
-.control
-set num_threads=1
-foreach name id gm gmb gds vgate cgg cgd cdd sid vgs
-  let \$name = 0
-end
-let low = [expr {$vs - 0.6}]
+X1 d g s 0 $model L=$length W=$width"
+    set control "let low = [expr {$vs - 0.6}]
 let high = [expr {$vs + 1.8}]
 let step = 0
 while step lt 40
@@ -151,19 +156,8 @@ ac lin 1 $f0 $f0
 let cdd = abs(imag(i(vd))) / (2 * 3.141592653589793 * $f0)
 alter @vd\[acmag\] = 0
 noise v(dsup,d) vg lin 1 $f0 $f0
-setplot noise1
-let sid = onoise_spectrum^2
-echo \"id = \$&id\"
-echo \"gm = \$&gm\"
-echo \"gmb = \$&gmb\"
-echo \"gds = \$&gds\"
-echo \"vgate = \$&vgate\"
-echo \"cgg = \$&cgg\"
-echo \"cgd = \$&cgd\"
-echo \"cdd = \$&cdd\"
-echo \"sid = \$&sid\"
-.endc"
-    set figures [run $name $body {id gm gmb gds vgate cgg cgd cdd sid}]
+let sid = onoise_spectrum^2"
+    set figures [run $name $netlist $control {id gm gmb gds vgate cgg cgd cdd sid}]
     if {abs([dict get $figures id] - $current) > 0.001 * $current} {
         fail "the device run $name found no gate voltage for [format %.3g $current] A"
     }
@@ -175,29 +169,18 @@ echo \"sid = \$&sid\"
 proc size::biased {name type width length vgs vd} {
     variable f0
     set model [hoya::netlist::model $type]
-    set body "
+    set netlist "
 Vg g 0 dc $vgs ac 1
 Vd d 0 dc $vd
-X1 d g 0 0 $model L=$length W=$width
-.control
-set num_threads=1
-foreach name id gm cdd cgg cgd
-  let \$name = 0
-end
-op
+X1 d g 0 0 $model L=$length W=$width"
+    set control "op
 let id = -i(vd)
 let gm = @m.x1.m$model\[gm\]
 let cdd = @m.x1.m$model\[capbd\]
 ac lin 1 $f0 $f0
 let cgg = abs(imag(i(vg))) / (2 * 3.141592653589793 * $f0)
-let cgd = abs(imag(i(vd))) / (2 * 3.141592653589793 * $f0)
-echo \"id = \$&id\"
-echo \"gm = \$&gm\"
-echo \"cdd = \$&cdd\"
-echo \"cgg = \$&cgg\"
-echo \"cgd = \$&cgd\"
-.endc"
-    return [run $name $body {id gm cdd cgg cgd}]
+let cgd = abs(imag(i(vd))) / (2 * 3.141592653589793 * $f0)"
+    return [run $name $netlist $control {id gm cdd cgg cgd}]
 }
 
 # Resistance of one unit of the resistor tiles, and its capacitance to
@@ -205,24 +188,16 @@ echo \"cgd = \$&cgd\"
 proc size::resistor_unit {} {
     variable f0
     dict with hoya::resistor::unit {}
-    set body "
+    set netlist "
 Va a 0 dc 0.1 ac 1
 X1 a 0 0 $model L=$l
 Vb b 0 dc 0 ac 1
-X2 b b 0 $model L=$l
-.control
-set num_threads=1
-foreach name r c
-  let \$name = 0
-end
-op
+X2 b b 0 $model L=$l"
+    set control "op
 let r = 0.1 / abs(i(va))
 ac lin 1 $f0 $f0
-let c = abs(imag(i(vb))) / (2 * 3.141592653589793 * $f0)
-echo \"r = \$&r\"
-echo \"c = \$&c\"
-.endc"
-    return [run resistor_unit $body {r c}]
+let c = abs(imag(i(vb))) / (2 * 3.141592653589793 * $f0)"
+    return [run resistor_unit $netlist $control {r c}]
 }
 
 # Admittance at the B end of a series string of units whose A end is an
@@ -242,16 +217,12 @@ proc size::ladder {unit units dummies} {
 proc size::mim_unit {} {
     variable f0
     set side $hoya::mim::side
-    set body "
+    set netlist "
 Va a 0 dc 0 ac 1
-X1 a 0 sky130_fd_pr__cap_mim_m3_1 W=$side L=$side
-.control
-set num_threads=1
-ac lin 1 $f0 $f0
-let c = abs(imag(i(va))) / (2 * 3.141592653589793 * $f0)
-echo \"c = \$&c\"
-.endc"
-    return [dict get [run mim_unit $body c] c]
+X1 a 0 sky130_fd_pr__cap_mim_m3_1 W=$side L=$side"
+    set control "ac lin 1 $f0 $f0
+let c = abs(imag(i(va))) / (2 * 3.141592653589793 * $f0)"
+    return [dict get [run mim_unit $netlist $control c] c]
 }
 
 # Series and parallel figures of the locked spiral at f0
@@ -331,30 +302,20 @@ proc size::qcell {tail fingers tailcap tankdc} {
     set vdd [dict get $corner vdd]
     set tag [format %.0f [expr {$tail * 1e6}]]
     set model [hoya::netlist::model nlvt]
-    set body "
+    set netlist "
 Vdd vdd 0 dc $vdd
 Vtank tank 0 dc $tankdc ac 1
 X3 vdd tank x 0 $model L=0.35 W=4
 X4 tank vdd x 0 $model L=0.35 W=4
 Itail x 0 dc [expr {$tail / $fingers}]
-Ctail x 0 [expr {$tailcap / $fingers}]
-.control
-set num_threads=1
-foreach name gm3 gm4 yreal yimag
-  let \$name = 0
-end
-op
+Ctail x 0 [expr {$tailcap / $fingers}]"
+    set control "op
 let gm3 = @m.x3.m$model\[gm\]
 let gm4 = @m.x4.m$model\[gm\] + @m.x4.m$model\[gmbs\]
 ac lin 1 $f0 $f0
 let yreal = real(-i(vtank))
-let yimag = imag(-i(vtank))
-echo \"gm3 = \$&gm3\"
-echo \"gm4 = \$&gm4\"
-echo \"yreal = \$&yreal\"
-echo \"yimag = \$&yimag\"
-.endc"
-    set cell [run qcell_[dict get $corner process]_$tag $body {gm3 gm4 yreal yimag}]
+let yimag = imag(-i(vtank))"
+    set cell [run qcell_[dict get $corner process]_$tag $netlist $control {gm3 gm4 yreal yimag}]
     return [dict create \
         admittance [cx [expr {$fingers * [dict get $cell yreal]}] [expr {$fingers * [dict get $cell yimag]}]] \
         gm3 [expr {$fingers * [dict get $cell gm3]}] gm4 [expr {$fingers * [dict get $cell gm4]}]]

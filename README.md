@@ -478,7 +478,7 @@ In the run that added the cases, it read 24.84 kOhm for `res_s4`, 93.08 kOhm for
 | `matchbench.test` | the `pair` bench on an ideal pair with a planted offset of either sign (read within 1 uV), an offset just inside and just past the 25 mV span on either side, and a dead side; the `mirror` bench on ideal 1:1 and 1:4 mirrors with planted errors of either sign, an output resistance that shows where DOUT is held, a wrong ratio and an input outside the supply; and both benches against their reference case files |
 | `resistor.test` | every parameter check of `hoya::resistor` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the port order with and without the substrate port, the series and parallel netlists, the resistance in units between A and B of the netlist of every accepted size, and the same from Magic's extraction of seven tiles built in the test, which cover every kind of end (one to six units, both connections, no dummy to two) |
 | `rescheck.test` | each resistor case, extracted by `signoff extract` and measured between A and B in one ngspice DC run, against a hand figure from the drawn size and the kit's sheet and head resistance, failing past 10 %, and the judging procedure alone on values just inside and just past 10 % on both sides, garbled values, missing and garbled netlists and garbled ngspice output |
-| `size.test` | the sizing script's spiral figures, complex arithmetic, follower gain and resistor ladder against hand values, device runs that crash, print nothing or print a garbled figure, a missing model folder, hand figures just inside and just past each target, and two whole sizings, one that cannot meet its targets and writes nothing and one that writes its three files |
+| `size.test` | the sizing script's spiral figures, complex arithmetic, follower gain and resistor ladder against hand values, device runs that crash, report an ngspice error, print nothing or print a garbled figure, one that prints a known current, a missing model folder, hand figures just inside and just past each target, and two whole sizings, one that cannot meet its targets and writes nothing and one that writes its three files |
 | `tuned.test` | the `tuned` bench on stand-in tanks whose answers are known by calculation: the IQ and VTUNE searches, the tuning ends and one end that oscillates in the transient only, a Q that cannot reach 15, the Q window's edges just inside and just past, the noise figure of a resistive stand-in, decaying and growing rings, the hand-figure percentages above and below, a missing, garbled and mistyped hand file, and the supply current |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
