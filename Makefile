@@ -25,7 +25,7 @@ RING_CELLS ?= $(filter-out mim_% res_%,$(CASE_CELLS))
 CONFIGS := tiles bandpass
 SCHEMATIC_BENCHES := tiles:rf tiles:pair tiles:mirror bandpass:tuned
 
-.PHONY: all tiles bandpass ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
+.PHONY: all tiles bandpass bandpass-tiles ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
 
 all: ringcheck signoff
 
@@ -41,6 +41,16 @@ bandpass: build/bandpass/bandpass_amp.spice
 
 build/bandpass/bandpass_amp.spice: $(BANDPASS_SOURCES)
 	tclsh blocks/bandpass/size.tcl
+
+# the amplifier's tiles built from its sizing, and its schematic with each
+# tile's subcircuit replaced by the one that signoff extract gives
+bandpass-tiles: build/bandpass/bandpass_amp_tiles.spice
+
+build/bandpass/bandpass_amp_tiles.spice: build/bandpass/bandpass_amp.spice blocks/bandpass/tiles.tcl \
+		blocks/bandpass/view.tcl signoff/bandpass_tiles.toml
+	rm -f $@
+	$(call magic_run,blocks/bandpass/tiles.tcl)
+	tclsh blocks/bandpass/view.tcl
 
 ringcheck: tiles
 	tclsh bin/ringcheck -path leaf -ground VSS -ground VN $(patsubst %,build/tiles/%.mag,$(RING_CELLS))
@@ -73,7 +83,7 @@ schematic: tiles
 		signoff sim signoff/$$config.toml $$bench --schematic --samples 0 || exit 1; \
 	done
 
-test: suites ringcheck signoff schematic datasheet-check
+test: suites ringcheck signoff schematic datasheet-check bandpass-tiles
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 * tuned: f0, Q, gain, noise, current and ring-down of the bandpass amplifier
 
-* The sizing script's hand figures, inductance, bias and tuning range.
+* The sizing script's hand figures, inductance, bias, tuning range and
+* the starting point of the searches.
 .include build/bandpass/hand.spice
 .include spiral_lumped.spice
 
@@ -11,10 +12,17 @@
 .csparam vt_mid={bp_vtune_mid}
 .csparam vt_cmax={bp_vtune_cmax}
 .csparam vt_cmin={bp_vtune_cmin}
+.csparam vt_start={bp_vtune_start}
+.csparam iq_start={bp_iq_start}
 .csparam hand_f0={bp_hand_f0}
 .csparam hand_iq={bp_hand_iq}
 .csparam hand_gain={bp_hand_gain}
 .csparam hand_f={bp_hand_f}
+
+* An extracted netlist has thousands of nodes, where KLU solves several
+* times faster than the default sparse solver. ngspice 45 has no noise
+* analysis with KLU, so the noise run switches to the sparse solver.
+.options klu
 
 * VDD and TANKR share one source, whose current counts in idd
 Vdd vdd 0 dc {vdd}
@@ -26,70 +34,141 @@ Vs src 0 dc 0 ac 0
 Rs src in 50 noisy=0
 Cload out 0 200f
 
-Vtune vtune 0 dc {bp_vtune_mid}
-Iq 0 iq dc {bp_hand_iq}
+Vtune vtune 0 dc {bp_vtune_start}
+Iq 0 iq dc {bp_iq_start}
 Ibias 0 ibias dc {bp_ibias}
 
 * AC probe current into TANK, and the kick of the ring-down
-Iprobe 0 tank dc 0 ac 1 pulse(0 2m 0.5n 20p 20p 40p)
+Iprobe 0 tank dc 0 ac 1 pulse(0 2m 0.1n 20p 20p 40p)
 
 .control
 set num_threads=1
 
 * state lives in the constant plot, so define it before any analysis
 let fc = 900e6
-let df = 0.5e6
 let qaim = 15.25
 let qlow = 15
 let qhigh = 15.5
 let ftol = 1e6
 let kt0 = 1.380649e-23 * 290
 let pi = 3.141592653589793
+
+* sweep of each bias point, and the search's counts and aims
 let fmin = 600e6
 let fmax = 1200e6
-let vt = vt_mid
-let iqset = hand_iq
-let f = fc
-let lo = 0
-let hi = 0
-let mid = 0
-let blo = 0
-let bmid = 0
+let fpoints = 21
+let last = fpoints - 1
+let before = fpoints - 2
+let tries_mid = 10
+let tries_end = 7
+let ferr_done = 2e-5
+let qerr_done = 2e-3
+
+* Ring-down: kick, lead-in in f0 periods, and the steps. Against 20 ps,
+* the trapezoidal rule reads the ten-cycle ratio about 1.5 % high at 35 ps
+* and 15 % high at 100 ps, but it keeps a decaying mode decaying at any
+* step, so the ends, which only ask whether their ring decays, take the
+* coarse step.
+let tkick = 0.1e-9
+let lead = 2
+let tstep_mid = 35e-12
+let tstep_end = 100e-12
+let tstep = 0
+
+* IQ stays above zero, where hand_qbias_pct would divide by it
+let iq_floor = iq_max / 32768
+let vt = vt_start
+let iqset = iq_start
+let vlow = vt_cmin
+let vhigh = vt_cmax
+if vt_cmax lt vt_cmin
+  let vlow = vt_cmax
+  let vhigh = vt_cmin
+end
+let point = 0
+let phase = 0
+let tries = 0
+let ok = 0
+let found = 0
+let rising = 0
+let crossings = 0
+let at = 0
+let j = 0
+let k = 0
+let k1 = 0
+let h = 0
+let x0 = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let g0 = 0
+let g1 = 0
+let g2 = 0
+let d1 = 0
+let d2 = 0
+let e1 = 0
+let e2 = 0
+let fz = 0
+let pz = 0
+let sz = 0
+let newton = 0
+let f0 = 0
 let g = 0
-let b = 0
 let dbdf = 0
 let q = 0
-let f0 = 0
-let ok = 1
-let point = 0
-let round = 0
-let rounds = 0
-let step = 0
-let vop = 0
+let ferr = 0
+let qerr = 0
+let ferr_old = 0
+let qerr_old = 0
+let vt_old = 0
+let iq_old = 0
+let dv = 0
+let di = 0
+let ja = 0
+let jb = 0
+let jc = 0
+let jd = 0
+let det = 0
+let step_v = 0
+let step_i = 0
+let ref = 0
+let rfa = 0
+let rfb = 0
+let norm = 0
+let vpos = 0
+let vneg = 0
+let have_pos = 0
+let have_neg = 0
+let slope_i = 0
 let early = 0
 let late = 0
 let te = 0
 let tl = 0
 let decay = 0
-let tkick = 0.5e-9
 let period = 0
 let t1 = 0
 let t2 = 0
 let tstop = 0
-let f0_end = 0
-let decay_end = 0
-let q_end = 0
+let vop = 0
+let peak = 0
+let tpeak = 0
+let ta = 0
+let tb = 0
+let tc = 0
+let ya = 0
+let yb = 0
+let yc = 0
+let pa = 0
+let pb = 0
 let iq_mid = 0
 let vt_found = 0
 let gain = 0
 let hsrc = 0
-let nf = 0
 let factor = 0
 let idd = 0
 let f0_sim_mid = 0
 let f0_mid_mhz = 0
-let f1 = 0
-let f2 = 0
+let f0_end = 0
 let ringq = 0
 let gain_db = 0
 let nf_db = 0
@@ -102,137 +181,282 @@ let hand_qbias_pct = 0
 let hand_gain_pct = 0
 let hand_f_pct = 0
 
-* point 0 is mid tuning at 900 MHz, then the high- and low-capacitance ends
-while point lt 3
-  if point = 1
-    let vt = vt_cmax
-  end
-  if point = 2
-    let vt = vt_cmin
-  end
+* Each pass runs one sweep at the present VTUNE and IQ. Point 0 searches
+* both for 900 MHz and Q 15.25 at mid tuning, points 1 and 2 search IQ
+* alone at the high- and low-capacitance ends, and point 3 reads f0 at
+* the sizing's mid tuning with the IQ found at point 0.
+while point lt 4
   alter vtune dc = $&vt
-  let round = 0
-  let rounds = 2
-  if point = 0
-    let rounds = 3
-  end
-  while round lt rounds
-    if point = 0
-      * VTUNE for zero susceptance at fc, from the two ends of its range
-      let lo = vt_cmin
-      let hi = vt_cmax
-      alter vtune dc = $&lo
-      alter iq dc = $&iqset
-      ac lin 1 $&fc $&fc
-      let blo = imag(1 / v(tank))
-      destroy all
-      let step = 0
-      while step lt 14
-        let mid = (lo + hi) / 2
-        alter vtune dc = $&mid
-        ac lin 1 $&fc $&fc
-        let bmid = imag(1 / v(tank))
-        destroy all
-        if (bmid gt 0) eq (blo gt 0)
-          let lo = mid
-        else
-          let hi = mid
-        end
-        let step = step + 1
-      end
-      let vt = (lo + hi) / 2
-      alter vtune dc = $&vt
-      let f = fc
-    else
-      * f0 at this VTUNE, where the susceptance changes sign
-      let lo = fmin
-      let hi = fmax
-      alter iq dc = $&iqset
-      let step = 0
-      while step lt 15
-        let mid = (lo + hi) / 2
-        ac lin 1 $&mid $&mid
-        let bmid = imag(1 / v(tank))
-        destroy all
-        if bmid gt 0
-          let hi = mid
-        else
-          let lo = mid
-        end
-        let step = step + 1
-      end
-      let f = (lo + hi) / 2
-    end
-
-    * IQ for Q of qaim at f: the conductance falls as IQ rises
-    let lo = 0
-    let hi = iq_max
-    let step = 0
-    while step lt 14
-      let mid = (lo + hi) / 2
-      alter iq dc = $&mid
-      let f1 = f - df
-      let f2 = f + df
-      ac lin 3 $&f1 $&f2
-      let y = 1 / v(tank)
-      let g = real(y[1])
-      let dbdf = (imag(y[2]) - imag(y[0])) / (2 * df)
-      destroy all
-      if g gt f * dbdf / (2 * qaim)
-        let lo = mid
-      else
-        let hi = mid
-      end
-      let step = step + 1
-    end
-    let iqset = (lo + hi) / 2
-    alter iq dc = $&iqset
-    let round = round + 1
-  end
-
-  * f0 and Q where the susceptance crosses zero
-  let f1 = f - df
-  let f2 = f + df
-  ac lin 3 $&f1 $&f2
+  alter iq dc = $&iqset
+  ac lin $&fpoints $&fmin $&fmax
   let y = 1 / v(tank)
-  let dbdf = (imag(y[2]) - imag(y[0])) / (2 * df)
-  let f0 = f - imag(y[1]) / dbdf
-  let g = real(y[1]) + (real(y[2]) - real(y[0])) * (f0 - f) / (2 * df)
-  let q = f0 * dbdf / (2 * g)
+  let bs = imag(y)
+  let gs = real(y)
+  let fs = real(frequency)
+
+  * the one rise of the susceptance through zero, and the three points
+  * around it; the arithmetic runs after the plot is gone, because each
+  * let in a plot of an extracted netlist's thousands of vectors is slow
+  let s = bs gt 0
+  let d = s[1,$&last] - s[0,$&before]
+  let ix = vector(length(d))
+  let crossings = mean(abs(d)) * length(d)
+  let at = vecmax(ix * (d ne 0))
+  let rising = d[at] gt 0
+  let found = (crossings eq 1) & rising
+  let j = at
+  if j gt fpoints - 3
+    let j = fpoints - 3
+  end
+  let k = j + 1
+  let k1 = j + 2
+  let h = fs[1] - fs[0]
+  let x0 = fs[j]
+  let b0 = bs[j]
+  let b1 = bs[k]
+  let b2 = bs[k1]
+  let g0 = gs[j]
+  let g1 = gs[k]
+  let g2 = gs[k1]
+  let fz = fs[at]
+  let pz = bs[at]
+  let k = at + 1
+  let sz = bs[k]
   destroy all
-  let ok = (g gt 0) & (q ge qlow) & (q le qhigh) & (abs(f0 - f) lt ftol)
+
+  * f0 on the parabola through the three points, by Newton steps from
+  * the chord, and the conductance and slope of the susceptance there
+  if found
+    let fz = fz - pz * h / (sz - pz)
+    let d1 = (b1 - b0) / h
+    let d2 = (b2 - 2 * b1 + b0) / (2 * h * h)
+    let e1 = (g1 - g0) / h
+    let e2 = (g2 - 2 * g1 + g0) / (2 * h * h)
+    let newton = 0
+    while newton lt 4
+      let pz = b0 + (fz - x0) * d1 + (fz - x0) * (fz - x0 - h) * d2
+      let sz = d1 + (2 * fz - 2 * x0 - h) * d2
+      let fz = fz - pz / sz
+      let newton = newton + 1
+    end
+    let f0 = fz
+    let dbdf = d1 + (2 * f0 - 2 * x0 - h) * d2
+    let g = g0 + (f0 - x0) * e1 + (f0 - x0) * (f0 - x0 - h) * e2
+    let q = f0 * dbdf / (2 * g)
+    let ferr = f0 / fc - 1
+    let qerr = 2 * qaim * g / (f0 * dbdf) - 1
+  end
+  let tries = tries + 1
+
+  * Point 0: a Newton step in VTUNE and IQ on f0 / fc - 1 and qaim / Q - 1,
+  * with the Jacobian first from a step in each and then updated by
+  * Broyden's rule. VTUNE stays inside the span where f0 changes sign.
   if point = 0
-    let ok = ok & (abs(f0 - fc) lt ftol)
+    if found = 0
+      let tries = tries_mid
+    end
+    if found & (ferr gt 0)
+      let vpos = vt
+      let have_pos = 1
+    end
+    if found & (ferr le 0)
+      let vneg = vt
+      let have_neg = 1
+    end
+    if found & (tries = 1)
+      let ferr_old = ferr
+      let qerr_old = qerr
+      let vt_old = vt
+      let iq_old = iqset
+      let dv = (vhigh - vlow) / 20
+      if vt + dv gt vhigh
+        let dv = -dv
+      end
+      let vt = vt + dv
+    end
+    if found & (tries = 2)
+      let ja = (ferr - ferr_old) / dv
+      let jc = (qerr - qerr_old) / dv
+      let vt = vt_old
+      let di = iq_old / 20
+      if di le 0
+        let di = iq_max / 20
+      end
+      let iqset = iq_old + di
+    end
+    if found & (tries = 3)
+      let jb = (ferr - ferr_old) / di
+      let jd = (qerr - qerr_old) / di
+      let ferr = ferr_old
+      let qerr = qerr_old
+      let iqset = iq_old
+    end
+    if found & (tries gt 3)
+      * Broyden: J += (dF - J dx) dx' / (dx' dx), on scaled steps
+      let step_v = (vt - vt_old) / (vhigh - vlow)
+      let step_i = (iqset - iq_old) / iq_max
+      let norm = step_v * step_v + step_i * step_i
+      if norm gt 0
+        let rfa = (ferr - ferr_old) - ja * (vt - vt_old) - jb * (iqset - iq_old)
+        let rfb = (qerr - qerr_old) - jc * (vt - vt_old) - jd * (iqset - iq_old)
+        let ja = ja + rfa * step_v / norm / (vhigh - vlow)
+        let jb = jb + rfa * step_i / norm / iq_max
+        let jc = jc + rfb * step_v / norm / (vhigh - vlow)
+        let jd = jd + rfb * step_i / norm / iq_max
+      end
+    end
+    if found & (tries gt 3)
+      if (abs(ferr) lt ferr_done) & (abs(qerr) lt qerr_done)
+        let tries = tries_mid
+      end
+    end
+    if found & (tries ge 3) & (tries lt tries_mid)
+      let ferr_old = ferr
+      let qerr_old = qerr
+      let vt_old = vt
+      let iq_old = iqset
+      let det = ja * jd - jb * jc
+      if det ne 0
+        let vt = vt - (jd * ferr - jb * qerr) / det
+        let iqset = iqset - (ja * qerr - jc * ferr) / det
+      end
+
+      * where IQ no longer moves Q, as past the Q cell's saturation,
+      * go to the end of the IQ span that the error points to
+      if det = 0
+        if ja ne 0
+          let vt = vt - ferr / ja
+        end
+        if jd lt 0
+          let iqset = iqset - qerr / jd
+        else
+          let iqset = iq_floor + (iq_max - iq_floor) * (qerr gt 0)
+        end
+      end
+      if have_pos & have_neg
+        if (vt - vpos) * (vt - vneg) ge 0
+          let vt = (vpos + vneg) / 2
+        end
+      end
+      if vt lt vlow
+        let vt = vlow
+      end
+      if vt gt vhigh
+        let vt = vhigh
+      end
+      if iqset lt iq_floor
+        let iqset = iq_floor
+      end
+      if iqset gt iq_max
+        let iqset = iq_max
+      end
+    end
+    if tries ge tries_mid
+      let ok = found & (g gt 0) & (q ge qlow) & (q le qhigh) & (abs(f0 - fc) lt ftol)
+      let slope_i = jd
+      let phase = 1
+    end
   end
 
-  if ok
-    * ring-down after a kick into TANK; late over early peak, ten cycles apart
+  * Points 1 and 2: secant steps in IQ on qaim / Q - 1, from the IQ and
+  * the slope of point 0
+  if (point = 1) | (point = 2)
+    if found = 0
+      let tries = tries_end
+    end
+    if found & (tries gt 1)
+      if iqset ne iq_old
+        if (qerr - qerr_old) / (iqset - iq_old) lt 0
+          let slope_i = (qerr - qerr_old) / (iqset - iq_old)
+        end
+      end
+    end
+    if found & (abs(qerr) lt qerr_done)
+      let tries = tries_end
+    end
+    if found & (tries lt tries_end)
+      let qerr_old = qerr
+      let iq_old = iqset
+      if slope_i lt 0
+        let iqset = iqset - qerr / slope_i
+      else
+        let iqset = iq_floor + (iq_max - iq_floor) * (qerr gt 0)
+      end
+      if iqset lt iq_floor
+        let iqset = iq_floor
+      end
+      if iqset gt iq_max
+        let iqset = iq_max
+      end
+    end
+    if tries ge tries_end
+      let ok = found & (g gt 0) & (q ge qlow) & (q le qhigh)
+      let phase = 1
+    end
+  end
+
+  * ring-down after a kick into TANK; late over early peak, ten cycles
+  * apart, each peak taken from the parabola through its three samples
+  if phase & (point lt 3) & ok
     let period = 1 / f0
-    let t1 = tkick + 8 * period
-    let t2 = tkick + 10 * period
-    let tstop = tkick + 21 * period
+    let t1 = tkick + lead * period
+    let t2 = t1 + period
+    let tstop = t2 + 10.75 * period
+    let tstep = tstep_end
+    if point = 0
+      let tstep = tstep_mid
+    end
     op
     let vop = v(tank)
     destroy all
-    tran 20p $&tstop 0 20p
-    let swing = abs(v(tank) - vop)
+    tran $&tstep $&tstop 0 $&tstep
+    let swing = v(tank) - vop
+    let ix = vector(length(time))
 
-    * Find each peak again within a quarter period of the pick, since the
-    * largest sample of a window can sit on its edge, on the flank of a
-    * peak outside it; then scale the ratio to ten periods exactly.
-    let w = swing * (time ge t1) * (time le t2)
+    * The largest sample of the early window can sit on its edge, on the
+    * flank of a peak outside it, so find the peak again within a quarter
+    * period of that sample.
+    let w = abs(swing) * (time ge t1) * (time le t2)
     let te = vecmax(time * (w ge vecmax(w)))
-    let w = swing * (time ge (te - period / 4)) * (time le (te + period / 4))
-    let early = vecmax(w)
-    let te = vecmax(time * (w ge early))
-    let w = swing * (time ge (te + 9.75 * period)) * (time le (te + 10.25 * period))
-    let late = vecmax(w)
-    let tl = vecmax(time * (w ge late))
+    let ref = 0
+    while ref lt 2
+      if ref = 0
+        let w = abs(swing) * (time ge (te - period / 4)) * (time le (te + period / 4))
+      else
+        let w = abs(swing) * (time ge (te + 9.75 * period)) * (time le (te + 10.25 * period))
+      end
+      let k = vecmax(ix * (w ge vecmax(w)))
+      let k1 = k - 1
+      let j = k + 1
+      let ta = time[k1]
+      let tb = time[k]
+      let tc = time[j]
+      let ya = swing[k1]
+      let yb = swing[k]
+      let yc = swing[j]
+      let pb = ((ya - yb) / (ta - tb) - (yc - yb) / (tc - tb)) / ((ta - tb) - (tc - tb))
+      let pa = (ya - yb) / (ta - tb) - pb * (ta - tb)
+      let peak = abs(yb)
+      let tpeak = tb
+      if pb ne 0
+        let peak = abs(yb - pa * pa / (4 * pb))
+        let tpeak = tb - pa / (2 * pb)
+      end
+      if ref = 0
+        let early = peak
+        let te = tpeak
+      else
+        let late = peak
+        let tl = tpeak
+      end
+      let ref = ref + 1
+    end
     let decay = exp(ln(late / early) * 10 * period / (tl - te))
     destroy all
   end
 
-  if point = 0
+  * figures at mid tuning
+  if phase & (point = 0)
     if ok = 0
       break
     end
@@ -250,10 +474,12 @@ while point lt 3
     let gain = abs(v(out) / v(in))
     let hsrc = abs(v(out) / v(src))
     destroy all
+    option sparse
     noise v(out) vs lin 1 $&f0 $&f0
     setplot noise1
     let factor = 1 + onoise_spectrum^2 / (4 * kt0 * 50 * hsrc^2)
     destroy all
+    option klu
     alter @vs[acmag] = 0
     alter @iprobe[acmag] = 1
     let gain_db = 20 * log10(gain)
@@ -264,34 +490,12 @@ while point lt 3
     let idd = -i(vdd) + iqset + ibset
     destroy all
     let idd_ma = idd * 1e3
-
-    * f0 at mid tuning with IQ as found, for the hand figure
-    alter vtune dc = $&vt_mid
-    let lo = fmin
-    let hi = fmax
-    let step = 0
-    while step lt 15
-      let mid = (lo + hi) / 2
-      ac lin 1 $&mid $&mid
-      let bmid = imag(1 / v(tank))
-      destroy all
-      if bmid gt 0
-        let hi = mid
-      else
-        let lo = mid
-      end
-      let step = step + 1
-    end
-    let f0_sim_mid = (lo + hi) / 2
-    let f0_mid_mhz = f0_sim_mid / 1e6
-
-    let hand_f0_pct = 100 * abs(hand_f0 - f0_sim_mid) / f0_sim_mid
-    let hand_qbias_pct = 100 * abs(hand_iq - iqset) / iqset
-    let hand_gain_pct = 100 * abs(hand_gain - gain) / gain
-    let hand_f_pct = 100 * abs(hand_f - factor) / factor
     let iq_ua = iqset * 1e6
     let f0_mhz = f0 / 1e6
     let ring_decay = decay
+    let hand_qbias_pct = 100 * abs(hand_iq - iqset) / iqset
+    let hand_gain_pct = 100 * abs(hand_gain - gain) / gain
+    let hand_f_pct = 100 * abs(hand_f - factor) / factor
     echo "q = $&q"
     echo "f0_mhz = $&f0_mhz"
     echo "ring_q = $&ringq"
@@ -301,12 +505,13 @@ while point lt 3
     echo "idd_ma = $&idd_ma"
     echo "iq_ua = $&iq_ua"
     echo "vtune_v = $&vt_found"
-    echo "f0_mid_mhz = $&f0_mid_mhz"
-    echo "hand_f0_pct = $&hand_f0_pct"
     echo "hand_qbias_pct = $&hand_qbias_pct"
     echo "hand_gain_pct = $&hand_gain_pct"
     echo "hand_f_pct = $&hand_f_pct"
-  else
+  end
+
+  * an end prints its f0 only where its ring-down decays
+  if phase & ((point = 1) | (point = 2))
     if ok & (decay lt 1)
       let f0_end = f0 / 1e6
       if point = 1
@@ -316,14 +521,41 @@ while point lt 3
       end
     end
   end
-  let iqset = iq_mid
-  let point = point + 1
+
+  * f0 at the sizing's mid tuning, for the hand figure
+  if point = 3
+    if found
+      let f0_sim_mid = f0
+      let f0_mid_mhz = f0_sim_mid / 1e6
+      let hand_f0_pct = 100 * abs(hand_f0 - f0_sim_mid) / f0_sim_mid
+      echo "f0_mid_mhz = $&f0_mid_mhz"
+      echo "hand_f0_pct = $&hand_f0_pct"
+    end
+    let phase = 1
+  end
+
+  * next point
+  if phase
+    let point = point + 1
+    let phase = 0
+    let tries = 0
+    let ok = 0
+    let decay = 0
+    let iqset = iq_mid
+    if point = 1
+      let vt = vt_cmax
+    end
+    if point = 2
+      let vt = vt_cmin
+    end
+    if point = 3
+      let vt = vt_mid
+    end
+  end
 end
 
-if ok = 0
-  if point = 0
-    echo "q = 0"
-  end
+if point = 0
+  echo "q = 0"
 end
 .endc
 .end

@@ -56,6 +56,19 @@ test size-3 {a one-unit string is R in series with half its capacitance, the oth
     list [near [lindex $admittance 0] [expr {1 / 6000.0}] 0.001] [near [lindex $admittance 1] [expr {$omega * 2e-15}] 0.01]
 } -result {1 1}
 
+test size-3-start {the searches' starting VTUNE from the tuner's capacitance at three points} -body {
+    # 350, 474 and 773 fF at 0.4, 0.6 and 0.8 V: 562 fF lies on the upper
+    # line at 0.6 + 0.2 (562 - 474) / (773 - 474) = 0.6589 V, and 400 fF on
+    # the lower one at 0.4 + 0.2 (50 / 124) = 0.4806 V; the points may come
+    # in any order, and past either end the nearer end is taken
+    set points {0.4 350e-15 0.6 474e-15 0.8 773e-15}
+    set shuffled {0.8 773e-15 0.4 350e-15 0.6 474e-15}
+    list [near [size::start_vtune $points 562e-15] 0.6589 0.001] \
+        [near [size::start_vtune $shuffled 562e-15] 0.6589 0.001] \
+        [near [size::start_vtune $points 400e-15] 0.4806 0.001] \
+        [size::start_vtune $points 300e-15] [size::start_vtune $shuffled 900e-15]
+} -result {1 1 1 0.4 0.8}
+
 test size-4 {a device run that fails, reports an error, prints no figure or prints a garbled one stops the sizing} -setup {
     set kept $size::scratch
     set size::scratch [testlib::scratch size-runs]
@@ -127,12 +140,17 @@ test size-11 {a Q cell that cannot cover the tuner's loss at ss_hot stops the si
     sizing slow {mim_low 6.0}
 } -match glob -result {{size: the Q cell at ss_hot leaves the tuner's loss at its high-capacitance end uncovered with the MIM low} {}}
 
-test size-9 {the plan's sizing writes the schematic, the parameters and the hand figures} -body {
+test size-9 {the plan's sizing writes the schematic, the parameters and the hand figures with the searches' start} -body {
     lassign [sizing plan {}] message files
     set folder [file join $testlib::root build tests size-plan out]
-    regexp {\.param bp_l=(\S+)} [testlib::read [file join $folder hand.spice]] -> inductance
+    set hand [testlib::read [file join $folder hand.spice]]
+    regexp {\.param bp_l=(\S+)} $hand -> inductance
+    regexp {\.param bp_vtune_start=(\S+)} $hand -> vtune_start
+    regexp {\.param bp_iq_start=(\S+)} $hand -> iq_start
+    regexp {\.param bp_hand_iq=(\S+)} $hand -> hand_iq
     list $message $files [expr {$inductance >= 11e-9 && $inductance <= 13e-9}] \
-        [llength [regexp -all -inline -line {^xin\d+ CASN GIN VSS VSS bp_in$} [testlib::read [file join $folder bandpass_amp.spice]]]]
-} -result {{} {bandpass_amp.spice hand.spice params.tcl} 1 2}
+        [llength [regexp -all -inline -line {^xin\d+ CASN GIN VSS VSS bp_in$} [testlib::read [file join $folder bandpass_amp.spice]]]] \
+        [expr {$vtune_start > 0.4 && $vtune_start < 0.8}] [expr {$iq_start == $hand_iq}]
+} -result {{} {bandpass_amp.spice hand.spice params.tcl} 1 2 1 1}
 
 cleanupTests

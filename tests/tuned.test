@@ -83,10 +83,13 @@ proc shunt_factor {resistance} {
 # of a 1 pF copy of the tank voltage, which keeps the AC small signal linear.
 # Its conductance falls with IQ, read as V(IQ) on 1 kOhm, to a floor set by
 # saturation; extra is added in the transient only, where when holds.
+# cextra adds a fixed capacitance on TANK, and branch a series L and C
+# (with 1 ohm) from TANK, whose series resonance is a pole of the tank's
+# susceptance.
 proc standin {args} {
     global c900 tune_slope vtune_known per_amp
     set options [dict merge [list g0 0 per_amp $per_amp saturation 1 \
-        extra 0 when 1 rin 100 gain 10 rdd 1e3 itank 0] $args]
+        extra 0 when 1 rin 100 gain 10 rdd 1e3 itank 0 cextra 0 branch {}] $args]
     dict with options {}
     set fixed [expr {$c900 * (1 + $tune_slope * $vtune_known) * 1e12}]
     set slope [expr {$c900 * $tune_slope * 1e12}]
@@ -106,6 +109,13 @@ proc standin {args} {
     if {$itank != 0} {
         lappend lines "Itank TANK VSS dc $itank"
     }
+    if {$cextra != 0} {
+        lappend lines "Cextra TANK VDD $cextra"
+    }
+    if {$branch ne ""} {
+        lassign $branch series_l series_c
+        lappend lines "Lbranch TANK nb $series_l" "Rbranch nb nc 1" "Cbranch nc VDD $series_c"
+    }
     lappend lines ".ends"
     return [join $lines \n]
 }
@@ -115,7 +125,8 @@ proc hand_params {args} {
     global inductance ibias iq_max iq_known
     return [dict merge [list bp_l $inductance bp_ibias $ibias bp_iq_max $iq_max \
         bp_vtune_mid 0.6 bp_vtune_cmax 0 bp_vtune_cmin 1.2 bp_hand_f0 900e6 \
-        bp_hand_iq $iq_known bp_hand_gain 10 bp_hand_f 1.5] $args]
+        bp_hand_iq $iq_known bp_hand_gain 10 bp_hand_f 1.5 \
+        bp_vtune_start 0.6 bp_iq_start 0.4e-3] $args]
 }
 
 proc write_file {path text} {
@@ -126,9 +137,10 @@ proc write_file {path text} {
 }
 
 # Run the bench on a stand-in in a scratch folder. The hand file is a dict
-# of its parameters, or "missing". Runs are kept by name, so several cases
-# can read one run.
-proc bench {name cell {hand {}}} {
+# of its parameters, or "missing", and edits is a list of line and
+# replacement for lines of the deck. Runs are kept by name, so several
+# cases can read one run.
+proc bench {name cell {hand {}} {edits {}}} {
     global runs
     if {[info exists runs($name)]} {
         return $runs($name)
@@ -136,6 +148,14 @@ proc bench {name cell {hand {}}} {
     puts "tuned: run $name"
     set folder [testlib::scratch tuned-$name]
     set deck [testlib::read [file join $testlib::root benches tuned.spice]]
+    foreach {line replacement} $edits {
+        set lines [split $deck \n]
+        set index [lsearch -exact $lines $line]
+        if {$index < 0} {
+            return -code error "the bench has no line \"$line\""
+        }
+        set deck [join [lreplace $lines $index $index $replacement] \n]
+    }
     regsub {\.end\s*$} $deck "$cell\n.end\n" deck
     write_file [file join $folder deck.spice] $deck
     file copy [file join $testlib::root benches spiral_lumped.spice] $folder
@@ -165,11 +185,15 @@ proc bench {name cell {hand {}}} {
     return $runs($name)
 }
 
-# figures of a run that ngspice finished without error
-proc figures {name cell {hand {}}} {
-    set run [bench $name $cell $hand]
+# figures of a run that ngspice finished without error; an error inside
+# the control script voids the run, as it does in signoff
+proc figures {name cell {hand {}} {edits {}}} {
+    set run [bench $name $cell $hand $edits]
     if {[dict get $run status]} {
         return -code error "ngspice stopped on $name: [string range [dict get $run output] end-300 end]"
+    }
+    if {[regexp -line {^.*Error.*$} [dict get $run output] error]} {
+        return -code error "ngspice reported \"$error\" on $name"
     }
     return [dict get $run figures]
 }
@@ -299,6 +323,12 @@ test tuned-8 {a missing or garbled hand file stops the run before any figure} -b
         [dict size [dict get $garbled figures]]
 } -result {1 1 0 1 1 0}
 
+test tuned-8-start {a hand file without the searches' start stops the run before any figure} -body {
+    set hand [dict remove [hand_params] bp_vtune_start]
+    set run [bench hand_no_start [standin] $hand]
+    list [dict get $run status] [regexp {bp_vtune_start} [dict get $run output]] [dict size [dict get $run figures]]
+} -result {1 1 0}
+
 test tuned-8-unit {a hand IQ of 0.45x reads as 0.45 A, and the hand row then fails} -body {
     # ngspice drops the unknown letter, so the run goes on with 1000 times
     # the hand IQ and hand_qbias_pct near 99900, past its 30 percent limit
@@ -312,6 +342,88 @@ test tuned-9 {a known DC load reads idd_ma with IQ and IBIAS counted} -body {
     set figures [figures supply [standin itank 1e-3]]
     near [dict get $figures idd_ma] 2.75 0.005
 } -result 1
+
+test tuned-10 {f0 read from the sweeps lies within 0.1 MHz of the stand-in's zero of susceptance} -body {
+    # the sweep has 30 MHz steps, and f0 = sqrt(1/LC - (R/L)^2) / 2 pi at
+    # C(0) = 1.125 C900, C(1.2) = 0.825 C900 and C(0.6) = 0.975 C900 falls
+    # between its points
+    set figures [figures reference [standin]]
+    set result {}
+    foreach {figure vtune} {f0_low_mhz 0 f0_high_mhz 1.2 f0_mid_mhz 0.6} {
+        lappend result [expr {abs([dict get $figures $figure] - [tank_f0 [tank_capacitance $vtune]] / 1e6) <= 0.1}]
+    }
+    set result
+} -result {1 1 1}
+
+test tuned-11 {the searches land on the known VTUNE and IQ from starts above and below both} -body {
+    # known VTUNE 0.5 V and IQ 0.45 mA, as in tuned-1
+    set result {}
+    foreach {name vtune iq} {start_above 0.7 0.55e-3 start_below 0.3 0.35e-3} {
+        set figures [figures $name [standin] [hand_params bp_vtune_start $vtune bp_iq_start $iq]]
+        lappend result [near [dict get $figures vtune_v] $vtune_known 0.02] \
+            [near [dict get $figures iq_ua] [expr {$iq_known * 1e6}] 0.02]
+    }
+    set result
+} -result {1 1 1 1}
+
+test tuned-12 {a sweep with no zero of susceptance prints q = 0 and no other figure} -body {
+    # 5 pF more on TANK puts f0 near 530 MHz at any VTUNE, below the
+    # sweep's 600 MHz, so the susceptance is positive over the whole sweep
+    figures no_crossing [standin cextra 5p]
+} -result {q 0}
+
+# series L and C with a resonance at f, for a pole of the susceptance
+proc branch_at {f capacitance} {
+    global pi
+    return [list [expr {1 / ((2 * $pi * $f) ** 2 * $capacitance)}] $capacitance]
+}
+
+test tuned-13 {a pole inside the sweep gives two sign changes and q = 0, one just past its end gives the figures} -body {
+    # 20 fF in series resonance at 1195 MHz: 5 MHz above it, at the
+    # sweep's last point, the branch gives -18 mS against the tank's
+    # +8 mS, so the susceptance rises through zero near 900 MHz and falls
+    # through it at the pole. At 1250 MHz the pole lies past the sweep,
+    # and the branch adds 42 fF at 900 MHz, which VTUNE takes up.
+    set inside [figures pole_1195 [standin branch [branch_at 1195e6 20e-15]]]
+    set past [figures pole_1250 [standin branch [branch_at 1250e6 20e-15]]]
+    list $inside [near [dict get $past q] $qaim 0.01] [near [dict get $past f0_mhz] 900 0.001]
+} -result {{q 0} 1 1}
+
+test tuned-14 {the ring-downs at the bench's step read within 2 % of the same stand-ins at 20 ps} -body {
+    set result {}
+    foreach {name cell} [list reference [standin] ring_0.45 [standin extra [extra_for_ratio 0.45]]] {
+        set coarse [figures $name $cell]
+        set fine [figures ${name}_20ps $cell {} {"let tstep_mid = 35e-12" "let tstep_mid = 20e-12"}]
+        lappend result [near [dict get $coarse ring_decay] [dict get $fine ring_decay] 0.02]
+    }
+    set result
+} -result {1 1}
+
+# stand-in conductance in the transient whose ring at the high-capacitance
+# end, where the IQ search sets Q 15.25, falls to ratio over ten periods
+proc extra_at_end {ratio} {
+    global qaim
+    set capacitance [tank_capacitance 0]
+    set sigma [expr {log(1 / $ratio) * [tank_f0 $capacitance] / 10}]
+    return [expr {2 * $capacitance * $sigma - [slope_term $capacitance] / $qaim}]
+}
+
+test tuned-15 {at the coarse step of the ends, a ring decaying to 0.9 prints its f0 and one growing to 1.1 prints none} -body {
+    # the trapezoidal rule reads the decay slow at the coarse step, but
+    # keeps a decaying mode decaying and a growing one growing
+    set decays [figures end_0.9 [standin extra [extra_at_end 0.9] when {v(VTUNE) < 0.1}]]
+    set grows [figures end_1.1 [standin extra [extra_at_end 1.1] when {v(VTUNE) < 0.1}]]
+    list [near [dict get $decays f0_low_mhz] [expr {[tank_f0 [tank_capacitance 0]] / 1e6}] 0.001] \
+        [dict exists $grows f0_low_mhz] [dict exists $grows f0_high_mhz]
+} -result {1 0 1}
+
+test tuned-16 {a VTUNE span that stops short of the known setting prints q = 0, one that just holds it gives the figures} -body {
+    # the stand-in reaches 900 MHz at 0.5 V; from 0.55 V its f0 is 906 MHz
+    # at best, more than 1 MHz off
+    set short [figures span_0.55 [standin] [hand_params bp_vtune_cmax 0.55]]
+    set holds [figures span_0.45 [standin] [hand_params bp_vtune_cmax 0.45]]
+    list $short [near [dict get $holds vtune_v] $vtune_known 0.02]
+} -result {{q 0} 1}
 
 puts "tuned: [array size runs] bench runs"
 cleanupTests

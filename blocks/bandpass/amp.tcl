@@ -69,11 +69,22 @@ proc bandpass::instances {params} {
 proc bandpass::netlist {params} {
     set text "* bandpass_amp, written by blocks/bandpass/amp.tcl from the sizing parameters\n"
     foreach tile [tiles $params] {
-        lassign $tile name writer arguments
-        set plan [hoya::${writer}::plan $name $arguments]
-        append text [hoya::${writer}::netlist $plan]
+        append text [drawn $tile]
     }
-    append text ".subckt bandpass_amp IN OUT TANK TANKR VTUNE IQ IBIAS VDD VSS\n"
+    append text [top $params]
+    return $text
+}
+
+# One tile's subcircuit as its writer writes it
+proc bandpass::drawn {tile} {
+    lassign $tile name writer arguments
+    set plan [hoya::${writer}::plan $name $arguments]
+    return [hoya::${writer}::netlist $plan]
+}
+
+# The block's own subcircuit, one line per instance
+proc bandpass::top {params} {
+    set text ".subckt bandpass_amp IN OUT TANK TANKR VTUNE IQ IBIAS VDD VSS\n"
     foreach line [instances $params] {
         lassign $line instance nets tile
         append text "$instance [join $nets] $tile\n"

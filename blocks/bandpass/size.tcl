@@ -573,10 +573,42 @@ proc size::main {} {
         + [dict get $tuner mid_current]}]
     say "current: [format %.2f [expr {$current * 1e3}]] mA"
 
+    # where the bench's searches start: the hand IQ, and the VTUNE at
+    # which the tuner's capacitance puts f0 at 900 MHz
+    set wanted [expr {1 / ($omega * $omega * [dict get $coil parallel]) - $total + [lindex [dict get $tuner mid] 1] / $omega}]
+    set vtune_start [start_vtune [list $vtune_cmin [expr {[lindex [dict get $tuner cmin] 1] / $omega}] \
+        $vtune_mid [expr {[lindex [dict get $tuner mid] 1] / $omega}] \
+        $vtune_cmax [expr {[lindex [dict get $tuner cmax] 1] / $omega}]] $wanted]
+    say "start: VTUNE [format %.3f $vtune_start] V for [format %.0f [expr {$wanted * 1e15}]] fF of tuner at 900 MHz, IQ [format %.1f [expr {$iq * 1e6}]] uA"
+
     targets $gain $factor $current
     write $params [dict create l $inductance ibias $ibias iq_max [expr {$top * $qref_fingers / double($qtail_fingers)}] \
         vtune_mid $vtune_mid vtune_cmax $vtune_cmax vtune_cmin $vtune_cmin \
-        hand_f0 $hand_f0 hand_iq $iq hand_gain $gain hand_f $factor]
+        hand_f0 $hand_f0 hand_iq $iq hand_gain $gain hand_f $factor \
+        vtune_start $vtune_start iq_start $iq]
+}
+
+# VTUNE at which the tuner gives a capacitance, on straight lines between
+# the points {vtune capacitance ...}, taken in order of VTUNE; outside
+# their span, the nearer end
+proc size::start_vtune {points wanted} {
+    set sorted [lsort -real -stride 2 -index 0 $points]
+    set previous {}
+    foreach {vtune capacitance} $sorted {
+        if {$previous ne ""} {
+            lassign $previous v0 c0
+            if {($wanted - $c0) * ($wanted - $capacitance) <= 0 && $capacitance != $c0} {
+                return [expr {$v0 + ($vtune - $v0) * ($wanted - $c0) / ($capacitance - $c0)}]
+            }
+        }
+        set previous [list $vtune $capacitance]
+    }
+    set first [lrange $sorted 0 1]
+    set last [lrange $sorted end-1 end]
+    if {abs($wanted - [lindex $first 1]) <= abs($wanted - [lindex $last 1])} {
+        return [lindex $first 0]
+    }
+    return [lindex $last 0]
 }
 
 # Stop when a hand figure misses its target
