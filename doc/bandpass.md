@@ -66,7 +66,7 @@ The simulated figures come from the `signoff run signoff/bandpass.toml` of the c
 |---|---|---|---|---|
 | f0 at mid tuning (VTUNE 0.6 V) | 917.4 MHz | 916.3 MHz | 0.12 % | 30 % |
 | IQ for Q 15 | 171.7 uA | 221.9 uA | 22.6 % | 30 % |
-| voltage gain at Q 15 | 19.24 (25.7 dB) | 17.23 (24.73 dB) | 11.7 % | 30 % |
+| voltage gain at Q 15 | 19.24 (25.7 dB) | 17.23 (24.72 dB) | 11.7 % | 30 % |
 | noise factor at Q 15 | 3.54 (5.49 dB) | 3.98 (6.00 dB) | 11.0 % | 30 % |
 
 The hand model gives the Q cell's conductance from an AC run of the cell at its bias, because the common-gate device's gate at VDD draws about 2.5 times the follower's share of the tail.
@@ -76,15 +76,15 @@ Part of that is the tail's mirror error, since the diode and the tail sit at dif
 ## Performance on the schematic
 
 The figures below come from the `signoff run signoff/bandpass.toml` of the clean-clone `.ci/run` recorded in `reports/ci-budget.md`, on the schematic, which met every `ROW/schematic` item.
-The last column gives the least and greatest of 30 fixed-seed mismatch samples at tt, where the bench searches VTUNE and IQ again for each sample.
+The last column gives the least and greatest of 30 fixed-seed mismatch samples at tt, where the bench searches VTUNE and IQ again for each sample, each from the same start.
 
 | Row | Limit | tt | ss_hot | ff_cold | 30 samples at tt |
 |---|---|---|---|---|---|
 | `tune_low` (`f0_low_mhz`) | at most 900 MHz | 862.9 | 879.3 | 839.9 | 862.0 to 864.7 |
 | `tune_high` (`f0_high_mhz`) | at least 900 MHz | 945.2 | 944.7 | 946.4 | 944.9 to 945.7 |
-| `q` | at least 15 | 15.252 | 15.248 | 15.247 | 15.245 to 15.254 |
-| `ringdown` (`ring_decay`) | at most 0.5 | 0.147 | 0.146 | 0.147 | 0.146 to 0.147 |
-| `gain` (`gain_db`) | at least 14 dB | 24.73 | 22.82 | 26.93 | 24.26 to 24.95 |
+| `q` | at least 15 | 15.245 | 15.232 | 15.238 | 15.244 to 15.245 |
+| `ringdown` (`ring_decay`) | at most 0.5 | 0.145 | 0.145 | 0.145 | 0.145 to 0.145 |
+| `gain` (`gain_db`) | at least 14 dB | 24.72 | 22.81 | 26.92 | 24.26 to 24.95 |
 | `nf` (`nf_db`) | at most 8 dB | 6.00 | 7.38 | 4.39 | 5.93 to 6.15 |
 | `current` (`idd_ma`) | at most 6 mA | 5.21 | 5.53 | 4.99 | 5.03 to 5.33 |
 
@@ -92,6 +92,7 @@ IQ for Q 15 read 222 uA at tt, 269 uA at ss_hot and 192 uA at ff_cold, and 213 t
 The noise figure at ss_hot is the tightest row, with 0.62 dB in hand, and the current at ss_hot has 0.47 mA in hand.
 The tuning range covers about 4 % of f0 below 900 MHz at tt but only 2.3 % at ss_hot, so ss_hot with the MIM at its low corner may not reach 900 MHz.
 The crossings that would show this are not run yet.
+On the tiles' extracted view (`make bandpass-tiles`), with the inductance lowered to 10.75 nH so that 900 MHz stays in the tuning range, the noise figure at ss_hot read 8.06 dB, past the 8 dB row, and the gain 21.03 dB (`reports/tuned-speed.md`), so the tiles' parasitics alone use up the noise margin (design review R26).
 
 The first buffer follower runs close to triode at ss_hot (0.14 V across it against a saturation voltage of 0.15 V), which costs some gain there and will show in IIP3, which no bench measures yet.
 
