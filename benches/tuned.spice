@@ -56,7 +56,7 @@ let pi = 3.141592653589793
 * sweep of each bias point, and the search's counts and aims
 let fmin = 600e6
 let fmax = 1200e6
-let fpoints = 21
+let fpoints = 16
 let last = fpoints - 1
 let before = fpoints - 2
 let tries_mid = 10
@@ -64,16 +64,20 @@ let tries_end = 7
 let ferr_done = 2e-5
 let qerr_done = 2e-3
 
-* Ring-down: kick, lead-in in f0 periods, and the steps. Against 20 ps,
-* the trapezoidal rule reads the ten-cycle ratio about 1.5 % high at 35 ps
-* and 15 % high at 100 ps, but it keeps a decaying mode decaying at any
-* step, so the ends, which only ask whether their ring decays, take the
-* coarse step.
+* Ring-down: kick, lead-in in f0 periods, the cycles between the two
+* peaks, and the steps. Against 20 ps, the trapezoidal rule reads the
+* ten-cycle ratio about 1.5 % high at 35 ps and 15 % high at 100 ps, but
+* it keeps a decaying mode decaying at any step, so the ends, which only
+* ask whether their ring decays, take the coarse step and read five
+* cycles, scaled to ten like the ring at mid tuning.
 let tkick = 0.1e-9
 let lead = 2
+let cycles_mid = 10
+let cycles_end = 5
 let tstep_mid = 35e-12
 let tstep_end = 100e-12
 let tstep = 0
+let cycles = 0
 
 * IQ stays above zero, where hand_qbias_pct would divide by it
 let iq_floor = iq_max / 32768
@@ -149,7 +153,6 @@ let period = 0
 let t1 = 0
 let t2 = 0
 let tstop = 0
-let vop = 0
 let peak = 0
 let tpeak = 0
 let ta = 0
@@ -292,11 +295,14 @@ while point lt 4
       let iqset = iq_old
     end
     if found & (tries gt 3)
-      * Broyden: J += (dF - J dx) dx' / (dx' dx), on scaled steps
+      * Broyden: J += (dF - J dx) dx' / (dx' dx), on scaled steps, then
+      * stop once both errors are small. A step under 1e-5 of the spans
+      * carries more of the solver's noise than of the slope, as when
+      * VTUNE is held at an edge and IQ has settled, so it leaves J as it is.
       let step_v = (vt - vt_old) / (vhigh - vlow)
       let step_i = (iqset - iq_old) / iq_max
       let norm = step_v * step_v + step_i * step_i
-      if norm gt 0
+      if norm gt 1e-10
         let rfa = (ferr - ferr_old) - ja * (vt - vt_old) - jb * (iqset - iq_old)
         let rfb = (qerr - qerr_old) - jc * (vt - vt_old) - jd * (iqset - iq_old)
         let ja = ja + rfa * step_v / norm / (vhigh - vlow)
@@ -304,8 +310,6 @@ while point lt 4
         let jc = jc + rfb * step_v / norm / (vhigh - vlow)
         let jd = jd + rfb * step_i / norm / iq_max
       end
-    end
-    if found & (tries gt 3)
       if (abs(ferr) lt ferr_done) & (abs(qerr) lt qerr_done)
         let tries = tries_mid
       end
@@ -318,20 +322,9 @@ while point lt 4
       let det = ja * jd - jb * jc
       if det ne 0
         let vt = vt - (jd * ferr - jb * qerr) / det
-        let iqset = iqset - (ja * qerr - jc * ferr) / det
       end
-
-      * where IQ no longer moves Q, as past the Q cell's saturation,
-      * go to the end of the IQ span that the error points to
-      if det = 0
-        if ja ne 0
-          let vt = vt - ferr / ja
-        end
-        if jd lt 0
-          let iqset = iqset - qerr / jd
-        else
-          let iqset = iq_floor + (iq_max - iq_floor) * (qerr gt 0)
-        end
+      if (det = 0) & (ja ne 0)
+        let vt = vt - ferr / ja
       end
       if have_pos & have_neg
         if (vt - vpos) * (vt - vneg) ge 0
@@ -343,6 +336,16 @@ while point lt 4
       end
       if vt gt vhigh
         let vt = vhigh
+      end
+
+      * IQ from the second row of the Jacobian with the VTUNE step as
+      * taken, which is the Newton step where VTUNE was not held back. Where
+      * IQ no longer moves Q, as past the Q cell's saturation, go to the end
+      * of the IQ span that the error points to.
+      if jd lt 0
+        let iqset = iq_old - (qerr + jc * (vt - vt_old)) / jd
+      else
+        let iqset = iq_floor + (iq_max - iq_floor) * (qerr gt 0)
       end
       if iqset lt iq_floor
         let iqset = iq_floor
@@ -395,22 +398,22 @@ while point lt 4
     end
   end
 
-  * ring-down after a kick into TANK; late over early peak, ten cycles
-  * apart, each peak taken from the parabola through its three samples
+  * ring-down after a kick into TANK; late over early peak, some cycles
+  * apart, each peak taken from the parabola through its three samples,
+  * about the operating point at the start of the transient
   if phase & (point lt 3) & ok
+    let tstep = tstep_end
+    let cycles = cycles_end
+    if point = 0
+      let tstep = tstep_mid
+      let cycles = cycles_mid
+    end
     let period = 1 / f0
     let t1 = tkick + lead * period
     let t2 = t1 + period
-    let tstop = t2 + 10.75 * period
-    let tstep = tstep_end
-    if point = 0
-      let tstep = tstep_mid
-    end
-    op
-    let vop = v(tank)
-    destroy all
+    let tstop = t2 + (cycles + 0.75) * period
     tran $&tstep $&tstop 0 $&tstep
-    let swing = v(tank) - vop
+    let swing = v(tank) - v(tank)[0]
     let ix = vector(length(time))
 
     * The largest sample of the early window can sit on its edge, on the
@@ -423,7 +426,7 @@ while point lt 4
       if ref = 0
         let w = abs(swing) * (time ge (te - period / 4)) * (time le (te + period / 4))
       else
-        let w = abs(swing) * (time ge (te + 9.75 * period)) * (time le (te + 10.25 * period))
+        let w = abs(swing) * (time ge (te + (cycles - 0.25) * period)) * (time le (te + (cycles + 0.25) * period))
       end
       let k = vecmax(ix * (w ge vecmax(w)))
       let k1 = k - 1

@@ -480,6 +480,6 @@ The view of that probe is now ``make bandpass-tiles``, and the figures of R26 an
    * - R27
      - A ``tuned`` run of the bisection bench on the tiles' view took 6 min 1 s of one core at tt, so the corners and 30 samples would need hours.
      - overruns a budget
-     - The bench reads f0, Q and their slopes from one sweep per bias point, solves VTUNE and IQ by Newton and Broyden steps with a fixed count, runs its rings with a two-cycle lead-in at 35 ps (mid) and 100 ps (ends), and uses the KLU solver. A run takes 30.7 s at tt and 31.3 s at ss_hot on the view, and every figure on the schematic moves by less than its tolerance.
+     - The bench reads f0, Q and their slopes from one sweep per bias point, solves VTUNE and IQ by Newton and Broyden steps with a fixed count, runs its rings with a two-cycle lead-in at 35 ps (mid, ten cycles) and 100 ps (ends, five cycles), and uses the KLU solver. A run takes 25.7 s at tt and 28.8 s at ss_hot on the view, and every figure on the schematic moves by less than its tolerance.
      - ``tuned.test`` and ``reports/tuned-speed.md``
      - covered

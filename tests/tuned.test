@@ -344,7 +344,7 @@ test tuned-9 {a known DC load reads idd_ma with IQ and IBIAS counted} -body {
 } -result 1
 
 test tuned-10 {f0 read from the sweeps lies within 0.1 MHz of the stand-in's zero of susceptance} -body {
-    # the sweep has 30 MHz steps, and f0 = sqrt(1/LC - (R/L)^2) / 2 pi at
+    # the sweep has 40 MHz steps, and f0 = sqrt(1/LC - (R/L)^2) / 2 pi at
     # C(0) = 1.125 C900, C(1.2) = 0.825 C900 and C(0.6) = 0.975 C900 falls
     # between its points
     set figures [figures reference [standin]]
@@ -416,6 +416,20 @@ test tuned-15 {at the coarse step of the ends, a ring decaying to 0.9 prints its
     list [near [dict get $decays f0_low_mhz] [expr {[tank_f0 [tank_capacitance 0]] / 1e6}] 0.001] \
         [dict exists $grows f0_low_mhz] [dict exists $grows f0_high_mhz]
 } -result {1 0 1}
+
+# VTUNE at which the stand-in's zero of susceptance falls at f
+proc vtune_for {f} {
+    global c900 tune_slope vtune_known
+    return [expr {$vtune_known + (1 - [tank_c $f] / $c900) / $tune_slope}]
+}
+
+test tuned-16-edge {a span whose edge leaves f0 at 900.9 MHz prints q, one that leaves it at 901.1 MHz prints q = 0} -body {
+    # the search stops at the span's edge, where f0 lies 0.9 or 1.1 MHz
+    # from 900 MHz against the bench's 1 MHz
+    set inside [figures edge_900.9 [standin] [hand_params bp_vtune_cmax [vtune_for 900.9e6]]]
+    set past [figures edge_901.1 [standin] [hand_params bp_vtune_cmax [vtune_for 901.1e6]]]
+    list [expr {abs([dict get $inside f0_mhz] - 900.9) <= 0.02}] [near [dict get $inside q] $qaim 0.01] $past
+} -result {1 1 {q 0}}
 
 test tuned-16 {a VTUNE span that stops short of the known setting prints q = 0, one that just holds it gives the figures} -body {
     # the stand-in reaches 900 MHz at 0.5 V; from 0.55 V its f0 is 906 MHz

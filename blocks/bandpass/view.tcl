@@ -139,9 +139,7 @@ proc view::main {} {
         fail "no $parameters; run make bandpass first"
     }
     source $parameters
-    if {[catch {assemble $params [extract [wanted $params]]} text]} {
-        return -code error -errorcode VIEW $text
-    }
+    set text [assemble $params [extract [wanted $params]]]
     set channel [open $path.part w]
     puts -nonewline $channel $text
     close $channel

@@ -499,7 +499,7 @@ In the run that added the cases, it read 24.84 kOhm for `res_s4`, 93.08 kOhm for
 | `resistor.test` | every parameter check of `hoya::resistor` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the port order with and without the substrate port, the series and parallel netlists, the resistance in units between A and B of the netlist of every accepted size, and the same from Magic's extraction of seven tiles built in the test, which cover every kind of end (one to six units, both connections, no dummy to two) |
 | `rescheck.test` | each resistor case, extracted by `signoff extract` and measured between A and B in one ngspice DC run, against a hand figure from the drawn size and the kit's sheet and head resistance, failing past 10 %, and the judging procedure alone on values just inside and just past 10 % on both sides, garbled values, missing and garbled netlists and garbled ngspice output |
 | `size.test` | the sizing script's spiral figures, complex arithmetic, follower gain and resistor ladder against hand values, the searches' starting VTUNE on both lines of the tuner's points, in either order and past both ends, device runs that crash, report an ngspice error, print nothing or print a garbled figure, one that prints a known current, a missing model folder, hand figures just inside and just past each target, and two whole sizings, one that cannot meet its targets and writes nothing and one that writes its three files |
-| `tuned.test` | the `tuned` bench on stand-in tanks whose answers are known by calculation: the IQ and VTUNE searches from starts above and below the known setting, f0 read from the sweeps within 0.1 MHz of the known zero, a sweep with no zero crossing and one with two, a VTUNE span that stops short of the setting and one that just holds it, the tuning ends and one end that oscillates in the transient only, a Q that cannot reach 15, the Q window's edges just inside and just past, the noise figure of a resistive stand-in, decaying and growing rings, the ring-down at the bench's step against 20 ps, an end ring just decaying and just growing at the ends' coarse step, the hand-figure percentages above and below, a missing, garbled and mistyped hand file and one without the searches' start, and the supply current |
+| `tuned.test` | the `tuned` bench on stand-in tanks whose answers are known by calculation: the IQ and VTUNE searches from starts above and below the known setting, f0 read from the sweeps within 0.1 MHz of the known zero, a sweep with no zero crossing and one with two, a VTUNE span that stops short of the setting and one that just holds it, a span whose edge leaves f0 just inside and just past 1 MHz from 900 MHz, the tuning ends and one end that oscillates in the transient only, a Q that cannot reach 15, the Q window's edges just inside and just past, the noise figure of a resistive stand-in, decaying and growing rings, the ring-down at the bench's step against 20 ps, an end ring just decaying and just growing at the ends' coarse step, the hand-figure percentages above and below, a missing, garbled and mistyped hand file and one without the searches' start, and the supply current |
 | `view.test` | the tiles' extracted view on stand-in netlists: each tile taken extracted or, for the resistor tiles, as drawn, a tile missing, ports in another order or missing, a netlist without its subcircuit, with two, with one left open or nested, a tile that the configuration lacks or that `signoff extract` refuses, a missing `signoff` command and a missing parameter file, and that a failed run leaves no view |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 

@@ -99,7 +99,7 @@ The first buffer follower runs close to triode at ss_hot (0.14 V across it again
 ## The tuned bench
 
 `benches/tuned.spice` puts the locked spiral model between TANK and TANKR, with TANKR and VDD on one source, a 50 ohm noiseless source at IN and 200 fF on OUT, and drives a 1 A AC probe current into TANK to read the tank's admittance.
-The bench reads each bias point (VTUNE and IQ) from one AC sweep from 600 to 1200 MHz in 30 MHz steps.
+The bench reads each bias point (VTUNE and IQ) from one AC sweep from 600 to 1200 MHz in 40 MHz steps.
 f0 is where the susceptance rises through zero, found on the parabola through the three sweep points around that crossing, and Q is f dB/df / 2G there, with the slope and the conductance taken from the same points.
 A sweep whose susceptance changes sign anywhere else, or nowhere, gives no f0.
 
@@ -107,6 +107,7 @@ At mid tuning the bench solves for f0 of 900 MHz and Q of 15.25 in VTUNE and IQ 
 It starts from the point that the sizing script writes into `hand.spice` (the hand IQ, and the VTUNE at which the hand model of the tuner gives 900 MHz), takes the first Jacobian from one step in each, and then makes Newton steps with the Jacobian updated by Broyden's rule, for at most 10 sweeps in all.
 It stops sooner once f0 lies within 18 kHz of 900 MHz and 1/Q within 0.2 % of 1/15.25.
 VTUNE stays inside the tuning range and, once f0 has been seen on both sides of 900 MHz, between the two VTUNE values that gave them, because the tuning curve is flat below about 0.45 V.
+Each IQ step is taken from the Jacobian with the VTUNE step as it was taken, so IQ still settles where VTUNE is held at an edge of its span, and a step of less than 1e-5 of the spans leaves the Jacobian as it is, since it holds more of the solver's noise than of the slope.
 IQ stays between 0 and the top of the search (three times the hand figure).
 Every mismatch sample starts from the same point, so no sample depends on another.
 A search that ends outside Q 15 to 15.5, or more than 1 MHz from 900 MHz, prints `q = 0` and nothing else.
@@ -114,16 +115,16 @@ A search that ends outside Q 15 to 15.5, or more than 1 MHz from 900 MHz, prints
 At the setting found, the bench prints the gain from IN to OUT, the noise figure against the source at 290 K (the source resistor is noiseless in the run and its noise is added at 290 K), `idd_ma` (the VDD and TANKR source plus IBIAS and IQ), and a ring-down after a current pulse of 2 mA for about 60 ps (0.12 pC) into TANK, 0.1 ns into the transient.
 `ring_decay` is the peak of the whole TANK waveform ten f0 cycles after an early peak, over that early peak, and `ring_q` is the Q that this decay gives.
 The early peak is the largest in the period that starts two f0 cycles after the kick, found again within a quarter period of its largest sample, and each peak is read from the parabola through its three samples.
-The ratio is then scaled to exactly ten cycles of the AC f0.
+The swing is taken about the operating point at the start of the transient, and the ratio is scaled to exactly ten cycles of the AC f0.
 This ring runs at a 35 ps step, which reads the ratio within 2 % of a 20 ps step (`tuned.test`).
 In the comparison run of `reports/tuned-speed.md`, `ring_q` read 16.27 against a `q` of 15.25 on the schematic at tt.
 The two differ because the spiral's series resistance makes the admittance's Q lower than the Q of the tank's poles, and their ratio of 0.94 compares with 0.89 (1 - R^2 C / L) for a plain tank of the same series RL and parallel C.
 
 At each end of the tuning range the bench steps IQ alone by secant from the IQ and slope found at mid tuning, for at most 7 sweeps, to Q 15.25, runs a ring-down there, and prints `f0_low_mhz` or `f0_high_mhz` only when that ring-down decays.
-These two rings run at a 100 ps step.
+These two rings run at a 100 ps step and read the late peak five cycles after the early one, with the ratio scaled to ten cycles.
 The trapezoidal rule then reads a decay of 0.16 as 0.18, but it maps a decaying mode to a decaying one and a growing mode to a growing one at any step, and the ends ask only which of the two they have.
 Last, one sweep at the sizing's mid tuning (VTUNE 0.6 V) with the IQ of mid tuning gives `f0_mid_mhz` and the hand figure of f0.
 
 An extracted netlist has thousands of nodes, so the bench selects ngspice's KLU solver, which solves such a netlist two to three times faster than the default sparse solver.
 ngspice 45 has no noise analysis with KLU, so the bench switches to the sparse solver for its one noise run.
-A run took 6.3 s of one core on the schematic at ss_hot, against 26.6 s for the bisection bench that it replaced, and 31.3 s on the tiles' extracted view at ss_hot with the inductance at 10.75 nH (see `reports/tuned-speed.md`, which also compares every figure of the two benches).
+A run took 6.8 s of one core on the schematic at ss_hot, against 26.6 s for the bisection bench that it replaced, and 28.8 s on the tiles' extracted view at ss_hot with the inductance at 10.75 nH (see `reports/tuned-speed.md`, which also compares every figure of the two benches).
