@@ -66,7 +66,7 @@ The simulated figures come from the `signoff run signoff/bandpass.toml` of the c
 |---|---|---|---|---|
 | f0 at mid tuning (VTUNE 0.6 V) | 917.4 MHz | 916.3 MHz | 0.12 % | 30 % |
 | IQ for Q 15 | 171.7 uA | 221.9 uA | 22.6 % | 30 % |
-| voltage gain at Q 15 | 19.24 (25.7 dB) | 17.23 (24.72 dB) | 11.7 % | 30 % |
+| voltage gain at Q 15 | 19.24 (25.7 dB) | 17.24 (24.73 dB) | 11.6 % | 30 % |
 | noise factor at Q 15 | 3.54 (5.49 dB) | 3.98 (6.00 dB) | 11.0 % | 30 % |
 
 The hand model gives the Q cell's conductance from an AC run of the cell at its bias, because the common-gate device's gate at VDD draws about 2.5 times the follower's share of the tail.
@@ -82,9 +82,9 @@ The last column gives the least and greatest of 30 fixed-seed mismatch samples a
 |---|---|---|---|---|---|
 | `tune_low` (`f0_low_mhz`) | at most 900 MHz | 862.9 | 879.3 | 839.9 | 862.0 to 864.7 |
 | `tune_high` (`f0_high_mhz`) | at least 900 MHz | 945.2 | 944.7 | 946.4 | 944.9 to 945.7 |
-| `q` | at least 15 | 15.245 | 15.232 | 15.238 | 15.244 to 15.245 |
+| `q` | at least 15 | 15.250 | 15.232 | 15.234 | 15.249 to 15.250 |
 | `ringdown` (`ring_decay`) | at most 0.5 | 0.145 | 0.145 | 0.145 | 0.145 to 0.145 |
-| `gain` (`gain_db`) | at least 14 dB | 24.72 | 22.81 | 26.92 | 24.26 to 24.95 |
+| `gain` (`gain_db`) | at least 14 dB | 24.73 | 22.81 | 26.93 | 24.26 to 24.95 |
 | `nf` (`nf_db`) | at most 8 dB | 6.00 | 7.38 | 4.39 | 5.93 to 6.15 |
 | `current` (`idd_ma`) | at most 6 mA | 5.21 | 5.53 | 4.99 | 5.03 to 5.33 |
 
