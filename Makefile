@@ -25,7 +25,7 @@ RING_CELLS ?= $(filter-out mim_% res_%,$(CASE_CELLS))
 CONFIGS := tiles bandpass
 SCHEMATIC_BENCHES := tiles:rf tiles:pair tiles:mirror bandpass:tuned
 
-.PHONY: all tiles bandpass bandpass-tiles ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
+.PHONY: all tiles bandpass bandpass-tiles bandpass-parasitics ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
 
 all: ringcheck signoff
 
@@ -51,6 +51,12 @@ build/bandpass/bandpass_amp_tiles.spice: build/bandpass/bandpass_amp.spice block
 	rm -f $@
 	$(call magic_run,blocks/bandpass/tiles.tcl)
 	tclsh blocks/bandpass/view.tcl
+
+# the capacitance and conductance that the tiles' view adds on TANK, which
+# the sizing reads; run it by hand after a change to the tiles, then size
+# again and commit blocks/bandpass/tank_parasitics.tcl
+bandpass-parasitics: build/bandpass/bandpass_amp_tiles.spice
+	tclsh blocks/bandpass/parasitics.tcl
 
 ringcheck: tiles
 	tclsh bin/ringcheck -path leaf -ground VSS -ground VN $(patsubst %,build/tiles/%.mag,$(RING_CELLS))

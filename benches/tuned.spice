@@ -164,6 +164,7 @@ let yc = 0
 let pa = 0
 let pb = 0
 let iq_mid = 0
+let mid_ok = 0
 let vt_found = 0
 let gain = 0
 let hsrc = 0
@@ -187,7 +188,8 @@ let hand_f_pct = 0
 * Each pass runs one sweep at the present VTUNE and IQ. Point 0 searches
 * both for 900 MHz and Q 15.25 at mid tuning, points 1 and 2 search IQ
 * alone at the high- and low-capacitance ends, and point 3 reads f0 at
-* the sizing's mid tuning with the IQ found at point 0.
+* the sizing's mid tuning with the IQ found at point 0. When point 0
+* fails, the ends still run and point 3 is left out.
 while point lt 4
   alter vtune dc = $&vt
   alter iq dc = $&iqset
@@ -362,7 +364,8 @@ while point lt 4
   end
 
   * Points 1 and 2: secant steps in IQ on qaim / Q - 1, from the IQ and
-  * the slope of point 0
+  * the slope of point 0, or from the searches' start IQ where point 0
+  * failed
   if (point = 1) | (point = 2)
     if found = 0
       let tries = tries_end
@@ -384,6 +387,17 @@ while point lt 4
         let iqset = iqset - qerr / slope_i
       else
         let iqset = iq_floor + (iq_max - iq_floor) * (qerr gt 0)
+      end
+
+      * A failed point 0 can leave no slope, as when it never found a zero.
+      * A jump to an end of the IQ span would then give the secant a slope
+      * across the whole span, so the first step probes a twentieth instead.
+      if (mid_ok = 0) & (slope_i ge 0) & (tries = 1)
+        let di = iq_old / 20
+        if iq_old + di gt iq_max
+          let di = -di
+        end
+        let iqset = iq_old + di
       end
       if iqset lt iq_floor
         let iqset = iq_floor
@@ -458,11 +472,17 @@ while point lt 4
     destroy all
   end
 
+  * A failed search prints q = 0 alone at mid tuning, and the ends start
+  * from the searches' start IQ, since the IQ of a failed search can lie
+  * anywhere in its span.
+  if phase & (point = 0) & (ok = 0)
+    echo "q = 0"
+    let iq_mid = iq_start
+  end
+
   * figures at mid tuning
-  if phase & (point = 0)
-    if ok = 0
-      break
-    end
+  if phase & (point = 0) & ok
+    let mid_ok = 1
     let iq_mid = iqset
     let vt_found = vt
     let ringq = 0
@@ -554,11 +574,10 @@ while point lt 4
     if point = 3
       let vt = vt_mid
     end
+    if (point = 3) & (mid_ok = 0)
+      let point = 4
+    end
   end
-end
-
-if point = 0
-  echo "q = 0"
 end
 .endc
 .end

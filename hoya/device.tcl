@@ -57,15 +57,19 @@ proc hoya::device::ports {type} {
     return {D G S VSS}
 }
 
-# The schematic netlist, written from the plan. Every finger is its own device.
+# The schematic netlist, written from the plan. Every finger is its own
+# device and takes half of the diffusion between two gates on each side,
+# as extraction gives an inner finger, so that the schematic carries the
+# junction capacitance of the drawn drains.
 proc hoya::device::netlist {plan} {
     variable metrics
     set type [dict get $plan type]
     set body [dict get $metrics $type body]
+    set strip [expr {([dict get $metrics $type pitch] - [dict get $metrics $type length]) / 2.0}]
     set lines {}
     for {set finger 0} {$finger < [dict get $plan fingers]} {incr finger} {
         lappend lines [hoya::netlist::mos M$finger D G S $body $type \
-            [dict get $plan length] [dict get $plan width]]
+            [dict get $plan length] [dict get $plan width] $strip]
     }
     return [hoya::netlist::subckt [dict get $plan name] [ports $type] $lines hoya::device]
 }

@@ -21,9 +21,17 @@ proc hoya::netlist::number {value} {
     return [format %.6g $value]
 }
 
-# One transistor line. Sizes are in um, as the kit's models take them.
-proc hoya::netlist::mos {instance drain gate source body type length width} {
-    return "X$instance $drain $gate $source $body [model $type] L=[number $length] W=[number $width]"
+# One transistor line. Sizes are in um, as the kit's models take them;
+# a diffusion strip, where given, sets its drain and source areas and
+# perimeters as the layout draws them.
+proc hoya::netlist::mos {instance drain gate source body type length width {strip {}}} {
+    set line "X$instance $drain $gate $source $body [model $type] L=[number $length] W=[number $width]"
+    if {$strip ne ""} {
+        set area [number [expr {$strip * $width}]]
+        set perimeter [number [expr {2 * $strip + $width}]]
+        append line " AD=$area AS=$area PD=$perimeter PS=$perimeter"
+    }
+    return $line
 }
 
 # One resistor line of a kit subcircuit that takes its width from its

@@ -121,13 +121,13 @@ test device-19 {the GDS names its top cell as the tile, with no folder in any na
     list [expr {"small" in $names}] [lsearch -all -inline -glob $names */*]
 } -result {1 {}}
 
-test device-15 {the netlist has one device per finger, body on VSS} -body {
+test device-15 {the netlist has one device per finger, body on VSS, with an inner finger's diffusion} -body {
     testlib::read [file join $outdir small.spice]
 } -result {* small, written by hoya::device from its parameters
 .subckt small D G S VSS
-XM0 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2
-XM1 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2
-XM2 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2
+XM0 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 AD=0.31 AS=0.31 PD=2.31 PS=2.31
+XM1 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 AD=0.31 AS=0.31 PD=2.31 PS=2.31
+XM2 D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 AD=0.31 AS=0.31 PD=2.31 PS=2.31
 .ends small
 }
 
@@ -212,8 +212,8 @@ test device-23 {a pfet netlist brings out the n-well as B, and each finger has i
     testlib::read [file join $outdir small_p.spice]
 } -result {* small_p, written by hoya::device from its parameters
 .subckt small_p D G S B VSS
-XM0 D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3
-XM1 D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3
+XM0 D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 AD=0.465 AS=0.465 PD=3.31 PS=3.31
+XM1 D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 AD=0.465 AS=0.465 PD=3.31 PS=3.31
 .ends small_p
 }
 
@@ -226,9 +226,9 @@ test device-25 {a native netlist has no body port, and each finger has its body 
     list [testlib::read [file join $outdir small_n.spice]] [port_names small_n]
 } -result {{* small_n, written by hoya::device from its parameters
 .subckt small_n D G S VSS
-XM0 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4
-XM1 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4
-XM2 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4
+XM0 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4 AD=0.6 AS=0.6 PD=4.3 PS=4.3
+XM1 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4 AD=0.6 AS=0.6 PD=4.3 PS=4.3
+XM2 D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4 AD=0.6 AS=0.6 PD=4.3 PS=4.3
 .ends small_n
 } {D G S VSS}}
 

@@ -28,16 +28,16 @@ test netlist-2 {an unknown type is refused} -body {
 
 test netlist-3 {the plan's netlist has one line per finger} -body {
     set text [hoya::device::netlist [hoya::device::plan five {-width 4 -fingers 5}]]
-    llength [regexp -all -inline -line {^XM\d+ D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4$} $text]
+    llength [regexp -all -inline -line {^XM\d+ D G S VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 AD=0.62 AS=0.62 PD=4.31 PS=4.31$} $text]
 } -result 5
 
 test netlist-9 {the plan's netlist of a pfet and of a native device, one line per finger} -body {
     set pfet [hoya::device::netlist [hoya::device::plan five {-type plvt -width 5 -fingers 5}]]
     set native [hoya::device::netlist [hoya::device::plan four {-type nnvt -width 4 -fingers 4}]]
     list [hoya::netlist::ports $pfet five] \
-        [llength [regexp -all -inline -line {^XM\d+ D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5$} $pfet]] \
+        [llength [regexp -all -inline -line {^XM\d+ D G S B sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 AD=0.775 AS=0.775 PD=5.31 PS=5.31$} $pfet]] \
         [hoya::netlist::ports $native four] \
-        [llength [regexp -all -inline -line {^XM\d+ D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4$} $native]]
+        [llength [regexp -all -inline -line {^XM\d+ D G S VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=4 AD=0.6 AS=0.6 PD=4.3 PS=4.3$} $native]]
 } -result {{D G S B VSS} 5 {D G S VSS} 4}
 
 test netlist-4 {ports of a subcircuit, across a continuation line and before parameters} -body {

@@ -47,14 +47,95 @@ test size-2 {complex arithmetic and a follower's gain into a capacitance} -body 
         [near $gain 0.7538 0.001]
 } -result {{5 5} 1 1}
 
-test size-3 {a one-unit string is R in series with half its capacitance, the other half on B} -body {
-    # with A grounded: Y = 1 / (R + 1 / (jwC/2 + big)) + jwC/2, so about
-    # 1 / R + jwC/2 when the far end is a short
-    set unit {r 6000.0 c 4e-15}
-    set admittance [size::ladder $unit 1 0]
+test size-3 {the straight-line readings of the tuner's points and the Q cell's two runs} -body {
+    # between 0.4 V (1) and 0.6 V (3): 2 at 0.5 V, in either order of the
+    # points, and held at the end values past both ends; a Q cell of -2 mS
+    # and 300 fF at one IQ and -6 mS and 400 fF at another reaches -4 mS
+    # halfway, at 350 fF
     set omega [expr {2 * acos(-1) * 900e6}]
-    list [near [lindex $admittance 0] [expr {1 / 6000.0}] 0.001] [near [lindex $admittance 1] [expr {$omega * 2e-15}] 0.01]
-} -result {1 1}
+    set line [list [dict create admittance [list -2e-3 [expr {$omega * 300e-15}]]] \
+        [dict create admittance [list -6e-3 [expr {$omega * 400e-15}]]]]
+    list [size::between {0.4 1 0.6 3 0.8 4} 0.5] [size::between {0.8 4 0.6 3 0.4 1} 0.5] \
+        [size::between {0.4 1 0.6 3} 0.3] [size::between {0.6 3 0.4 1} 0.9] \
+        [near [size::qcell_between $line 60e-6 240e-6 -4e-3] 350e-15 1e-9]
+} -result {2.0 2.0 1 3 1}
+
+test size-3-channel {the hand channel Q of a MOS capacitor finger} -body {
+    # 2 mS at zero drain voltage is 1 / (12 x 2 mS) = 41.7 ohm of channel,
+    # and with 12 fF at 900 MHz, Q = 1 / (w C R) = 353.7
+    near [size::channel_q {gds 2e-3 cgg 12e-15}] 353.68 0.001
+} -result 1
+
+test size-3-diffusion {a finger's drain and source diffusion as the device tile's netlist gives it} -body {
+    # nlvt: (0.66 - 0.35) / 2 = 0.155 um strips, so 0.62 um2 and 4.31 um at W 4
+    list [size::diffusion nlvt 4] [string match "*AD=0.62 AS=0.62 PD=4.31 PS=4.31" [hoya::netlist::mos M0 D G S VSS nlvt 0.35 4 0.155]]
+} -result {{ AD=0.62 AS=0.62 PD=4.31 PS=4.31} 1}
+
+# A tuner stand-in at three corners: the capacitance at each end, v with
+# the Q cell's, in fF
+proc tuner_points {tt ss ff} {
+    set points {}
+    foreach name {tt ss ff} values [list $tt $ss $ff] {
+        lassign $values low high
+        dict set points $name cmin [dict create c [expr {$low * 0.5e-15}] v [expr {$low * 1e-15}]]
+        dict set points $name cmax [dict create c [expr {$high * 0.5e-15}] v [expr {$high * 1e-15}]]
+    }
+    return $points
+}
+
+test size-3-range {the range's margins take the worst corner at each end, in either order of the corners} -setup {
+    set kept $size::centre_shift
+    set size::centre_shift 0
+} -body {
+    # ends at 700 to 1100 fF at the worst corners, 140 fF of parasitics and
+    # 100 fF of allowance: centre (1100 + 700 + 240) / 2 = 1020 fF and
+    # (1100 - 700 - 240) / 2 = 80 fF to spare; with the MIM at its corners,
+    # 1100 - 0.127 x 550 - 1020 = 10.15 fF and 1020 - 240 - 700 - 0.136 x
+    # 350 = 32.4 fF, so 10.15 fF
+    set extra {capacitance {140e-15 120e-15 100e-15}}
+    set results {}
+    foreach {tt ss ff} {
+        {690 1120} {700 1100} {680 1130}
+        {700 1100} {690 1120} {680 1130}
+        {680 1130} {690 1120} {700 1100}
+    } {
+        set margins [size::range_margins [tuner_points $tt $ss $ff] $extra]
+        lappend results [near [dict get $margins centre] 1020e-15 1e-6] [near [dict get $margins typical] 80e-15 1e-6]
+    }
+    set margins [size::range_margins [tuner_points {700 1100} {700 1100} {700 1100}] $extra]
+    lappend results [near [dict get $margins crossing] 10.15e-15 1e-4]
+
+    # a range too short for both puts the schematic at its own end
+    set margins [size::range_margins [tuner_points {900 1100} {900 1100} {900 1100}] $extra]
+    lappend results [near [dict get $margins centre] 1100e-15 1e-6] [near [dict get $margins typical] -20e-15 1e-6]
+} -cleanup {
+    set size::centre_shift $kept
+} -result {1 1 1 1 1 1 1 1 1}
+
+test size-3-parasitics {the view's parasitics file: read in any order of its settings, and refused when missing or garbled} -setup {
+    set folder [testlib::scratch size-parasitics]
+} -body {
+    set results {}
+    foreach {name text} {
+        good "set tank_parasitics {run {a run} capacitance {0.8 3e-13 0.4 1e-13 0.6 2e-13} conductance {0.6 2e-4 0.8 3e-4 0.4 1e-4}}"
+        none "set other 1"
+        broken "set tank_parasitics \{run \{a run\} capacitance \{0.4 1e-13"
+        short "set tank_parasitics {run {a run} capacitance {0.4 1e-13 0.6 2e-13} conductance {0.4 1 0.6 2 0.8 3}}"
+        word "set tank_parasitics {run {a run} capacitance {0.4 1e-13 0.6 many 0.8 3e-13} conductance {0.4 1 0.6 2 0.8 3}}"
+        norun "set tank_parasitics {capacitance {0.4 1e-13 0.6 2e-13 0.8 3e-13} conductance {0.4 1 0.6 2 0.8 3}}"
+    } {
+        set path [file join $folder $name.tcl]
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+        if {[catch {size::parasitics $path} message]} {
+            lappend results [string map [list $folder/ {}] $message]
+        } else {
+            lappend results [dict get $message capacitance] [dict get $message conductance]
+        }
+    }
+    lappend results [catch {size::parasitics [file join $folder absent.tcl]}]
+} -result {{1e-13 2e-13 3e-13} {1e-4 2e-4 3e-4} {size: the file none.tcl does not set tank_parasitics} {size: the file broken.tcl does not set tank_parasitics} {size: the file short.tcl gives capacitance at 2.0 settings, not 3} {size: the file word.tcl gives capacitance "many"} {size: the file norun.tcl gives no run} 1}
 
 test size-3-start {the searches' starting VTUNE from the tuner's capacitance at three points} -body {
     # 350, 474 and 773 fF at 0.4, 0.6 and 0.8 V: 562 fF lies on the upper
@@ -106,7 +187,32 @@ test size-5 {a missing model folder stops the sizing and names it} -setup {
     set message
 } -cleanup {
     set size::pdk $kept
-} -match glob -result {size: no model file /nonexistent/sky130A/libs.tech/combined/*; set PDK_ROOT}
+} -match glob -result {size: no model library /nonexistent/sky130A/libs.tech/combined/sky130.lib.spice; set PDK_ROOT}
+
+test size-5-section {the header takes the process's section of the combined library, and refuses a library without it} -setup {
+    set kept [list $size::pdk $size::corner]
+    set folder [testlib::scratch size-library]
+    set combined [file join $folder sky130A libs.tech combined]
+    file mkdir [file join $combined models]
+    set channel [open [file join $combined models one.spice] w]
+    close $channel
+    set channel [open [file join $combined sky130.lib.spice] w]
+    puts $channel "* a library\n.lib ff\n.param other=2\n.include \"models/absent.spice\"\n.endl ff\n.lib tt\n.param switch=0\n.include \"models/one.spice\"\n.endl tt"
+    close $channel
+    set size::pdk $folder
+} -body {
+    set size::corner {process tt vdd 1.2 temp 27}
+    set header [size::header]
+    set size::corner {process ss vdd 1.14 temp 85}
+    catch {size::header} missing
+    set size::corner {process ff vdd 1.26 temp -40}
+    catch {size::header} absent
+    list [regexp -all -line {^\.param switch=0$} $header] [regexp -all -line "^\\.include [file join $combined models one.spice]\$" $header] \
+        [regexp -all {other} $header] [regexp -line {^\.temp 27$} $header] \
+        [string map [list $folder/ {}] $missing] [string map [list $folder/ {}] $absent]
+} -cleanup {
+    lassign $kept size::pdk size::corner
+} -result {1 1 0 1 {size: the model library sky130A/libs.tech/combined/sky130.lib.spice has no closed section ss} {size: the section ff of sky130A/libs.tech/combined/sky130.lib.spice includes sky130A/libs.tech/combined/models/absent.spice, which is missing}}
 
 test size-6 {an inductance range that the tank cannot use stops the sizing and writes nothing} -body {
     sizing coil {coil_range {12.5e-9 13e-9}}
@@ -130,14 +236,31 @@ test size-8 {a target that the sizing cannot meet stops it and writes nothing} -
     sizing gain {gain_floor 40.0}
 } -match glob -result {{size: hand gain * dB is below 40.0 dB} {}}
 
-test size-10 {a crossing shift just past what the largest feedback MIM reaches stops the sizing} -body {
-    # two units reach 4.5 % either way in the hand model, so 4.6 % with at most two fails
-    sizing crossing {crossing_shift 0.046} {cf_most 2}
-} -match glob -result {{size: no feedback MIM of up to 2 units moves f0 by 4.6 % either way} {}}
+test size-10 {a loss limit just under one feedback MIM unit's stops the sizing} -body {
+    # one unit loses about 0.59 mS at ss_hot's high-capacitance end
+    sizing loss {} {tuner_loss_most 0.55e-3}
+} -match glob -result {{size: even one feedback MIM unit loses more than 0.55 mS at the high-capacitance end} {}}
+
+test size-10-headroom {a drain spare just past each follower's headroom at ff, 85 C, 1.14 V names that follower} -setup {
+    set kept [list $size::drain_spare $size::scratch]
+    set size::scratch [testlib::scratch size-headroom]
+} -body {
+    # at 11.4 uA a finger, the first follower has 0.674 V across it against
+    # 0.106 V, the second 0.499 V against 0.076 V
+    set results {}
+    foreach spare {0.40 0.55 0.60} {
+        set size::drain_spare $spare
+        lappend results [expr {[catch {size::headroom {} 11.4e-6 11.4e-6 2.0e-3} message] ? [regexp -inline {xbuf\d} $message] : "met"}]
+    }
+    set results
+} -cleanup {
+    lassign $kept size::drain_spare size::scratch
+} -result {met xbuf2 xbuf1}
 
 test size-11 {a Q cell that cannot cover the tuner's loss at ss_hot stops the sizing} -body {
-    # a MIM 600 % low leaves no tank capacitance, so Q 15 needs the whole loss
-    sizing slow {mim_low 6.0}
+    # At four times the hand IQ the cell gives about 9.1 mS against 5.9 mS
+    # needed; at 1.3 times it gives 5.6 mS against 5.85 mS.
+    sizing slow {iq_top 1.3}
 } -match glob -result {{size: the Q cell at ss_hot leaves the tuner's loss at its high-capacitance end uncovered with the MIM low} {}}
 
 test size-9 {the plan's sizing writes the schematic, the parameters and the hand figures with the searches' start} -body {

@@ -70,6 +70,11 @@ proc tank_capacitance {vtune} {
     return [expr {$c900 * (1 - $tune_slope * ($vtune - $vtune_known))}]
 }
 
+# hand f0 in MHz at a VTUNE, of a tank scaled by cscale
+proc end_mhz {vtune {cscale 1}} {
+    return [expr {[tank_f0 [expr {$cscale * [tank_capacitance $vtune]}]] / 1e6}]
+}
+
 # conductance per ampere of IQ that gives Q 15.25 at 900 MHz with the known IQ
 set per_amp [expr {-[conductance_for_q $c900 $qaim] / $iq_known}]
 
@@ -79,21 +84,40 @@ proc shunt_factor {resistance} {
     return [expr {1 + $device_kelvin / 290.0 * 50 / $resistance}]
 }
 
+# current, delay, edges and width of the bench's kick into TANK
+proc kick {} {
+    set deck [testlib::read [file join $testlib::root benches tuned.spice]]
+    if {![regexp -line {^Iprobe .* pulse\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)} $deck -> current delay rise fall width]} {
+        return -code error "the bench has no kick"
+    }
+    return [list $current $delay $rise $fall $width]
+}
+
 # The stand-in amplifier. Its tank capacitance is C(VTUNE) times the current
 # of a 1 pF copy of the tank voltage, which keeps the AC small signal linear.
 # Its conductance falls with IQ, read as V(IQ) on 1 kOhm, to a floor set by
 # saturation; extra is added in the transient only, where when holds.
 # cextra adds a fixed capacitance on TANK, and branch a series L and C
-# (with 1 ohm) from TANK, whose series resonance is a pole of the tank's
-# susceptance.
+# (with 1 ohm, or a third element in ohms) from TANK, whose series
+# resonance is a pole of the tank's susceptance. cscale scales C(VTUNE),
+# and cmid adds a capacitance where VTUNE lies within 0.3 V of 0.6 V.
+# mode is a series RLC of 1 pF, resonant at f with quality q and driven
+# by a 1 V copy of the bench's kick, and gain times its current flows into
+# TANK. It has no AC source, so the tank's admittance stays that of the
+# stand-in without it.
 proc standin {args} {
-    global c900 tune_slope vtune_known per_amp
+    global c900 tune_slope vtune_known per_amp pi
     set options [dict merge [list g0 0 per_amp $per_amp saturation 1 \
-        extra 0 when 1 rin 100 gain 10 rdd 1e3 itank 0 cextra 0 branch {}] $args]
+        extra 0 when 1 rin 100 gain 10 rdd 1e3 itank 0 cextra 0 branch {} \
+        cscale 1 cmid 0 mode {}] $args]
     dict with options {}
-    set fixed [expr {$c900 * (1 + $tune_slope * $vtune_known) * 1e12}]
-    set slope [expr {$c900 * $tune_slope * 1e12}]
+    set fixed [expr {$c900 * (1 + $tune_slope * $vtune_known) * 1e12 * $cscale}]
+    set slope [expr {$c900 * $tune_slope * 1e12 * $cscale}]
     set per_volt [expr {$per_amp / 1e3}]
+    set capacitance "$fixed - $slope * v(VTUNE)"
+    if {$cmid != 0} {
+        append capacitance " + (abs(v(VTUNE) - 0.6) < 0.3 ? [expr {$cmid * 1e12}] : 0)"
+    }
     set lines [list \
         ".subckt bandpass_amp IN OUT TANK TANKR VTUNE IQ IBIAS VDD VSS" \
         "Riq IQ VSS 1k" \
@@ -102,7 +126,7 @@ proc standin {args} {
         "Ecopy copy VSS TANK VDD 1" \
         "Vsense copy unit 0" \
         "Cunit unit VSS 1p" \
-        "Bcap TANK VDD I = ($fixed - $slope * v(VTUNE)) * i(Vsense)" \
+        "Bcap TANK VDD I = ($capacitance) * i(Vsense)" \
         "Bneg TANK VDD I = ($g0 - min($per_volt * v(IQ), $saturation) + (time > 0 ? ($when ? $extra : 0) : 0)) * (v(TANK) - v(VDD))" \
         "Rin IN VSS $rin" \
         "Eout OUT VSS IN VSS $gain"]
@@ -113,8 +137,20 @@ proc standin {args} {
         lappend lines "Cextra TANK VDD $cextra"
     }
     if {$branch ne ""} {
-        lassign $branch series_l series_c
-        lappend lines "Lbranch TANK nb $series_l" "Rbranch nb nc 1" "Cbranch nc VDD $series_c"
+        lassign $branch series_l series_c series_r
+        if {$series_r eq ""} {
+            set series_r 1
+        }
+        lappend lines "Lbranch TANK nb $series_l" "Rbranch nb nc $series_r" "Cbranch nc VDD $series_c"
+    }
+    if {$mode ne ""} {
+        lassign $mode mode_f mode_q mode_gain
+        set mode_l [expr {1 / ((2 * $pi * $mode_f) ** 2 * 1e-12)}]
+        set mode_r [expr {sqrt($mode_l / 1e-12) / $mode_q}]
+        lassign [kick] - delay rise fall width
+        lappend lines "Vkick kick VSS pulse(0 1 $delay $rise $fall $width)" \
+            "Lmode kick nm $mode_l" "Rmode nm nr $mode_r" "Cmode nr na 1p" "Vmode na VSS 0" \
+            "Fmode VDD TANK Vmode $mode_gain"
     }
     lappend lines ".ends"
     return [join $lines \n]
@@ -202,6 +238,11 @@ proc near {value expected fraction} {
     return [expr {abs($value - $expected) <= $fraction * abs($expected)}]
 }
 
+# names of a run's figures, sorted
+proc names {figures} {
+    return [lsort [dict keys $figures]]
+}
+
 test tuned-1 {the searches land on the known IQ and VTUNE, with Q at the window's aim at 900 MHz} -body {
     # G = -per_amp IQ meets w0^3 L C^2 / 15.25 - R C / L at IQ 0.45 mA,
     # and C(VTUNE) meets L / (R^2 + w^2 L^2) at 900 MHz at VTUNE 0.5 V
@@ -219,11 +260,15 @@ test tuned-1-ends {both tuning ends of the reference stand-in read the hand f0} 
         [near [dict get $figures f0_high_mhz] [expr {[tank_f0 [tank_capacitance 1.2]] / 1e6}] 0.005]
 } -result {1 1}
 
-test tuned-2 {a Q that saturates below 15 prints q = 0 and no other figure} -body {
-    # the conductance floor gives Q 12 at most: w0^3 L C^2 / (floor + R C / L) = 12
+test tuned-2 {a Q that saturates below 15 prints q = 0 and no other figure at mid tuning, and the high end its f0} -body {
+    # the conductance floor gives Q 12 at most: w0^3 L C^2 / (floor + R C / L) = 12.
+    # Its -3.56 mS lies above the -4.31 mS that Q 15.25 needs at VTUNE 0
+    # and below the -3.02 mS that it needs at 1.2 V, so only the high end
+    # reaches the Q window.
     set floor [conductance_for_q $c900 12]
-    figures saturated_12 [standin saturation [expr {-$floor}]]
-} -result {q 0}
+    set figures [figures saturated_12 [standin saturation [expr {-$floor}]]]
+    list [names $figures] [dict get $figures q] [near [dict get $figures f0_high_mhz] [end_mhz 1.2] 0.005]
+} -result {{f0_high_mhz q} 0 1}
 
 test tuned-3 {an end that oscillates prints no frequency, the other end prints its own} -body {
     # -2 mS more in the transient outweighs the 0.72 to 0.80 mS that Q 15.25
@@ -276,21 +321,27 @@ test tuned-5-deep {a ring decaying to 0.2, and the reference ring at Q 15.25, re
         [near [dict get $reference ring_decay] [ring_ratio $c900 [conductance_for_q $c900 $qaim]] 0.03]
 } -result {1 1}
 
-test tuned-6-top {a Q that tops out at 15.05 prints q, one that tops out at 14.95 prints q = 0} -body {
-    # the IQ search runs to iq_max, where the floor gives the topmost Q
+test tuned-6-top {a Q that tops out at 15.05 prints q, one that tops out at 14.95 prints q = 0 and the high end's f0} -body {
+    # the IQ search runs to iq_max, where the floor gives the topmost Q. The
+    # floor of 14.95, -3.75 mS, is short of the -4.31 mS of Q 15.25 at
+    # VTUNE 0 and past the -3.02 mS of Q 15.25 at 1.2 V.
     set inside [figures tops_15.05 [standin saturation [expr {-[conductance_for_q $c900 15.05]}]]]
     set past [figures tops_14.95 [standin saturation [expr {-[conductance_for_q $c900 14.95]}]]]
-    list [expr {abs([dict get $inside q] - 15.05) <= 0.01}] $past
-} -result {1 {q 0}}
+    list [expr {abs([dict get $inside q] - 15.05) <= 0.01}] [names $past] [dict get $past q] \
+        [near [dict get $past f0_high_mhz] [end_mhz 1.2] 0.005]
+} -result {1 {f0_high_mhz q} 0 1}
 
-test tuned-6-bottom {a Q of 15.45 at IQ of zero prints q, one of 15.55 prints q = 0} -body {
-    # the IQ search runs down to iq_max / 2^15, which lowers g by per_amp times that
+test tuned-6-bottom {a Q of 15.45 at IQ of zero prints q, one of 15.55 prints q = 0 and the low end's f0} -body {
+    # the IQ search runs down to iq_max / 2^15, which lowers g by per_amp
+    # times that. With g0 of Q 15.55, Q 15.25 needs 0.063 mA at VTUNE 0,
+    # and at 1.2 V it would need -0.091 mA, below the floor of the search.
     set g0 [conductance_for_q $c900 15.45]
     set inside [figures bottom_15.45 [standin g0 $g0]]
     set past [figures bottom_15.55 [standin g0 [conductance_for_q $c900 15.55]]]
     set hand [tank_q $c900 [expr {$g0 - $per_amp * $iq_max / 2 ** 15}]]
-    list [expr {abs([dict get $inside q] - $hand) <= 0.01}] $past
-} -result {1 {q 0}}
+    list [expr {abs([dict get $inside q] - $hand) <= 0.01}] [names $past] [dict get $past q] \
+        [near [dict get $past f0_low_mhz] [end_mhz 0] 0.005]
+} -result {1 {f0_low_mhz q} 0 1}
 
 test tuned-7 {hand figures above and below the simulated ones read their percentages} -body {
     # the reference stand-in's IQ 0.45 mA, gain 10, F 1.5175 and f0 at mid
@@ -423,21 +474,114 @@ proc vtune_for {f} {
     return [expr {$vtune_known + (1 - [tank_c $f] / $c900) / $tune_slope}]
 }
 
-test tuned-16-edge {a span whose edge leaves f0 at 900.9 MHz prints q, one that leaves it at 901.1 MHz prints q = 0} -body {
+test tuned-16-edge {a span whose edge leaves f0 at 900.9 MHz prints q, one that leaves it at 901.1 MHz prints q = 0 and both ends' f0} -body {
     # the search stops at the span's edge, where f0 lies 0.9 or 1.1 MHz
-    # from 900 MHz against the bench's 1 MHz
+    # from 900 MHz against the bench's 1 MHz; that edge is the
+    # high-capacitance end, at 901.1 MHz
     set inside [figures edge_900.9 [standin] [hand_params bp_vtune_cmax [vtune_for 900.9e6]]]
     set past [figures edge_901.1 [standin] [hand_params bp_vtune_cmax [vtune_for 901.1e6]]]
-    list [expr {abs([dict get $inside f0_mhz] - 900.9) <= 0.02}] [near [dict get $inside q] $qaim 0.01] $past
-} -result {1 1 {q 0}}
+    list [expr {abs([dict get $inside f0_mhz] - 900.9) <= 0.02}] [near [dict get $inside q] $qaim 0.01] \
+        [names $past] [dict get $past q] [near [dict get $past f0_low_mhz] 901.1 0.005] \
+        [near [dict get $past f0_high_mhz] [end_mhz 1.2] 0.005]
+} -result {1 1 {f0_high_mhz f0_low_mhz q} 0 1 1}
 
-test tuned-16 {a VTUNE span that stops short of the known setting prints q = 0, one that just holds it gives the figures} -body {
+test tuned-16 {a VTUNE span that stops short of the known setting prints q = 0 and both ends' f0, one that just holds it gives the figures} -body {
     # the stand-in reaches 900 MHz at 0.5 V; from 0.55 V its f0 is 906 MHz
-    # at best, more than 1 MHz off
+    # at best, more than 1 MHz off, and that is the high-capacitance end's f0
     set short [figures span_0.55 [standin] [hand_params bp_vtune_cmax 0.55]]
     set holds [figures span_0.45 [standin] [hand_params bp_vtune_cmax 0.45]]
-    list $short [near [dict get $holds vtune_v] $vtune_known 0.02]
-} -result {{q 0} 1}
+    list [names $short] [dict get $short q] [near [dict get $short f0_low_mhz] [end_mhz 0.55] 0.005] \
+        [near [dict get $short f0_high_mhz] [end_mhz 1.2] 0.005] [near [dict get $holds vtune_v] $vtune_known 0.02]
+} -result {{f0_high_mhz f0_low_mhz q} 0 1 1 1}
+
+test tuned-17-above {a tuning range wholly above 900 MHz prints q = 0 and both ends' f0, and no other figure} -body {
+    # C(VTUNE) scaled by 0.8 runs from 0.9 C900 at 0 V to 0.66 C900 at
+    # 1.2 V, or 954.3 to 1130.0 MHz, where Q 15.25 needs 0.399 and 0.278 mA
+    set figures [figures above_900 [standin cscale 0.8]]
+    puts "tuned: above_900 reads [dict get $figures f0_low_mhz] and [dict get $figures f0_high_mhz] MHz"
+    list [names $figures] [dict get $figures q] [expr {[dict get $figures f0_low_mhz] > 900}] \
+        [near [dict get $figures f0_low_mhz] [end_mhz 0 0.8] 0.005] \
+        [near [dict get $figures f0_high_mhz] [end_mhz 1.2 0.8] 0.005]
+} -result {{f0_high_mhz f0_low_mhz q} 0 1 1 1}
+
+test tuned-17-start {with no zero of susceptance at mid tuning, both ends search IQ from its start and read their f0} -body {
+    # 5 pF more within 0.3 V of mid tuning puts f0 at 440 MHz at 0.6 V,
+    # below the sweep, so the mid search leaves no slope. From the start IQ of
+    # 0.4 mA, Q 15.25 needs 0.514 mA at VTUNE 0, under the Q cell's
+    # saturation at 0.55 mA, so a sweep at iq_max would read the saturated
+    # Q; at 1.2 V it needs 0.361 mA.
+    set figures [figures no_mid_zero [standin cmid 5e-12 saturation [expr {$per_amp * 0.55e-3}]]]
+    puts "tuned: no_mid_zero reads [dict get $figures f0_low_mhz] and [dict get $figures f0_high_mhz] MHz"
+    list [names $figures] [dict get $figures q] [near [dict get $figures f0_low_mhz] [end_mhz 0] 0.005] \
+        [near [dict get $figures f0_high_mhz] [end_mhz 1.2] 0.005]
+} -result {{f0_high_mhz f0_low_mhz q} 0 1 1}
+
+# Largest swing of TANK over the first f0 period after the kick, from one
+# transient of two copies of the bench's circuit at one setting. The first
+# stand-in takes the bench's kick, and the second takes none into TANK, so
+# it shows the response of its own mode alone.
+proc first_cycle {name kicked moded vtune iq f0} {
+    global inductance
+    puts "tuned: run $name"
+    set folder [testlib::scratch tuned-$name]
+    file copy [file join $testlib::root benches spiral_lumped.spice] $folder
+    lassign [kick] current delay rise fall width
+    set start [string map {n e-9 p e-12} $delay]
+    set lines [list "* first cycle of the kick" \
+        ".include [file join $folder spiral_lumped.spice]" \
+        $kicked [string map {bandpass_amp moded_amp} $moded] \
+        "Vdd vdd 0 dc 1.2" "Vtune vtune 0 dc $vtune" \
+        "Iq1 0 iq1 dc $iq" "Iq2 0 iq2 dc $iq" \
+        "Xspiral1 tank1 vdd spiral_lumped l=$inductance" \
+        "X1 in1 out1 tank1 vdd vtune iq1 ibias1 vdd 0 bandpass_amp" \
+        "Xspiral2 tank2 vdd spiral_lumped l=$inductance" \
+        "X2 in2 out2 tank2 vdd vtune iq2 ibias2 vdd 0 moded_amp" \
+        "Iprobe 0 tank1 pulse(0 $current $delay $rise $fall $width)" \
+        ".control" "set num_threads=1" \
+        "tran 2p [expr {$start + 1 / $f0}] 0 2p" \
+        "let window = (time ge $start) & (time le [expr {$start + 1 / $f0}])" \
+        "let own = vecmax(abs(v(tank1) - v(tank1)\[0\]) * window)" \
+        "let alone = vecmax(abs(v(tank2) - v(tank2)\[0\]) * window)" \
+        {echo "tank_peak = $&own"} {echo "mode_peak = $&alone"} ".endc" ".end"]
+    return [testlib::figures [testlib::ngspice $folder [join $lines \n]]]
+}
+
+# The mode's current flows into TANK in the transient only, so both
+# stand-ins land on one setting and ring with the same tank. A passive
+# series RLC on TANK that holds half the tank's capacitance loads the tank
+# at 900 MHz instead: its ring read 0.139 against 0.162 for the same
+# capacitance straight on TANK, with two and with five periods of lead-in.
+test tuned-18-mode {a damped 3 GHz mode that the kick excites, larger than the tank's first cycle, leaves ring_decay within 2 % of the tank's own} -body {
+    # In the first f0 period after the kick, the mode's swing at TANK peaks
+    # at 77 mV against the tank's 53 mV (0.12 pC on 2.33 pF). The mode
+    # decays as exp(-pi 3 GHz t) for Q 1, or by 1e-9 over the two f0
+    # periods of the bench's lead-in.
+    set plain [standin]
+    set moded [standin mode {3e9 1 0.3}]
+    set reference [figures reference $plain]
+    set figures [figures mode_3g $moded]
+    set peaks [first_cycle mode_3g_first $plain $moded [dict get $reference vtune_v] \
+        [expr {[dict get $reference iq_ua] * 1e-6}] [expr {[dict get $reference f0_mhz] * 1e6}]]
+    puts "tuned: first f0 cycle peaks at [dict get $peaks tank_peak] V from the tank and [dict get $peaks mode_peak] V from the mode"
+    puts "tuned: ring_decay [dict get $figures ring_decay] with the mode, [dict get $reference ring_decay] without"
+    list [expr {[dict get $peaks mode_peak] >= [dict get $peaks tank_peak]}] \
+        [expr {[dict get $figures vtune_v] == [dict get $reference vtune_v]}] \
+        [expr {[dict get $figures iq_ua] == [dict get $reference iq_ua]}] \
+        [near [dict get $figures ring_decay] [dict get $reference ring_decay] 0.02]
+} -result {1 1 1 1}
+
+test tuned-18-lead {with no lead-in before the early peak, the same mode moves ring_decay past 2 % of the tank's own} -body {
+    # The early peak then lies in the first f0 period after the kick, where
+    # the mode's swing is the larger. Without the mode, the same edit keeps
+    # the ring within 2 % of the bench's own reading.
+    set edit {"let lead = 2" "let lead = 0"}
+    set own [figures reference [standin]]
+    set reference [figures reference_lead_0 [standin] {} $edit]
+    set figures [figures mode_3g_lead_0 [standin mode {3e9 1 0.3}] {} $edit]
+    puts "tuned: with lead 0, ring_decay [dict get $figures ring_decay] with the mode, [dict get $reference ring_decay] without"
+    list [near [dict get $reference ring_decay] [dict get $own ring_decay] 0.02] \
+        [near [dict get $figures ring_decay] [dict get $reference ring_decay] 0.02]
+} -result {1 0}
 
 puts "tuned: [array size runs] bench runs"
 cleanupTests

@@ -10,11 +10,11 @@ drc off
 
 # small tiles of every kind that the amplifier uses
 set small {
-    in_fingers 2 in_copies 2 cas_fingers 2 bias_ratio 2 gate_units 2
-    block_rows 1 block_columns 1 tank_rows 1 tank_columns 2
+    in_fingers 2 in_copies 2 cas_fingers 2 bias_ratio 2 buf_ratio 2 gate_units 2
+    block_rows 1 block_columns 1 tcap_fingers 2 tcap_copies 2
     q_fingers 2 qref_fingers 2 qtail_fingers 2 qfilt_units 1
     tune_fingers 2 couple_units 1 tbias_units 2 load_units 2
-    tsf_fingers 2 ttail_copies 2 cf_units 1 buf_fingers 2 fill_columns 1
+    tsf_fingers 2 ttail_copies 2 cf_units 1 buf1_fingers 2 buf2_fingers 2 fill_columns 1
 }
 
 # a stand-in extracted netlist of a tile, with its drawn ports
@@ -51,7 +51,7 @@ proc scratch_config {folder names} {
     return [string range $path [string length $testlib::root/] end]
 }
 
-test view-1 {the view takes each extracted tile, keeps the resistor tiles as drawn and ends with the block} -body {
+test view-1 {the view takes each extracted tile, keeps the resistor tiles as drawn and ends with the block and its wiring allowance} -body {
     set text [view::assemble $small [stand_ins $small]]
     set names [lmap {line name} [regexp -all -inline -line {^\.subckt (\S+)} $text] {set name}]
     set drawn {}
@@ -60,8 +60,11 @@ test view-1 {the view takes each extracted tile, keeps the resistor tiles as dra
             lappend drawn $name
         }
     }
-    list [llength $names] [lindex $names end] [lsort $drawn] [regexp -line {^xtank TANK VSS bp_tank$} $text]
-} -result {19 bandpass_amp {bp_gate bp_qfilt bp_tbias bp_tload} 1}
+    set top [view::subckt $text bandpass_amp]
+    list [llength $names] [lindex $names end] [lsort $drawn] [regexp -all -line {^xtcap\d VSS TANK_TILES VSS VSS bp_tcap$} $top] \
+        [regexp -all -line {^x\S+ .*\mTANK\M} $top] [regexp -line {^Rwire TANK TANK_TILES \{wire_r\}$} $top] \
+        [regexp -line {^Cwire TANK_TILES VSS \{wire_c\}$} $top] [regexp -line {wire_r=1 wire_c=100f$} $top]
+} -result {21 bandpass_amp {bp_gate bp_qfilt bp_tbias bp_tload} 2 0 1 1 1}
 
 test view-2 {a tile with no extracted netlist stops the view with its name} -body {
     list [catch {view::assemble $small [dict remove [stand_ins $small] bp_qf]} message] $message
@@ -74,25 +77,25 @@ test view-3 {an extracted tile whose ports differ from the schematic's, in eithe
 } -result {1 {view: the extracted tile bp_tcf has the ports BOT TOP, where its schematic has TOP BOT} 1 {view: the extracted tile bp_in has the ports D G S, where its schematic has D G S VSS}}
 
 test view-4 {an extracted netlist without its subcircuit, with two, with one left open or with one inside another fails} -body {
-    set good [stand_in bp_tank $small]
+    set good [stand_in bp_block $small]
     set result {}
-    foreach text [list "* nothing\n" "$good$good" [string map {".ends bp_tank" ""} $good] \
-            ".subckt bp_tank TOP BOT\n.subckt inner A\n.ends inner\n.ends bp_tank\n"] {
-        lappend result [catch {view::subckt $text bp_tank} message] $message
+    foreach text [list "* nothing\n" "$good$good" [string map {".ends bp_block" ""} $good] \
+            ".subckt bp_block TOP BOT\n.subckt inner A\n.ends inner\n.ends bp_block\n"] {
+        lappend result [catch {view::subckt $text bp_block} message] $message
     }
     set result
-} -result {1 {view: the netlist of bp_tank holds 0 subcircuits of that name} 1 {view: the netlist of bp_tank holds 2 subcircuits of that name} 1 {view: the netlist of bp_tank has no .ends} 1 {view: the netlist of bp_tank opens a subcircuit inside another}}
+} -result {1 {view: the netlist of bp_block holds 0 subcircuits of that name} 1 {view: the netlist of bp_block holds 2 subcircuits of that name} 1 {view: the netlist of bp_block has no .ends} 1 {view: the netlist of bp_block opens a subcircuit inside another}}
 
 test view-5 {a tile that the configuration lacks, or that signoff refuses, stops the extraction with its name} -setup {
     set folder [testlib::scratch view-extract]
     set kept [list $hoya::outdir $view::config]
     set hoya::outdir $folder
-    hoya::mim bp_tank -rows 1 -columns 1
+    hoya::mim bp_block -rows 1 -columns 1
     hoya::resistor bp_gate -units 1 -substrate port
-    set view::config [scratch_config $folder {bp_tank bp_gate}]
+    set view::config [scratch_config $folder {bp_block bp_gate}]
 } -body {
     puts "view: extract from [file tail $view::config], expecting refusals"
-    list [catch {view::extract {bp_tank bp_nothing}} lacks] $lacks [catch {view::extract {bp_gate}} refused] $refused
+    list [catch {view::extract {bp_block bp_nothing}} lacks] $lacks [catch {view::extract {bp_gate}} refused] $refused
 } -cleanup {
     lassign $kept hoya::outdir view::config
 } -match glob -result {1 {view: signoff extract failed: FAIL  bp_nothing: bp_nothing is not in library.cells*} 1 {view: signoff extract failed: FAIL  bp_gate: *VSUBS*}}
@@ -101,7 +104,7 @@ test view-6 {without signoff on the path the extraction fails} -setup {
     set path $::env(PATH)
     set ::env(PATH) [file join $testlib::root build tests nowhere]
 } -body {
-    list [catch {view::extract {bp_tank}} message] [string match "view: signoff extract failed: *" $message]
+    list [catch {view::extract {bp_block}} message] [string match "view: signoff extract failed: *" $message]
 } -cleanup {
     set ::env(PATH) $path
 } -result {1 1}

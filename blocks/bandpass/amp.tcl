@@ -10,8 +10,9 @@ proc bandpass::tiles {params} {
         [list bp_in device [list -type nlvt -width 4 -fingers $in_fingers]] \
         [list bp_cas device [list -type nlvt -width 4 -fingers $cas_fingers]] \
         [list bp_bias mirror [list -type nlvt -width 4 -length 0.35 -fingers 2 -ratio $bias_ratio]] \
+        [list bp_btail mirror [list -type nlvt -width 4 -length 0.35 -fingers 2 -ratio $buf_ratio]] \
         [list bp_gate resistor [list -units $gate_units -substrate port]] \
-        [list bp_tank mim [list -rows $tank_rows -columns $tank_columns]] \
+        [list bp_tcap device [list -type nlvt -width 4 -fingers $tcap_fingers]] \
         [list bp_block mim [list -rows $block_rows -columns $block_columns]] \
         [list bp_qf device [list -type nlvt -width 4 -fingers $q_fingers]] \
         [list bp_qref device [list -type nlvt -width 4 -fingers $qref_fingers]] \
@@ -23,7 +24,8 @@ proc bandpass::tiles {params} {
         [list bp_tload resistor [list -units $load_units -connect parallel -substrate port]] \
         [list bp_tsf device [list -type nlvt -width 4 -fingers $tsf_fingers]] \
         [list bp_tcf mim [list -rows 1 -columns $cf_units]] \
-        [list bp_buf device [list -type nnvt -width 4 -fingers $buf_fingers]] \
+        [list bp_buf1 device [list -type nlvt -width 4 -fingers $buf1_fingers]] \
+        [list bp_buf2 device [list -type nnvt -width 4 -fingers $buf2_fingers]] \
         [list bp_fill filler [list -columns $fill_columns -rows 2]] \
     ]
 }
@@ -34,16 +36,18 @@ proc bandpass::instances {params} {
     for {set copy 1} {$copy <= [dict get $params in_copies]} {incr copy} {
         lappend lines [list xin$copy {CASN GIN VSS VSS} bp_in]
     }
+    for {set copy 1} {$copy <= [dict get $params tcap_copies]} {incr copy} {
+        lappend lines [list xtcap$copy {VSS TANK VSS VSS} bp_tcap]
+    }
     for {set copy 1} {$copy <= [dict get $params ttail_copies]} {incr copy} {
         lappend lines [list xttail$copy {IBIAS TS VSS VSS} bp_bias]
     }
     lappend lines \
         {xcas {TANK VDD CASN VSS} bp_cas} \
-        {xbtail1 {IBIAS B1 VSS VSS} bp_bias} \
-        {xbtail2 {IBIAS OUT VSS VSS} bp_bias} \
+        {xbtail1 {IBIAS B1 VSS VSS} bp_btail} \
+        {xbtail2 {IBIAS OUT VSS VSS} bp_btail} \
         {xgate {IBIAS GIN VSS} bp_gate} \
-        {xblock {IN GIN} bp_block} \
-        {xtank {TANK VSS} bp_tank} \
+        {xblock {GIN IN} bp_block} \
         {xqf {VDD TANK QX VSS} bp_qf} \
         {xqg {TANK VDD QX VSS} bp_qf} \
         {xqref {IQ IQ VSS VSS} bp_qref} \
@@ -56,8 +60,8 @@ proc bandpass::instances {params} {
         {xtload {VDD TD VSS} bp_tload} \
         {xtsf {VDD TD TS VSS} bp_tsf} \
         {xtcf {TANK TS} bp_tcf} \
-        {xbuf1 {VDD TANK B1 VSS} bp_buf} \
-        {xbuf2 {VDD B1 OUT VSS} bp_buf} \
+        {xbuf1 {VDD TANK B1 VSS} bp_buf1} \
+        {xbuf2 {VDD B1 OUT VSS} bp_buf2} \
         {xfvdd {VDD VSS} bp_fill} \
         {xftankr {TANKR VSS} bp_fill} \
         {xfbias {IBIAS VSS} bp_fill}

@@ -24,19 +24,38 @@ namespace eval size {
     variable gain_floor 14.0
     variable nf_ceiling 8.0
     variable current_ceiling 6.0e-3
-    variable crossing_shift 0.04
     variable mim_low 0.127
+    variable mim_high 0.136
     variable slow_corner {process ss vdd 1.14 temp 85}
+    variable cold_corner {process ff vdd 1.26 temp -40}
+    variable fast_corner {process ff vdd 1.14 temp 85}
+    variable drain_spare 0.05
+
+    # the top of the bench's IQ search against the hand IQ
+    variable iq_top 4
+
+    # allowance on TANK for the wiring between tiles, the capacitance to
+    # spare at each end of the tuning range, and the view's parasitics
+    variable wire_c 100e-15
+    variable wire_r 1.0
+    variable range_spare 15e-15
+
+    # The tuned bench reads the schematic's high-capacitance end at ss_hot
+    # about 45 fF beyond this hand model, and the view's low-capacitance end
+    # at ff_cold about 35 fF short of it, so the centre moves toward the
+    # view's side by this much (runs of 2026-12-23, in the crossings report).
+    variable centre_shift 32e-15
+    variable parasitic_file blocks/bandpass/tank_parasitics.tcl
 
     # planned bias and the tiles that do not follow from an equation
     variable plan {
         in_current 2.0e-3 in_gm 22e-3 in_efficiency 14 in_copies 2 finger 4
-        cas_fingers 48 bias_ratio 6 gate_units 16
-        block_rows 5 block_columns 6 tank_rows 2
-        q_fingers 40 qref_fingers 2 qtail_fingers 16 qfilt_units 4
-        tune_fingers 4 couple_units 6 tbias_units 16 load_units 12
-        tsf_fingers 16 ttail_copies 2 cf_most 4
-        buf_fingers 16 fill_columns 4
+        cas_fingers 40 bias_ratio 6 buf_ratio 4 gate_units 16
+        block_rows 8 block_ratio 20 tcap_copies 1 tcap_fingers 1
+        q_fingers 44 qref_fingers 1 qtail_fingers 24 qfilt_units 4
+        tune_fingers 10 couple_units 6 tbias_units 16 load_units 20
+        tsf_fingers 16 ttail_copies 2 cf_most 4 tuner_loss_most 2.0e-3
+        buf1_fingers 16 buf2_fingers 16 fill_columns 4
         vtune_cmin 0.4 vtune_mid 0.6 vtune_cmax 0.8
     }
 }
@@ -50,29 +69,51 @@ proc size::say {message} {
     flush stdout
 }
 
-# The kit's model header at the sizing corner
+# The kit's model header at the sizing corner: the lines of the process's
+# section of the combined library sky130.lib.spice, with its includes made
+# absolute. A .lib line would read every section's files on each run,
+# about 3 s against 0.15 s.
 proc size::header {} {
     variable pdk
     variable corner
     dict with corner {}
-    set combined [file join $pdk sky130A libs.tech combined]
-    set text "* sizing run at $process, $vdd V, $temp C\n"
-    foreach {name value} {MC_MM_SWITCH 0 MC_PR_SWITCH 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1} {
-        append text ".param $name=$value\n"
+    set folder [file join $pdk sky130A libs.tech combined]
+    set library [file join $folder sky130.lib.spice]
+    if {![file exists $library]} {
+        fail "no model library $library; set PDK_ROOT"
     }
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_nom.spice \
-            continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice] {
-        set path [file join $combined $file]
-        if {![file exists $path]} {
-            fail "no model file $path; set PDK_ROOT"
+    set channel [open $library]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text "* sizing run at $process, $vdd V, $temp C, from the section $process of $library\n"
+    set inside 0
+    set closed 0
+    foreach line $lines {
+        if {[regexp -nocase "^\\s*\\.lib\\s+$process\\s*$" $line]} {
+            set inside 1
+            continue
         }
-        append text ".include $path\n"
+        if {$inside && [regexp -nocase "^\\s*\\.endl\\M" $line]} {
+            set closed 1
+            break
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
+            set path [file join $folder $path]
+            if {![file exists $path]} {
+                fail "the section $process of $library includes $path, which is missing"
+            }
+            append text ".include $path\n"
+        } elseif {[regexp -nocase {^\s*\.param\s} $line]} {
+            append text $line\n
+        }
     }
-    append text ".temp $temp\n"
-    return $text
+    if {!$closed} {
+        fail "the model library $library has no closed section $process"
+    }
+    return "$text.temp $temp\n"
 }
 
 # Run one deck and return the figures that it printed. The control part
@@ -125,7 +166,7 @@ Vg g 0 dc [expr {$vs + 0.5}] ac 0
 Vs s 0 dc $vs
 Vd dsup 0 dc $vd ac 0
 Rsense dsup d 1 noisy=0
-X1 d g s 0 $model L=$length W=$width"
+X1 d g s 0 $model L=$length W=$width[diffusion $type $width]"
     set control "let low = [expr {$vs - 0.6}]
 let high = [expr {$vs + 1.8}]
 let step = 0
@@ -145,6 +186,7 @@ let id = -i(vd)
 let gm = @m.x1.m$model\[gm\]
 let gmb = @m.x1.m$model\[gmbs\]
 let gds = @m.x1.m$model\[gds\]
+let vdsat = @m.x1.m$model\[vdsat\]
 let vgate = v(g)
 alter @vg\[acmag\] = 1
 ac lin 1 $f0 $f0
@@ -157,11 +199,21 @@ let cdd = abs(imag(i(vd))) / (2 * 3.141592653589793 * $f0)
 alter @vd\[acmag\] = 0
 noise v(dsup,d) vg lin 1 $f0 $f0
 let sid = onoise_spectrum^2"
-    set figures [run $name $netlist $control {id gm gmb gds vgate cgg cgd cdd sid}]
+    set figures [run $name $netlist $control {id gm gmb gds vdsat vgate cgg cgd cdd sid}]
     if {abs([dict get $figures id] - $current) > 0.001 * $current} {
         fail "the device run $name found no gate voltage for [format %.3g $current] A"
     }
     return $figures
+}
+
+# Drain and source diffusion of one finger of the device tile, as its
+# netlist writer gives it
+proc size::diffusion {type width} {
+    set metrics [dict get $hoya::device::metrics $type]
+    set strip [expr {([dict get $metrics pitch] - [dict get $metrics length]) / 2.0}]
+    set area [hoya::netlist::number [expr {$strip * $width}]]
+    set perimeter [hoya::netlist::number [expr {2 * $strip + $width}]]
+    return " AD=$area AS=$area PD=$perimeter PS=$perimeter"
 }
 
 # One finger with a fixed gate voltage: its current, gm, and gate and
@@ -172,45 +224,16 @@ proc size::biased {name type width length vgs vd} {
     set netlist "
 Vg g 0 dc $vgs ac 1
 Vd d 0 dc $vd
-X1 d g 0 0 $model L=$length W=$width"
+X1 d g 0 0 $model L=$length W=$width[diffusion $type $width]"
     set control "op
 let id = -i(vd)
 let gm = @m.x1.m$model\[gm\]
 let cdd = @m.x1.m$model\[capbd\]
+let gds = @m.x1.m$model\[gds\]
 ac lin 1 $f0 $f0
 let cgg = abs(imag(i(vg))) / (2 * 3.141592653589793 * $f0)
 let cgd = abs(imag(i(vd))) / (2 * 3.141592653589793 * $f0)"
-    return [run $name $netlist $control {id gm cdd cgg cgd}]
-}
-
-# Resistance of one unit of the resistor tiles, and its capacitance to
-# the substrate with both ends driven
-proc size::resistor_unit {} {
-    variable f0
-    dict with hoya::resistor::unit {}
-    set netlist "
-Va a 0 dc 0.1 ac 1
-X1 a 0 0 $model L=$l
-Vb b 0 dc 0 ac 1
-X2 b b 0 $model L=$l"
-    set control "op
-let r = 0.1 / abs(i(va))
-ac lin 1 $f0 $f0
-let c = abs(imag(i(vb))) / (2 * 3.141592653589793 * $f0)"
-    return [run resistor_unit $netlist $control {r c}]
-}
-
-# Admittance at the B end of a series string of units whose A end is an
-# AC ground, as an RC ladder with half of each unit's capacitance at
-# either end, and the dummies' whole capacitance on B
-proc size::ladder {unit units dummies} {
-    set r [dict get $unit r]
-    set half [cap [expr {[dict get $unit c] / 2}]]
-    set admittance [cx 1e9]
-    for {set index 0} {$index < $units} {incr index} {
-        set admittance [add [div [cx 1] [add [cx $r] [div [cx 1] [add $admittance $half]]]] $half]
-    }
-    return [add $admittance [cap [expr {2 * $dummies * [dict get $unit c]}]]]
+    return [run $name $netlist $control {id gm gds cdd cgg cgd}]
 }
 
 # Capacitance of one MIM unit of the tiles
@@ -290,47 +313,304 @@ proc size::follower_gate {figures fingers gain} {
     return [add [cap $cgd] [mul [cap $cgs] [add [cx 1] [mul [cx -1] $gain]]]]
 }
 
-# Admittance that the Q-enhancement cell presents to TANK at a tail
-# current, from an AC run of one finger of each device at the cell's bias:
-# the follower drives the common-gate device's source, whose drain current
-# falls as TANK rises (equation 3 of the reference paper). The common-gate
-# device's gate is at VDD, above TANK, so it takes the larger share of the
-# tail.
-proc size::qcell {tail fingers tailcap tankdc} {
+# A follower whose gate sits at a voltage: the source voltage found by
+# steps on the finger's gate voltage, with its figures there
+proc size::follower_at {name type length current gate drain} {
+    variable plan
+    set vs [expr {$gate - 0.4}]
+    for {set step 0} {$step < 4} {incr step} {
+        set figures [finger ${name}_$step $type [dict get $plan finger] $length $current $vs $drain]
+        set vs [expr {$vs + $gate - [dict get $figures vgate]}]
+    }
+    dict set figures vs $vs
+    return $figures
+}
+
+# Both followers at the fast, hot, low-supply crossing, where TANK sits
+# lowest against VDD: each drain-source voltage must exceed the saturation
+# voltage by the spare, or the sizing stops naming the device.
+proc size::headroom {params per1 per2 in_current} {
+    variable corner
+    variable fast_corner
+    variable coil_start
+    variable drain_spare
+    set kept $corner
+    set corner $fast_corner
+    set vdd [dict get $corner vdd]
+    set tankdc [expr {$vdd - ($in_current + 0.7e-3) * [dict get [coil $coil_start] series]}]
+    set first [follower_at buf1_fast nlvt 0.35 $per1 $tankdc $vdd]
+    set second [follower_at buf2_fast nnvt 0.5 $per2 [dict get $first vs] $vdd]
+    set corner $kept
+    foreach {instance figures} [list xbuf1 $first xbuf2 $second] {
+        set vds [expr {$vdd - [dict get $figures vs]}]
+        set vdsat [dict get $figures vdsat]
+        say "headroom at ff, 85 C, $vdd V: $instance drain-source [format %.3f $vds] V, saturation [format %.3f $vdsat] V"
+        if {$vds < $vdsat + $drain_spare} {
+            fail "the follower $instance has [format %.0f [expr {$vds * 1e3}]] mV across it at ff, 85 C, $vdd V,\
+                under its saturation voltage of [format %.0f [expr {$vdsat * 1e3}]] mV plus [format %.0f [expr {$drain_spare * 1e3}]] mV"
+        }
+    }
+}
+
+# Part of the block for a device run: the drawn subcircuits of its tiles
+# and the block's lines of the named instances, with VSS as ground and the
+# nets in the map {instance.NET net} renamed
+proc size::part {params instances {map {}}} {
+    set tiles {}
+    set lines ""
+    set found {}
+    foreach line [bandpass::instances $params] {
+        lassign $line instance nets tile
+        if {$instance ni $instances} {
+            continue
+        }
+        lappend found $instance
+        set nets [lmap net $nets {
+            if {[dict exists $map $instance.$net]} {
+                dict get $map $instance.$net
+            } elseif {$net eq "VSS"} {
+                string cat 0
+            } else {
+                string tolower $net
+            }
+        }]
+        append lines "$instance [join $nets] $tile\n"
+        if {$tile ni $tiles} {
+            lappend tiles $tile
+        }
+    }
+    foreach instance $instances {
+        if {$instance ni $found} {
+            fail "the block has no instance $instance"
+        }
+    }
+    set text ""
+    foreach tile [bandpass::tiles $params] {
+        if {[lindex $tile 0] in $tiles} {
+            append text [bandpass::drawn $tile]
+        }
+    }
+    return "$text$lines"
+}
+
+# Admittance of the tuner's tiles on TANK at one VTUNE, from an AC run:
+# its capacitance c and loss g, and the common-source stage's current,
+# with the two tail mirrors fed their share of IBIAS
+proc size::tuner_run {params vtune tankdc ibias} {
+    variable corner
+    variable f0
+    dict with params {}
+    set vdd [dict get $corner vdd]
+    set diodes [expr {(2 + $ttail_copies) * 2}]
+    set names {xtcs xtcouple xtbias xtload xtsf xtcf}
+    for {set copy 1} {$copy <= $ttail_copies} {incr copy} {
+        lappend names xttail$copy
+    }
+    set netlist "[part $params $names {xtsf.VDD vsf}]
+Vdd vdd 0 dc $vdd
+Vsf vsf 0 dc $vdd
+Vtank tank 0 dc $tankdc ac 1
+Vtune vtune 0 dc $vtune
+Ibias 0 ibias dc [expr {$ibias * 2 * $ttail_copies / $diodes}]"
+    set control "op
+let current = -i(vdd)
+ac lin 1 $f0 $f0
+let g = real(-i(vtank))
+let c = imag(-i(vtank)) / (2 * 3.141592653589793 * $f0)"
+    set tag [string map {. p} [format %.3f $vtune]]
+    return [run tuner_[dict get $corner process]_${cf_units}_$tag $netlist $control {current g c}]
+}
+
+# The tuner's capacitance at the three corners, with the Q cell's at the IQ
+# that sets Q at each end and the MOS capacitance's move against tt, must
+# hold 900 MHz on the schematic and
+# on the view with the wiring allowance, whose parasitics put it lower in
+# the range. The centre is the tuner capacitance that the schematic takes,
+# leaving both the same margin at the typical capacitors, or its own
+# high-capacitance end where the range cannot hold both, since the
+# schematic is the netlist that CI holds to the rows. With the MIM at
+# the kit's corners, the binding ends are the schematic's high-capacitance
+# end with the MIM low and the view's low-capacitance end with the MIM high.
+proc size::range_margins {tuner extra} {
+    variable mim_low
+    variable mim_high
+    variable wire_c
+    variable centre_shift
+    set high [tcl::mathfunc::min {*}[lmap name {tt ss ff} {dict get $tuner $name cmax v}]]
+    set low [tcl::mathfunc::max {*}[lmap name {tt ss ff} {dict get $tuner $name cmin v}]]
+    set added [expr {[lindex [dict get $extra capacitance] 0] + $wire_c}]
+    set centre [expr {min(($high + $low + $added) / 2, $high) + $centre_shift}]
+    set top [expr {$high - $mim_low * [dict get $tuner ss cmax c] - $centre}]
+    set bottom [expr {$centre - $added - $low - $mim_high * [dict get $tuner ss cmin c]}]
+    return [dict create span [expr {$high - $low}] centre $centre \
+        typical [expr {($high - $low - $added) / 2}] \
+        crossing [expr {min($top, $bottom)}]]
+}
+
+# The tuner's setting where its capacitance is c, on straight lines
+# between its three points: VTUNE, loss and current
+proc size::tuner_at {points c} {
+    set curve {}
+    foreach end {cmin mid cmax} {
+        lappend curve [dict get $points $end vtune] [dict get $points $end c]
+    }
+    set vtune [start_vtune $curve $c]
+    set result [dict create vtune $vtune c $c]
+    foreach figure {g current} {
+        set line {}
+        foreach end {cmin mid cmax} {
+            lappend line [dict get $points $end vtune] [dict get $points $end $figure]
+        }
+        dict set result $figure [between $line $vtune]
+    }
+    return $result
+}
+
+# A figure on straight lines between the points {x y ...}, held at the
+# ends outside their span
+proc size::between {points x} {
+    set sorted [lsort -real -stride 2 -index 0 $points]
+    if {$x <= [lindex $sorted 0]} {
+        return [lindex $sorted 1]
+    }
+    foreach {x0 y0} [lrange $sorted 0 end-2] {x1 y1} [lrange $sorted 2 end] {
+        if {$x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $sorted end]
+}
+
+# Admittance that the Q-enhancement cell's tiles present to TANK at an IQ,
+# from an AC run with the tail mirror at its real drain voltage: the
+# follower drives the common-gate device's source, whose drain current
+# falls as TANK rises (equation 3 of the reference paper).
+proc size::qcell_run {params iq tankdc} {
     variable corner
     variable f0
     set vdd [dict get $corner vdd]
-    set tag [format %.0f [expr {$tail * 1e6}]]
     set model [hoya::netlist::model nlvt]
-    set netlist "
+    set netlist "[part $params {xqf xqg xqref xqfilt xqtail xfqg}]
 Vdd vdd 0 dc $vdd
 Vtank tank 0 dc $tankdc ac 1
-X3 vdd tank x 0 $model L=0.35 W=4
-X4 tank vdd x 0 $model L=0.35 W=4
-Itail x 0 dc [expr {$tail / $fingers}]
-Ctail x 0 [expr {$tailcap / $fingers}]"
+Iq 0 iq dc $iq"
     set control "op
-let gm3 = @m.x3.m$model\[gm\]
-let gm4 = @m.x4.m$model\[gm\] + @m.x4.m$model\[gmbs\]
+let tail = -i(vdd) - i(vtank)
+let gm3 = @m.xqf.xm0.m$model\[gm\]
+let gm4 = @m.xqg.xm0.m$model\[gm\] + @m.xqg.xm0.m$model\[gmbs\]
+let gm5 = @m.xqtail.xm0.m$model\[gm\]
 ac lin 1 $f0 $f0
 let yreal = real(-i(vtank))
 let yimag = imag(-i(vtank))"
-    set cell [run qcell_[dict get $corner process]_$tag $netlist $control {gm3 gm4 yreal yimag}]
-    return [dict create \
-        admittance [cx [expr {$fingers * [dict get $cell yreal]}] [expr {$fingers * [dict get $cell yimag]}]] \
-        gm3 [expr {$fingers * [dict get $cell gm3]}] gm4 [expr {$fingers * [dict get $cell gm4]}]]
+    set tag [format %.0f [expr {$iq * 1e9}]]
+    set cell [run qcell_[dict get $corner process]_$tag $netlist $control {tail gm3 gm4 gm5 yreal yimag}]
+    set q_fingers [dict get $params q_fingers]
+    return [dict create admittance [cx [dict get $cell yreal] [dict get $cell yimag]] tail [dict get $cell tail] \
+        gm3 [expr {$q_fingers * [dict get $cell gm3]}] gm4 [expr {$q_fingers * [dict get $cell gm4]}] \
+        gm5 [expr {[dict get $params qtail_fingers] * [dict get $cell gm5]}]]
 }
 
-# Capacitance, conductance and Q of the tank: the spiral as its parallel
-# equivalent, the MIM units and the devices on TANK
-proc size::tank_admittance {fixed cell coil units unit} {
+# The Q cell's capacitance where its conductance is aim, on the straight
+# line through its runs at two IQ settings
+proc size::qcell_between {line first second aim} {
     variable f0
     variable pi
+    lassign $line a b
+    set ga [lindex [dict get $a admittance] 0]
+    set gb [lindex [dict get $b admittance] 0]
+    set ca [expr {[lindex [dict get $a admittance] 1] / (2 * $pi * $f0)}]
+    set cb [expr {[lindex [dict get $b admittance] 1] / (2 * $pi * $f0)}]
+    if {$ga == $gb} {
+        return $ca
+    }
+    return [expr {$ca + ($cb - $ca) * ($aim - $ga) / ($gb - $ga)}]
+}
+
+# IQ that sets Q at a tuner point, by secant steps on the tank's net
+# conductance against the one that Q leaves, which falls smoothly as IQ
+# rises
+proc size::q_search {params fixed point coil tankdc total} {
+    variable f0
+    variable pi
+    variable q
     set omega [expr {2 * $pi * $f0}]
-    set total [add $fixed [dict get $cell admittance] [cap [expr {$units * $unit}]] [cx [dict get $coil conductance]]]
-    set capacitance [expr {[lindex $total 1] / $omega}]
-    set conductance [lindex $total 0]
-    return [dict create capacitance $capacitance conductance $conductance q [expr {$omega * $capacitance / $conductance}]]
+    set aim [expr {$omega * $total / $q}]
+    set others [expr {[dict get $coil conductance] + [lindex $fixed 0] + [dict get $point g]}]
+    set previous {}
+    set iq 60e-6
+    for {set step 0} {$step < 5} {incr step} {
+        set cell [qcell_run $params $iq $tankdc]
+        set error [expr {$others + [lindex [dict get $cell admittance] 0] - $aim}]
+        if {$previous eq ""} {
+            set next 240e-6
+        } else {
+            lassign $previous last last_error
+            if {$error == $last_error} {
+                break
+            }
+            set next [expr {$iq - $error * ($iq - $last) / ($error - $last_error)}]
+        }
+        set previous [list $iq $error]
+        set iq [expr {min(max($next, 10e-6), 2e-3)}]
+    }
+    if {abs($error) > 0.01 * $aim} {
+        fail "no IQ between 10 uA and 2 mA sets Q $q"
+    }
+    return [lindex $previous 0]
+}
+
+# Channel Q of a MOS capacitor finger by hand: its channel, contacted on
+# both sides, has a series resistance of R_sq L / 12 W, which is
+# 1 / (12 gds) from its conductance at zero drain voltage. The kit's models
+# and the extraction both leave this resistance out.
+proc size::channel_q {figures} {
+    variable f0
+    variable pi
+    return [expr {12 * [dict get $figures gds] / (2 * $pi * $f0 * [dict get $figures cgg])}]
+}
+
+# Capacitance and conductance that the tiles' extracted view adds on TANK
+# at the bench's three VTUNE settings, from the committed file that
+# blocks/bandpass/parasitics.tcl writes
+proc size::parasitics {{path {}}} {
+    variable parasitic_file
+    if {$path eq ""} {
+        set path $parasitic_file
+    }
+    if {![file exists $path]} {
+        fail "no file $path of the view's parasitics; run make bandpass-parasitics"
+    }
+    set reader [interp create -safe]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {$reader eval $text} message] || [catch {$reader eval {set tank_parasitics}} extra]} {
+        interp delete $reader
+        fail "the file $path does not set tank_parasitics"
+    }
+    interp delete $reader
+    foreach key {run capacitance conductance} {
+        if {[catch {dict exists $extra $key} has] || !$has} {
+            fail "the file $path gives no $key"
+        }
+    }
+    foreach key {capacitance conductance} {
+        set points [dict get $extra $key]
+        if {[llength $points] != 6} {
+            fail "the file $path gives $key at [expr {[llength $points] / 2.0}] settings, not 3"
+        }
+        foreach value $points {
+            if {![string is double -strict $value]} {
+                fail "the file $path gives $key \"$value\""
+            }
+        }
+        set values {}
+        foreach {vtune value} [lsort -real -stride 2 -index 0 $points] {
+            lappend values $value
+        }
+        dict set extra $key $values
+    }
+    return $extra
 }
 
 proc size::main {} {
@@ -348,10 +628,15 @@ proc size::main {} {
     variable gain_floor
     variable nf_ceiling
     variable current_ceiling
-    variable crossing_shift
     variable mim_low
     variable slow_corner
+    variable cold_corner
     variable coil_q
+    variable wire_c
+    variable wire_r
+    variable range_spare
+    variable mim_high
+    variable iq_top
     set params $plan
     dict with plan {}
     set omega [expr {2 * $pi * $f0}]
@@ -385,161 +670,205 @@ proc size::main {} {
     set diodes [expr {(2 + $ttail_copies) * 2}]
     set ibias [expr {$in_current * $diodes / $in_total}]
     set tail_each [expr {$ibias / $diodes * 2 * $bias_ratio}]
-    say "bias: IBIAS [format %.1f [expr {$ibias * 1e6}]] uA, each mirror output [format %.0f [expr {$tail_each * 1e6}]] uA"
+    set buf_each [expr {$ibias / $diodes * 2 * $buf_ratio}]
+    say "bias: IBIAS [format %.1f [expr {$ibias * 1e6}]] uA, each tuner tail [format %.0f [expr {$tail_each * 1e6}]] uA,\
+        each buffer tail [format %.0f [expr {$buf_each * 1e6}]] uA"
 
-    # cascode and buffer
+    # cascode and buffer: the first follower is an nfet_01v8_lvt, whose
+    # threshold keeps its source well below TANK, so its drain has headroom
+    # when fast and hot at the low supply; the second is native
     set cascode [finger cas nlvt $finger 0.35 [expr {$in_current / $cas_fingers}] 0.5 1.1]
-    set per [expr {$tail_each / $buf_fingers}]
-    set buf2 [finger buf2 nnvt $finger 0.5 $per 0.85 1.2]
-    set buf1 [finger buf1 nnvt $finger 0.5 $per 0.95 1.2]
-    set tail_cap [expr {2 * $bias_ratio * [dict get [biased tailcap nlvt $finger 0.35 0.6 0.9] cdd]}]
-    set a2 [follower $buf2 $buf_fingers [expr {$load + $tail_cap}]]
-    set b2_gate [expr {[lindex [follower_gate $buf2 $buf_fingers $a2] 1] / (2 * $pi * $f0)}]
-    set a1 [follower $buf1 $buf_fingers [expr {$b2_gate + $tail_cap}]]
+    set tankdc [expr {[dict get $corner vdd] - ($in_current + 0.7e-3) * [dict get [coil $coil_start] series]}]
+    set buf1 [follower_at buf1 nlvt 0.35 [expr {$buf_each / $buf1_fingers}] $tankdc [dict get $corner vdd]]
+    set buf2 [follower_at buf2 nnvt 0.5 [expr {$buf_each / $buf2_fingers}] [dict get $buf1 vs] [dict get $corner vdd]]
+    set tail_cap [expr {2 * $buf_ratio * [dict get [biased tailcap nlvt $finger 0.35 0.6 0.9] cdd]}]
+    set a2 [follower $buf2 $buf2_fingers [expr {$load + $tail_cap}]]
+    set b2_gate [expr {[lindex [follower_gate $buf2 $buf2_fingers $a2] 1] / (2 * $pi * $f0)}]
+    set a1 [follower $buf1 $buf1_fingers [expr {$b2_gate + $tail_cap}]]
     set buffer [mag [mul $a1 $a2]]
-    say "buffer: gain [format %.3f $buffer] ([format %.1f [expr {20 * log10($buffer)}]] dB)"
+    say "buffer: B1 at [format %.3f [dict get $buf1 vs]] V, OUT at [format %.3f [dict get $buf2 vs]] V,\
+        gain [format %.3f $buffer] ([format %.1f [expr {20 * log10($buffer)}]] dB)"
+    headroom $params [expr {$buf_each / $buf1_fingers}] [expr {$buf_each / $buf2_fingers}] $in_current
 
-    # tuner at mid tuning and at both ends: common-source gain into the
-    # resistor load and its node capacitance, then the follower into the
-    # feedback MIM. The feedback MIM takes the fewest units whose range
-    # covers the capacitor crossings, whose MIM corners move f0 by about
-    # crossing_shift either way.
+    # DC block: at least block_ratio times the capacitance on GIN, so that
+    # the divider that it forms with the gate passes most of the EMF
     set unit [mim_unit]
-    set runit [resistor_unit]
-    set rload [expr {[dict get $runit r] / $load_units}]
-    set tsf [finger tune_sf nlvt $finger 0.35 [expr {$tail_each * $ttail_copies / $tsf_fingers}] 0.45 1.2]
-    set couple [expr {$couple_units * $unit}]
-    set gmf [expr {$tsf_fingers * [dict get $tsf gm]}]
-    set estimate [expr {1 / ($omega * $omega * [dict get [coil $coil_start] parallel])}]
-    foreach {end vtune} [list mid $vtune_mid cmin $vtune_cmin cmax $vtune_cmax] {
-        set cs($end) [biased tune_cs_$end nlvt $finger 0.35 $vtune 0.9]
+    set gate [expr {$in_total * [dict get $input cgg]}]
+    set columns [expr {int(ceil($block_ratio * $gate / ($block_rows * $unit)))}]
+    if {$columns > 16} {
+        fail "the DC block needs [expr {$columns * $block_rows}] MIM units, more than one array of $block_rows by 16"
     }
-    for {set cf_units 1} {$cf_units <= $cf_most} {incr cf_units} {
-        set cf [expr {$cf_units * $unit}]
-        set af [follower $tsf $tsf_fingers [expr {$cf + $ttail_copies * $tail_cap}]]
+    dict set params block_columns $columns
+    set block [expr {$block_rows * $columns * $unit}]
+    say "DC block: $block_rows by $columns MIM units, [format %.1f [expr {$block * 1e12}]] pF against [format %.0f [expr {$gate * 1e15}]] fF on GIN"
 
-        # The follower's output also carries the current that TANK drives
-        # through the feedback MIM, so its output resistance in series
-        # with the MIM loads the tank even with the common-source device off.
-        set output [add [cx [expr {$gmf + $tsf_fingers * ([dict get $tsf gmb] + [dict get $tsf gds])}]] \
-            [cap [expr {$cf + $ttail_copies * $tail_cap}]]]
-        set tuner {}
-        foreach end {mid cmin cmax} {
-            set gm5 [expr {$tune_fingers * [dict get $cs($end) gm]}]
-            set td [expr {$tune_fingers * [dict get $cs($end) cdd] + [lindex [follower_gate $tsf $tsf_fingers $af] 1] / $omega}]
-            set acs [div [cx [expr {-$gm5 * $rload}]] [add [cx 1] [cap [expr {$rload * $td}]]]]
-            set follows [div [add [mul [cx $gmf] $acs] [cap $cf]] $output]
-            set miller [mul [cap $cf] [add [cx 1] [mul [cx -1] $follows]]]
-            set cs_gate [add [cap [expr {$tune_fingers * ([dict get $cs($end) cgg] + [dict get $cs($end) cgd] * $gm5 * $rload)}]] \
-                [ladder $runit $tbias_units 1]]
-            set coupled [div [mul [cap $couple] $cs_gate] [add [cap $couple] $cs_gate]]
-            dict set tuner $end [add $miller $coupled]
-            dict set tuner ${end}_gain [mag [mul $acs $af]]
-            dict set tuner ${end}_current [expr {$tune_fingers * [dict get $cs($end) id]}]
-        }
-        set span [expr {([lindex [dict get $tuner cmax] 1] - [lindex [dict get $tuner cmin] 1]) / $omega}]
-        set reach [expr {$span / $estimate / 4}]
-        say "tuner with $cf_units feedback MIM units: [format %.0f [expr {$span * 1e15}]] fF of range,\
-            f0 [format %.1f [expr {100 * $reach}]] % either way"
-        if {$reach >= $crossing_shift} {
-            break
-        }
-    }
-    if {$cf_units > $cf_most} {
-        fail "no feedback MIM of up to $cf_most units moves f0 by [expr {100 * $crossing_shift}] % either way"
-    }
-    dict set params cf_units $cf_units
-    foreach {end vtune} [list mid $vtune_mid cmin $vtune_cmin cmax $vtune_cmax] {
-        say "tuner at VTUNE $vtune V: gain [format %.2f [dict get $tuner ${end}_gain]],\
-            [format %.0f [expr {[lindex [dict get $tuner $end] 1] / $omega * 1e15}]] fF,\
-            loss [format %.3f [expr {[lindex [dict get $tuner $end] 0] * 1e3}]] mS"
-    }
-
-    # fixed admittance on TANK
+    # fixed admittance on TANK from the devices
     set parts [dict create \
         cascode [add [cap [expr {$cas_fingers * [dict get $cascode cdd]}]] [cx [expr {$cas_fingers * [dict get $cascode gds] * 0.05}]]] \
-        buffer [follower_gate $buf1 $buf_fingers $a1] \
-        tuner [dict get $tuner mid]]
-    set fixed [add {*}[dict values $parts]]
+        buffer [follower_gate $buf1 $buf1_fingers $a1]]
+    set devices [add {*}[dict values $parts]]
     dict for {name value} $parts {
         say "on TANK: $name [format %.0f [expr {[lindex $value 1] / $omega * 1e15}]] fF, [format %.3f [expr {[lindex $value 0] * 1e3}]] mS"
     }
-    set qtail [finger qtail nlvt $finger 0.35 [expr {1.4e-3 / $qtail_fingers}] 0 0.55]
-    set qtail_cap [expr {$qtail_fingers * [dict get $qtail cdd]}]
 
-    # tank: MIM units for f0 at the starting inductance with a nominal Q
-    # cell, then the inductance that puts f0 at the centre of the tuning
-    # range, in capacitance, with the Q cell at the tail current that Q
-    # needs. The tuner barely moves below mid tuning, so the centre lies
-    # above the capacitance at mid tuning.
-    set shift [expr {(([lindex [dict get $tuner cmin] 1] + [lindex [dict get $tuner cmax] 1]) / 2 \
-        - [lindex [dict get $tuner mid] 1]) / $omega}]
-    set tankdc [expr {[dict get $corner vdd] - ($in_current + 0.7e-3) * [dict get [coil $coil_start] series]}]
-    set cell [qcell 1.4e-3 $q_fingers $qtail_cap $tankdc]
-    set devices [expr {[lindex [add $fixed [dict get $cell admittance]] 1] / $omega}]
+    # what the tiles' extracted view adds on TANK, and the allowance for
+    # the wiring between tiles, in series with the whole tank
+    set extra [parasitics]
+    say "on TANK from the tiles' view ([dict get $extra run]):\
+        [join [lmap c [dict get $extra capacitance] {format "%.0f fF" [expr {$c * 1e15}]}] {, }] from the low- to the high-capacitance end"
+
+    # tuner at both ends and mid tuning, from AC runs of its tiles at tt
+    # and ss_hot; the feedback MIM takes the fewest units whose range holds
+    # the schematic and the view with the wiring allowance at ss_hot, with
+    # every MIM unit on TANK at both of the kit's corners
     set coil [coil $coil_start]
     set needed [expr {1 / ($omega * $omega * [dict get $coil parallel])}]
-    set units [expr {int(round(($needed - $devices - $shift) / $unit))}]
-    if {$units < 1} {
-        fail "the devices alone hold [format %.0f [expr {$devices * 1e15}]] fF, more than the tank needs at [expr {$coil_start * 1e9}] nH"
+    # the MOS capacitance on TANK moves a little with the corner, which
+    # moves the tank's fixed capacitance against the typical one
+    set mos_shift [dict create]
+    foreach {name at} [list tt $corner ss $slow_corner ff $cold_corner] {
+        set kept $corner
+        set corner $at
+        set dc [expr {[dict get $at vdd] - ([dict get $kept vdd] - $tankdc)}]
+        dict set mos_shift $name [dict get [biased tcap_$name nlvt $finger 0.35 $dc 0] cgg]
+        set corner $kept
     }
-    set columns [expr {int(round($units / double($tank_rows)))}]
-    set units [expr {$columns * $tank_rows}]
-    dict set params tank_columns $columns
+    foreach name {ss ff tt} {
+        dict set mos_shift $name [expr {[dict get $mos_shift $name] / [dict get $mos_shift tt] - 1}]
+    }
+    say "MOS capacitance on TANK against tt: [format %+.2f [expr {100 * [dict get $mos_shift ss]}]] % at ss_hot,\
+        [format %+.2f [expr {100 * [dict get $mos_shift ff]}]] % at ff_cold"
 
-    set inductance $coil_start
-    for {set pass 0} {$pass < 2} {incr pass} {
-        set coil [coil $inductance]
-        set low 0.6e-3
-        set high 3.0e-3
-        set tank [tank_admittance $fixed [qcell $high $q_fingers $qtail_cap $tankdc] $coil $units $unit]
-        if {[dict get $tank q] < $q && [dict get $tank q] > 0} {
-            fail "the Q-enhancement cell reaches only Q [format %.1f [dict get $tank q]] at a [expr {$high * 1e3}] mA tail"
+    set best {}
+    for {set units 1} {$units <= $cf_most} {incr units} {
+        dict set params cf_units $units
+
+        # the loss at the slow corner's high-capacitance end first, which
+        # grows with the units and ends the search
+        set kept $corner
+        set corner $slow_corner
+        set dc [expr {[dict get $corner vdd] - ([dict get $kept vdd] - $tankdc)}]
+        set loss [dict get [tuner_run $params $vtune_cmax $dc $ibias] g]
+        set corner $kept
+        if {$loss > $tuner_loss_most} {
+            say "tuner with $units feedback MIM units: [format %.2f [expr {$loss * 1e3}]] mS at the high-capacitance end at ss_hot,\
+                above [expr {$tuner_loss_most * 1e3}] mS"
+            break
         }
-        for {set step 0} {$step < 8} {incr step} {
-            set tail [expr {($low + $high) / 2}]
-            set tank [tank_admittance $fixed [qcell $tail $q_fingers $qtail_cap $tankdc] $coil $units $unit]
-            if {[dict get $tank q] > 0 && [dict get $tank q] < $q} {
-                set low $tail
-            } else {
-                set high $tail
+        set points [dict create]
+        foreach {name at} [list tt $corner ss $slow_corner ff $cold_corner] {
+            set kept $corner
+            set corner $at
+            set dc [expr {[dict get $at vdd] - ([dict get $kept vdd] - $tankdc)}]
+            foreach {end vtune} [list mid $vtune_mid cmin $vtune_cmin cmax $vtune_cmax] {
+                dict set points $name $end [dict merge [tuner_run $params $vtune $dc $ibias] [dict create vtune $vtune]]
             }
+            set line [list [qcell_run $params 60e-6 $dc] [qcell_run $params 240e-6 $dc]]
+            foreach end {cmin cmax} {
+                set at_end [dict get $points $name $end]
+                set aim [expr {$omega * $needed / $q - [dict get $coil conductance] - [lindex $devices 0] - [dict get $at_end g]}]
+                set cell_c [qcell_between $line 60e-6 240e-6 $aim]
+                dict set points $name $end v [expr {[dict get $at_end c] + $cell_c \
+                    + [dict get $mos_shift $name] * ($needed - [dict get $points tt mid c] - 0.4e-12 - [lindex $devices 1] / $omega)}]
+            }
+            set corner $kept
         }
-        set tail [expr {($low + $high) / 2}]
-        set cell [qcell $tail $q_fingers $qtail_cap $tankdc]
-        set tank [tank_admittance $fixed $cell $coil $units $unit]
-        set centre [expr {[dict get $tank capacitance] + $shift}]
-        set inductance [expr {1 / ($omega * $omega * $centre * (1 + 1 / ($coil_q * $coil_q)))}]
+        set margins [range_margins $points $extra]
+        say "tuner with $units feedback MIM units: [format %.0f [expr {[dict get $margins span] * 1e15}]] fF of range,\
+            [format %.0f [expr {[dict get $margins typical] * 1e15}]] fF to spare at each end,\
+            [format %.0f [expr {[dict get $margins crossing] * 1e15}]] fF with the MIM at its corners,\
+            [format %.2f [expr {$loss * 1e3}]] mS at the high-capacitance end at ss_hot"
+        if {$best eq "" || [dict get $margins typical] > [dict get $best margins typical]} {
+            set best [dict create units $units points $points margins $margins]
+        }
+        if {[dict get $margins crossing] >= $range_spare} {
+            break
+        }
     }
+    if {$best eq ""} {
+        fail "even one feedback MIM unit loses more than [expr {$tuner_loss_most * 1e3}] mS at the high-capacitance end"
+    }
+    set cf_units [dict get $best units]
+    set tuner [dict get $best points]
+    set range [dict get $best margins]
+    dict set params cf_units $cf_units
+    if {[dict get $range typical] < $range_spare} {
+        say "shortfall: the tuner leaves [format %.0f [expr {[dict get $range typical] * 1e15}]] fF at each end\
+            for the schematic and the view, short of [format %.0f [expr {$range_spare * 1e15}]] fF"
+    }
+    if {[dict get $range crossing] < $range_spare} {
+        say "shortfall: with the MIM at its corners the tuner leaves [format %.0f [expr {[dict get $range crossing] * 1e15}]] fF,\
+            so the crossings with the capacitors high or low stay open"
+    }
+    foreach name {tt ss} {
+        foreach {end vtune} [list cmin $vtune_cmin mid $vtune_mid cmax $vtune_cmax] {
+            set point [dict get $tuner $name $end]
+            say "tuner at $name, VTUNE $vtune V: [format %.0f [expr {[dict get $point c] * 1e15}]] fF,\
+                loss [format %.3f [expr {[dict get $point g] * 1e3}]] mS, [format %.0f [expr {[dict get $point current] * 1e6}]] uA"
+        }
+    }
+
+    # Tank: MOS fingers of L 0.35 um with their gate on TANK hold the fixed
+    # capacitance that puts the schematic at the centre, and the inductance
+    # then centres it exactly. Each pass finds the IQ that sets Q there.
+    set centre [dict get $range centre]
+    set tcap [biased tcap nlvt $finger 0.35 $tankdc 0]
+    set finger_c [dict get $tcap cgg]
+    set finger_q [channel_q $tcap]
+    set coil [coil $coil_start]
+    set needed [expr {1 / ($omega * $omega * [dict get $coil parallel])}]
+    set count [expr {int(round(($needed - $centre - [lindex $devices 1] / $omega) / $finger_c))}]
+    if {$count < 1} {
+        fail "the devices alone hold more than the tank's fixed capacitance at [expr {$coil_start * 1e9}] nH"
+    }
+    set copies [expr {int(ceil($count / 64.0))}]
+    set per [expr {int(round($count / double($copies)))}]
+    dict set params tcap_copies $copies
+    dict set params tcap_fingers $per
+    set count [expr {$copies * $per}]
+    set fixed [add $devices [cap [expr {$count * $finger_c}]] [cx [expr {$count * $omega * $finger_c / $finger_q}]]]
+    set total [expr {[lindex $fixed 1] / $omega + $centre}]
+    set inductance [expr {1 / ($omega * $omega * $total * (1 + 1 / ($coil_q * $coil_q)))}]
+    set coil [coil $inductance]
+    set iq 150e-6
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set cell [qcell_run $params $iq $tankdc]
+        set point [tuner_at [dict get $tuner tt] [expr {$centre - [lindex [dict get $cell admittance] 1] / $omega}]]
+        set iq [q_search $params $fixed $point $coil $tankdc $total]
+    }
+    set cell [qcell_run $params $iq $tankdc]
     lassign $coil_range lowest highest
     if {$inductance < $lowest || $inductance > $highest} {
         fail "the tank needs [format %.2f [expr {$inductance * 1e9}]] nH, outside [expr {$lowest * 1e9}] to [expr {$highest * 1e9}] nH"
     }
-    set coil [coil $inductance]
-    set tank [tank_admittance $fixed $cell $coil $units $unit]
-    set total [dict get $tank capacitance]
-    set hand_f0 [expr {1 / (2 * $pi * sqrt([dict get $coil parallel] * $total))}]
-    set iq [expr {$tail * $qref_fingers / double($qtail_fingers)}]
-    say "tank: $units MIM units of [format %.0f [expr {$unit * 1e15}]] fF and [format %.0f [expr {($total - $units * $unit) * 1e15}]] fF of devices,\
-        L [format %.2f [expr {$inductance * 1e9}]] nH, f0 [format %.1f [expr {$hand_f0 / 1e6}]] MHz"
+    set loss [expr {[dict get $coil conductance] + [lindex $fixed 0] + [dict get $point g] + [lindex [dict get $cell admittance] 0]}]
+    set total [expr {([lindex $fixed 1] + [lindex [dict get $cell admittance] 1]) / $omega + [dict get $point c]}]
+    set tank_q [expr {$omega * $total / $loss}]
+    set hand_f0 [expr {1 / (2 * $pi * sqrt([dict get $coil parallel] * ($total - [dict get $point c] + [dict get $tuner tt mid c])))}]
+    say "tank: $count MOS fingers of [format %.1f [expr {$finger_c * 1e15}]] fF with a channel Q of [format %.0f $finger_q] by hand,\
+        [format %.0f [expr {($total - $count * $finger_c) * 1e15}]] fF of devices and tuner, L [format %.2f [expr {$inductance * 1e9}]] nH"
     say "on TANK: Q cell [format %.0f [expr {[lindex [dict get $cell admittance] 1] / $omega * 1e15}]] fF, [format %.3f [expr {[lindex [dict get $cell admittance] 0] * 1e3}]] mS"
-    say "Q cell: Q [format %.2f [dict get $tank q]] from a [format %.2f [expr {$tail * 1e3}]] mA tail, IQ [format %.1f [expr {$iq * 1e6}]] uA"
+    say "Q cell: Q [format %.2f $tank_q] from a [format %.2f [expr {[dict get $cell tail] * 1e3}]] mA tail, IQ [format %.1f [expr {$iq * 1e6}]] uA,\
+        VTUNE [format %.3f [dict get $point vtune]] V"
 
     # The Q cell at ss_hot, at the top of the IQ search, must still cover
     # the tank's loss at the tuner's high-capacitance end with the MIM at
-    # its low corner, where Q 15 leaves the least net conductance.
-    set top [expr {3 * $tail}]
+    # its low corner and the view's parasitics and wiring allowance on TANK,
+    # where Q 15 leaves the least net conductance.
+    set iq_max [expr {$iq_top * $iq}]
     set kept $corner
     set corner $slow_corner
-    set slowdc [expr {[dict get $corner vdd] - ($in_current + $top / 2) * [dict get $coil series]}]
-    set slow [qcell $top $q_fingers $qtail_cap $slowdc]
+    set slowdc [expr {[dict get $corner vdd] - ([dict get $kept vdd] - $tankdc)}]
+    set slow [qcell_run $params $iq_max $slowdc]
     set corner $kept
-    set mims [expr {($units + $cf_units) * $unit}]
-    set loaded [add $fixed [cx [expr {-[lindex [dict get $tuner mid] 0] + [lindex [dict get $tuner cmax] 0]}]]]
-    set lowcap [expr {$total - $mim_low * $mims + ([lindex [dict get $tuner cmax] 1] - [lindex [dict get $tuner mid] 1]) / $omega}]
-    set needed [expr {[dict get $coil conductance] + [lindex $loaded 0] - $omega * $lowcap / $q}]
+    set end [dict get $tuner ss cmax]
+    set lowcap [expr {$total - [dict get $point c] + [dict get $end c] * (1 - $mim_low) \
+        + [lindex [dict get $extra capacitance] end] + $wire_c}]
+    set wire [expr {$wire_r * ($omega * $lowcap) ** 2}]
+    set needed [expr {[dict get $coil conductance] + [lindex $fixed 0] + [dict get $end g] + [lindex [dict get $extra conductance] end] \
+        + $wire - $omega * $lowcap / $q}]
     set given [expr {-[lindex [dict get $slow admittance] 0]}]
-    say "Q cell at ss_hot: [format %.2f [expr {$given * 1e3}]] mS from a [format %.2f [expr {$top * 1e3}]] mA tail,\
+    say "Q cell at ss_hot: [format %.2f [expr {$given * 1e3}]] mS from IQ of [format %.0f [expr {$iq_max * 1e6}]] uA,\
         [format %.2f [expr {$needed * 1e3}]] mS needed at the high-capacitance end with the MIM [expr {100 * $mim_low}] % low"
     if {$given < $needed} {
         fail "the Q cell at ss_hot leaves the tuner's loss at its high-capacitance end uncovered with the MIM low"
@@ -547,11 +876,9 @@ proc size::main {} {
 
     # voltage gain at Q, from IN through the DC block to the gate
     set conductance [expr {$omega * $total / $q}]
-    set gate [expr {$in_total * [dict get $input cgg]}]
-    set block [expr {$block_rows * $block_columns * $unit}]
     set divider [expr {$block / ($block + $gate)}]
     set gain [expr {$divider * $gm1 / $conductance * $buffer}]
-    say "gain: [format %.1f $gain] ([format %.1f [expr {20 * log10($gain)}]] dB)"
+    say "gain: [format %.1f $gain] ([format %.1f [expr {20 * log10($gain)}]] dB), DC block passing [format %.3f $divider]"
 
     # noise factor: channel noise of the input, the spiral's loss and the
     # Q cell's three devices, referred to the 50 ohm source at 290 K
@@ -560,32 +887,29 @@ proc size::main {} {
     set transfer [expr {$zgate / hypot($source, $zblock + $zgate)}]
     set kt [expr {4 * $boltzmann * $temp}]
     set share3 [expr {[dict get $cell gm4] / ([dict get $cell gm3] + [dict get $cell gm4])}]
-    set tail_gm [expr {$qtail_fingers * [dict get [finger qtail nlvt $finger 0.35 [expr {$tail / $qtail_fingers}] 0 0.55] gm]}]
     set cellnoise [expr {$kt * $gamma * ([dict get $cell gm4] * (1 - $share3) * (1 - $share3) \
-        + ([dict get $cell gm3] + $tail_gm) * $share3 * $share3)}]
+        + ([dict get $cell gm3] + [dict get $cell gm5]) * $share3 * $share3)}]
     set excess [expr {($in_total * [dict get $input sid] + $kt * [dict get $coil conductance] + $cellnoise) \
         / ($gm1 * $gm1 * $transfer * $transfer)}]
     set factor [expr {1 + $excess / (4 * $boltzmann * $t0 * $source)}]
     say "noise factor: [format %.2f $factor] ([format %.2f [expr {10 * log10($factor)}]] dB)"
 
     # current at the Q setting
-    set current [expr {$in_current + $tail + $iq + $ibias + (2 + $ttail_copies) * $tail_each \
-        + [dict get $tuner mid_current]}]
+    set current [expr {$in_current + [dict get $cell tail] + $iq + $ibias + $ttail_copies * $tail_each + 2 * $buf_each \
+        + [dict get $point current]}]
     say "current: [format %.2f [expr {$current * 1e3}]] mA"
 
-    # where the bench's searches start: the hand IQ, and the VTUNE at
-    # which the tuner's capacitance puts f0 at 900 MHz
-    set wanted [expr {1 / ($omega * $omega * [dict get $coil parallel]) - $total + [lindex [dict get $tuner mid] 1] / $omega}]
-    set vtune_start [start_vtune [list $vtune_cmin [expr {[lindex [dict get $tuner cmin] 1] / $omega}] \
-        $vtune_mid [expr {[lindex [dict get $tuner mid] 1] / $omega}] \
-        $vtune_cmax [expr {[lindex [dict get $tuner cmax] 1] / $omega}]] $wanted]
-    say "start: VTUNE [format %.3f $vtune_start] V for [format %.0f [expr {$wanted * 1e15}]] fF of tuner at 900 MHz, IQ [format %.1f [expr {$iq * 1e6}]] uA"
+    # the view with the wiring allowance sits lower in the tuner's range
+    set view [tuner_at [dict get $tuner tt] [expr {$centre - [lindex [dict get $cell admittance] 1] / $omega \
+        - [lindex [dict get $extra capacitance] 1] - $wire_c}]]
+    say "start: VTUNE [format %.3f [dict get $point vtune]] V on the schematic\
+        ([format %.3f [dict get $view vtune]] V expected on the view with the wiring allowance), IQ [format %.1f [expr {$iq * 1e6}]] uA"
 
     targets $gain $factor $current
-    write $params [dict create l $inductance ibias $ibias iq_max [expr {$top * $qref_fingers / double($qtail_fingers)}] \
+    write $params [dict create l $inductance ibias $ibias iq_max $iq_max \
         vtune_mid $vtune_mid vtune_cmax $vtune_cmax vtune_cmin $vtune_cmin \
         hand_f0 $hand_f0 hand_iq $iq hand_gain $gain hand_f $factor \
-        vtune_start $vtune_start iq_start $iq]
+        vtune_start [dict get $point vtune] iq_start $iq]
 }
 
 # VTUNE at which the tuner gives a capacitance, on straight lines between

@@ -14,6 +14,11 @@ namespace eval view {
     # A resistor tile with -substrate port has no VSUBS label of its own,
     # so signoff extract refuses it, and the view keeps its drawn netlist.
     variable drawn {resistor}
+
+    # allowance for the wiring between tiles: in series with the whole
+    # tank and on the tiles' side of it
+    variable wire_r 1
+    variable wire_c 100f
 }
 
 proc view::fail {message} {
@@ -94,7 +99,23 @@ proc view::assemble {params texts} {
         }
         append text "* $name, extracted by Magic through signoff extract\n$cell"
     }
-    append text [bandpass::top $params]
+    append text [top $params]
+    return $text
+}
+
+# The block's own subcircuit with the wiring allowance between the TANK
+# pin and the tiles, as parameters that a run can set
+proc view::top {params} {
+    variable wire_r
+    variable wire_c
+    set text ".subckt bandpass_amp IN OUT TANK TANKR VTUNE IQ IBIAS VDD VSS wire_r=$wire_r wire_c=$wire_c\n"
+    append text "Rwire TANK TANK_TILES {wire_r}\nCwire TANK_TILES VSS {wire_c}\n"
+    foreach line [bandpass::instances $params] {
+        lassign $line instance nets tile
+        set nets [lmap net $nets {expr {$net eq "TANK" ? "TANK_TILES" : $net}}]
+        append text "$instance [join $nets] $tile\n"
+    }
+    append text ".ends bandpass_amp\n"
     return $text
 }
 
