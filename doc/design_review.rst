@@ -196,7 +196,7 @@ These cases were found by reviewing the amplifier's budget against the specifica
      - A half-width input device halves its mirrored current and costs 6 dB, while the noise-driven design keeps 21 to 23 dB at ss_hot, so the gain row still passes with the fault planted.
      - hides a fault
      - The design is not weakened. The gain entry stays, and two more entries of the same patch must fail ``nf`` (the input's share of F - 1 doubles) and ``hand_gain`` (the hand gain is then twice the simulated one).
-     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught, and ``cascode_half_width`` survives with 16.6 dB at ss_hot
+     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught, and ``cascode_half_width`` survives with 19.9 dB at ss_hot (16.6 dB before the crossings change)
      - the surviving entry stands in ``signoff/pending`` as ``bandpass:faults:cascode_half_width``
    * - R18
      - A Q cell of 1.0 to 1.5 mA cannot cancel the 3.66 mS that Q 15 needs at ss_hot once the tuner's loss is added, so the IQ search ends outside its window at the high-capacitance end.
@@ -283,9 +283,9 @@ These cases were found while the amplifier was sized and its schematic and ``tun
    * - B10
      - At ss_hot the first buffer follower has 0.14 V across it against a saturation voltage of 0.15 V, because its gate sits on TANK, close to VDD.
      - none
-     - No fix yet. The gain rows are met with 8.8 dB in hand at ss_hot. The loss in linearity will show in the ``twotone`` bench, which is not built yet.
-     - ``gain`` at ss_hot, and later ``iip3``
-     - open, ``unbuilt:bandpass:twotone``
+     - The first follower is now an nfet_01v8_lvt with its source near 0.47 V at tt (R25), so it has about 0.6 V across it at ss_hot. Its linearity will show in the ``twotone`` bench, which is not built yet.
+     - ``gain`` at ss_hot and at ``ff_hot_low``, and later ``iip3``
+     - covered
 
 Ring check
 ----------
@@ -438,8 +438,8 @@ The view of that probe is now ``make bandpass-tiles``, and the figures of R26 an
    * - R20
      - The kit's MIM corners move every MIM on TANK by +13.6 % and -12.7 %, about 0.5 pF against a tuning span of 0.38 pF at tt and 0.29 pF at ss_hot, so with the passives high or low one end of the range misses 900 MHz and the bench prints ``q = 0``.
      - blocks a binding row
-     - The tuner is to be sized with every MIM on TANK at both corners and with an allowance for the layout, and each crossing that is met kept as a corner of the configuration.
-     - the crossing run
+     - The tank's fixed capacitance is now MOS fingers, so the MIM corners move only the tuner's MIM. The sizing reads the tuner from AC runs of its tiles at tt, ss_hot and ff_cold, with what the tiles' view adds on TANK and an allowance of 100 fF and 1 Ohm, and prints the shortfall at the MIM corners. Six of the eight crossings are met on the schematic, and the three that missed before and are met now are corners of ``signoff/bandpass.toml``. tt_rc_low and ss_hot_rc_low stay out of reach, because the tuner's range holds the view's 234 fF and the allowance but not the MIM corners as well (``reports/bandpass-crossings.md``).
+     - the crossing run and the corners ``ff_hot_low``, ``tt_rc_high`` and ``ss_hot_rc_high``
      - open, ``unbuilt:bandpass:crossings``
    * - R21
      - Each ohm in series with the tank costs about 0.17 mS, which the Q search pays in IQ and current, so a single via cut or a thin TANK route fails ``hand_q`` and ``current``.
@@ -468,18 +468,82 @@ The view of that probe is now ``make bandpass-tiles``, and the figures of R26 an
    * - R25
      - At ff, 85 C and 1.14 V the first buffer follower runs in triode and the gain falls to 13.86 dB.
      - blocks a binding row
-     - The first follower is to get drain headroom at every corner and crossing, checked by the sizing script.
-     - that crossing, kept as a corner
-     - open, ``unbuilt:bandpass:crossings``
+     - The first follower is now an nfet_01v8_lvt, whose threshold keeps its source about 0.6 V below TANK. By hand it has 0.674 V across it against 0.106 V at that crossing, and the sizing stops naming the follower when either has less than its saturation voltage plus 50 mV. The crossing reads 25.93 dB on the schematic.
+     - the corner ``ff_hot_low`` and ``size.test``
+     - covered
    * - R26
      - The tiles' own parasitics add 0.23 to 0.28 pF on TANK at ss_hot and move f0 out of the tuning range at every CI corner. With the inductance lowered to 10.75 nH to recentre, the view reads 23.03 dB, 6.63 dB NF and 5.44 mA at tt, and at ss_hot 21.03 dB, 8.06 dB NF against the 8 dB row, and 5.91 mA.
      - blocks a binding row
-     - The sizing is to take the capacitance that the extracted tiles add on TANK from the view that ``make bandpass-tiles`` writes, and the noise at ss_hot is to be rechecked there.
-     - the crossing run and every extracted row
-     - open, ``unbuilt:bandpass:crossings``
+     - ``make bandpass-parasitics`` writes what the view adds on TANK into ``blocks/bandpass/tank_parasitics.tcl``, and the sizing takes it out of the tank's fixed capacitance at 12.0 nH. The view with the wiring allowance meets every binding row at tt, ss_hot and ff_cold, with 7.30 dB NF at ss_hot.
+     - the crossing run, and every extracted row once the layout exists
+     - covered
    * - R27
      - A ``tuned`` run of the bisection bench on the tiles' view took 6 min 1 s of one core at tt, so the corners and 30 samples would need hours.
      - overruns a budget
      - The bench reads f0, Q and their slopes from one sweep per bias point, solves VTUNE and IQ by Newton and Broyden steps with a fixed count, runs its rings with a two-cycle lead-in at 35 ps (mid, ten cycles) and 100 ps (ends, five cycles), and uses the KLU solver. A run takes 25.7 s at tt and 28.8 s at ss_hot on the view, and every figure on the schematic moves by less than its tolerance.
      - ``tuned.test`` and ``reports/tuned-speed.md``
      - covered
+   * - R28
+     - On the tiles' view at 10.75 nH and ss_hot, the noise figure read 8.06 dB. The input device gave 55 % of the noise factor's excess and the Q cell 26 %, and the 5 pF DC block passed only 0.82 of the source's EMF to the gate.
+     - blocks a binding row
+     - The DC block is at least 20 times the input gate's capacitance (8 by 12 units, 16.1 pF against 781 fF), with its bottom plate on IN, and the hand gain counts its divider. The parasitic capacitance comes out of the tank's fixed capacitance, and the inductance stays at 12.0 nH. The view now reads 7.30 dB at ss_hot, with the split in ``reports/bandpass-crossings.md``.
+     - ``nf`` at ss_hot on the schematic, the crossing run on the view, and ``hand_gain`` at tt
+     - covered
+   * - R29
+     - A MOS capacitor on TANK built from the filler's 2 um units would read a Q near 364 in the kit's models and near 12 by hand, because neither the models nor the extraction carry its channel resistance.
+     - hides a fault
+     - The tank's fixed capacitance is the ``bp_tcap`` device tile (nfet_01v8_lvt, W 4 um, L 0.35 um, two instances of 45 fingers, gate on TANK), and the sizing prints its channel Q by hand (324, from 1 / (12 gds) of channel against 11.8 fF a finger). The fillers stay on the supply and bias nodes.
+     - the sizing's printed channel Q, and ``size.test``
+     - covered
+   * - R30
+     - With the noise mended, the supply current at ss_hot came to 6.15 mA on the view, because IQ counts in the supply and the tuner's loss is largest near its high-capacitance end.
+     - blocks a binding row
+     - The Q cell's tail is 24 times IQ (a one-finger diode and a 24-finger tail), and the buffer's tails are 182 uA each on a mirror of their own. The schematic must reach 900 MHz 330 fF of tank capacitance away from the view, so it sits near the tuner's high-capacitance end and draws 5.83 mA at ss_hot, against 4.82 mA on the view.
+     - ``current`` at ss_hot and at the kept corners, and the crossing run
+     - covered
+
+Amplifier at the crossings
+--------------------------
+
+These cases were found while the tuner, the tank and the buffer were sized for the crossings, with AC runs of the tuner's tiles and ``tuned`` runs at every crossing on the schematic and on the tiles' view, as recorded in ``reports/bandpass-crossings.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - X1
+     - The device tile's netlist gave no drain and source diffusion, so the view added the drains' junction capacitance on TANK as if it were wiring: 297 fF at the low-capacitance end, about 60 fF of it junctions.
+     - blocks a binding row
+     - The netlist writer gives every finger the diffusion of an inner finger (AD = AS = (pitch - length) W / 2), which LVS ignores. The view now adds 234 fF there.
+     - ``device.test``, ``netlist.test`` and ``blocks/bandpass/tank_parasitics.tcl``
+     - covered
+   * - X2
+     - Every device run of the sizing through a ``.lib`` line of ``sky130.lib.spice`` took 3.3 s against 0.15 s, because ngspice reads the files of every section, and a sizing would have taken minutes, once for each of the three fault builds too.
+     - overruns a budget
+     - The sizing takes the lines of the process's section from the library and includes its files, and stops when the section is missing or an include is absent.
+     - ``size.test``
+     - covered
+   * - X3
+     - The MOS capacitance on TANK moves by -2.0 % at ss_hot and +1.8 % at ff_cold against tt (about 20 fF either way), so a range sized at one corner left the view's low-capacitance end below 900 MHz at ff_cold.
+     - blocks a binding row
+     - The sizing takes each end of the range at its worst of tt, ss_hot and ff_cold, with the MOS capacitance's move at each.
+     - ``tune_high`` at ff_cold on the view, and ``size.test``
+     - covered
+   * - X4
+     - The hand model reads the tuner's range about 45 fF short of the bench at the schematic's high-capacitance end at ss_hot and about 35 fF long at the view's low-capacitance end at ff_cold, so its centre left the view outside the range.
+     - blocks a binding row
+     - The sizing moves its centre 32 fF toward the view's side, a figure read from those runs. The schematic then keeps 2.2 MHz on ``tune_low`` at ss_hot and the view 1.1 MHz on ``tune_high`` at ff_cold. A change to the tuner or the tiles must be followed by a crossing run, since the figure does not follow the design.
+     - ``tune_low`` and ``tune_high`` at every corner, and the crossing run
+     - covered
+   * - X5
+     - The tuner's loss grows by about 3 uS for each femtofarad of range (a loop phase lag near 27 degrees), so three feedback MIM units lose 2.72 mS at ss_hot and the Q cell cannot set Q 15.25, and a larger common-source stage gains no range, because its load runs out of headroom near 0.8 V.
+     - blocks a binding row
+     - None in this change. tt_rc_low and ss_hot_rc_low stay out of reach with their figures after three recorded attempts. A tuner with less phase lag, or less capacitance on TANK from the layout, would widen the range.
+     - the crossing run
+     - open, ``unbuilt:bandpass:crossings``

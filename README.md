@@ -80,6 +80,10 @@ A bad parameter stops the call with an error that names the parameter and its al
 The widths are ones for which the kit's model has a bin at the type's length, because ngspice stops with "could not find a valid modelname" on a size without one.
 A new width is a new leaf in `leaf/draw.tcl`, and `hoya::device` finds it from the leaf's name.
 
+The netlist gives each finger its own device line with the drain and source diffusion of an inner finger as extraction reads it: half of the strip between two gates on each side, so AD = AS = (pitch - length) / 2 times W (0.62 um2 for a 4 um nlvt finger).
+The schematic then carries the junction capacitance of the drawn drains, about 0.5 fF for each 4 um finger.
+LVS ignores these sizes, because the kit's netgen setup drops them.
+
 | Port | Layer | Description |
 |---|---|---|
 | D | met2 | drain bus above the fingers |
@@ -380,9 +384,12 @@ Metal4 covers the whole pitch, so the top plates of abutted units join.
 | `params.tcl` | the tile parameters, which the layout script will read |
 | `hand.spice` | the hand figures, the inductance, IBIAS, the top of the IQ search, the tuning range and the point where the bench's searches start, as `.param` lines that the `tuned` bench reads |
 
-The script reads its device figures from ngspice runs of the kit's models at tt and prints each step as it goes.
-It stops with an error that names the cause, and writes none of the three files, when a device run fails or prints no number, when the inductance falls outside 11 to 13 nH, or when a hand figure misses its target (gain below 14 dB, noise figure above 8 dB, current above 6 mA).
-The searches start from the hand IQ and from the VTUNE at which the hand model of the tuner puts f0 at 900 MHz.
+The script reads its device figures from ngspice runs of the kit's models, with each run's header taken from the process's section of the kit's combined library `sky130.lib.spice`, and prints each step as it goes.
+The tuner and the Q cell are read from AC runs of their own tiles, at tt, ss_hot and ff_cold for the tuner.
+It also reads `blocks/bandpass/tank_parasitics.tcl`, the capacitance and conductance that the tiles' extracted view adds on TANK, and sizes the tuning range so that both the schematic and that view with a wiring allowance of 100 fF and 1 Ohm reach 900 MHz.
+It stops with an error that names the cause, and writes none of the three files, when a device run fails or prints no number, when the parasitics file is missing or garbled, when a buffer follower lacks drain headroom at ff, 85 C and 1.14 V, when the inductance falls outside 11 to 13 nH, when the Q cell cannot cover the tank's loss at the high-capacitance end at ss_hot, or when a hand figure misses its target (gain below 14 dB, noise figure above 8 dB, current above 6 mA).
+A tuning range too short for the capacitor crossings does not stop it: it prints the shortfall and writes its best sizing.
+The searches start from the hand IQ and from the VTUNE at which the hand model of the tuner puts f0 at 900 MHz on the schematic.
 `doc/bandpass.md` describes the circuit, its pins and how to drive it.
 
 ### The tiles' extracted view
@@ -393,16 +400,31 @@ Until the amplifier has a layout, its tiles' own parasitics are read from a view
 make bandpass-tiles
 ```
 
-This builds the 18 tiles of `bandpass_amp` with their primitives from `build/bandpass/params.tcl` into `build/bandpass/tiles/` (`blocks/bandpass/tiles.tcl`, in Magic), extracts them through `signoff/bandpass_tiles.toml` with `signoff extract`, and writes `build/bandpass/bandpass_amp_tiles.spice` (`blocks/bandpass/view.tcl`).
-That file is the schematic with each tile's subcircuit replaced by its extracted one, and no wiring between the tiles.
+This builds the 20 tiles of `bandpass_amp` with their primitives from `build/bandpass/params.tcl` into `build/bandpass/tiles/` (`blocks/bandpass/tiles.tcl`, in Magic), extracts them through `signoff/bandpass_tiles.toml` with `signoff extract`, and writes `build/bandpass/bandpass_amp_tiles.spice` (`blocks/bandpass/view.tcl`).
+That file is the schematic with each tile's subcircuit replaced by its extracted one.
+In place of the wiring between the tiles, which is not drawn yet, the view puts an allowance of 1 Ohm between the TANK pin and every tile on TANK, with 100 fF on the tiles' side (the subcircuit parameters `wire_r` and `wire_c`).
 The devices and the filler are extracted with wire resistance and capacitance, and the MIM arrays with capacitance only, as in `signoff/tiles.toml`.
 The four resistor tiles keep their drawn netlists in the view, because a tile built with `-substrate port` has no VSUBS label of its own and `signoff extract` refuses it.
 An extracted tile must have its schematic's ports in their order.
 A tile that the configuration lacks, that `signoff extract` refuses or that comes back without its subcircuit stops the target with the tile's name, and no view is left.
 
-The same configuration lists `bandpass_amp` with the view as its schematic and the `tuned` bench, so that the bench runs on the view with `--schematic`.
-For example, `signoff sim signoff/bandpass_tiles.toml tuned --schematic --samples 0 --corner tt --at bp_l=10.75e-9` runs it with the inductance lowered to 10.75 nH, which brings f0 back into the tuning range (design review R26).
+The same configuration lists `bandpass_amp` with the view as its schematic and the `tuned` bench, so that `signoff sim signoff/bandpass_tiles.toml tuned --schematic --samples 0` runs the bench on the view.
 The configuration signs off nothing, and it is not one of the configurations that `make` runs `signoff run` on.
+
+After a change to the tiles, run `make bandpass-parasitics`.
+It runs the schematic and the view without its allowance at ss_hot, at the bench's three VTUNE settings, and writes what the view adds on TANK into `blocks/bandpass/tank_parasitics.tcl`, naming the commit of the view.
+Then run `make bandpass` again and commit both.
+
+### Crossings
+
+`signoff/bandpass_crossings.toml` adds the crossings that the specification's ranges allow to the three corners: ss at -40 C and 1.14 V, ff at 85 C and 1.14 V, and tt, ss_hot and ff_cold with the kit's resistors and capacitors both high and both low.
+It runs outside CI, on the schematic or, with `-D netlist=build/bandpass/bandpass_amp_tiles.spice`, on the view:
+
+```
+signoff sim signoff/bandpass_crossings.toml tuned --schematic --samples 0
+```
+
+`reports/bandpass-crossings.md` records the figures of every crossing on both netlists, and `reports/noise_split.tcl` splits the noise figure at a setting by generator.
 
 ## Sign-off
 
@@ -459,7 +481,7 @@ It prints nothing when DIN settles outside the supply.
 
 The mirror cases use L = 0.5 um unless their name says otherwise (`_l4` is L = 4 um), and the pair cases L = 0.35 um.
 
-`signoff/bandpass.toml` lists `bandpass_amp` with `layout = ""` and its schematic from `build/bandpass/`, so `signoff run` judges every row of the amplifier on the schematic as `ROW/schematic`, at the three corners and over 30 fixed-seed mismatch samples at tt.
+`signoff/bandpass.toml` lists `bandpass_amp` with `layout = ""` and its schematic from `build/bandpass/`, so `signoff run` judges every row of the amplifier on the schematic as `ROW/schematic`, at the three corners, at three crossings that it adds as corners (ff at 85 C and 1.14 V, and tt and ss_hot with the passives high), and over 30 fixed-seed mismatch samples at tt.
 Its `tuned` bench (`benches/tuned.spice`) is described in `doc/bandpass.md`.
 The rows without `/schematic` stay open in `signoff/pending` until the layout is drawn, and the bench is also run by `make schematic`.
 Three fault entries use one patch, `tests/faults/cascode_half_width.patch`, which halves the input device's finger count in what the sizing script writes, after the sizing.
@@ -498,9 +520,9 @@ In the run that added the cases, it read 24.84 kOhm for `res_s4`, 93.08 kOhm for
 | `matchbench.test` | the `pair` bench on an ideal pair with a planted offset of either sign (read within 1 uV), an offset just inside and just past the 25 mV span on either side, and a dead side; the `mirror` bench on ideal 1:1 and 1:4 mirrors with planted errors of either sign, an output resistance that shows where DOUT is held, a wrong ratio and an input outside the supply; and both benches against their reference case files |
 | `resistor.test` | every parameter check of `hoya::resistor` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the port order with and without the substrate port, the series and parallel netlists, the resistance in units between A and B of the netlist of every accepted size, and the same from Magic's extraction of seven tiles built in the test, which cover every kind of end (one to six units, both connections, no dummy to two) |
 | `rescheck.test` | each resistor case, extracted by `signoff extract` and measured between A and B in one ngspice DC run, against a hand figure from the drawn size and the kit's sheet and head resistance, failing past 10 %, and the judging procedure alone on values just inside and just past 10 % on both sides, garbled values, missing and garbled netlists and garbled ngspice output |
-| `size.test` | the sizing script's spiral figures, complex arithmetic, follower gain and resistor ladder against hand values, the searches' starting VTUNE on both lines of the tuner's points, in either order and past both ends, device runs that crash, report an ngspice error, print nothing or print a garbled figure, one that prints a known current, a missing model folder, hand figures just inside and just past each target, and two whole sizings, one that cannot meet its targets and writes nothing and one that writes its three files |
-| `tuned.test` | the `tuned` bench on stand-in tanks whose answers are known by calculation: the IQ and VTUNE searches from starts above and below the known setting, f0 read from the sweeps within 0.1 MHz of the known zero, a sweep with no zero crossing and one with two, a VTUNE span that stops short of the setting and one that just holds it, a span whose edge leaves f0 just inside and just past 1 MHz from 900 MHz, the tuning ends and one end that oscillates in the transient only, a Q that cannot reach 15, the Q window's edges just inside and just past, the noise figure of a resistive stand-in, decaying and growing rings, the ring-down at the bench's step against 20 ps, an end ring just decaying and just growing at the ends' coarse step, the hand-figure percentages above and below, a missing, garbled and mistyped hand file and one without the searches' start, and the supply current |
-| `view.test` | the tiles' extracted view on stand-in netlists: each tile taken extracted or, for the resistor tiles, as drawn, a tile missing, ports in another order or missing, a netlist without its subcircuit, with two, with one left open or nested, a tile that the configuration lacks or that `signoff extract` refuses, a missing `signoff` command and a missing parameter file, and that a failed run leaves no view |
+| `size.test` | the sizing script's spiral figures, complex arithmetic and follower gain against hand values, straight-line readings of the tuner's points and the Q cell's runs in either order and past both ends, the hand channel Q of a MOS capacitor finger, a finger's diffusion, the tuning range's margins with the worst corner at each end in every order of the corners, the view's parasitics file in any order and missing, garbled, short or without its run, the searches' starting VTUNE, device runs that crash, report an ngspice error, print nothing or print a garbled figure, one that prints a known current, a missing model library and one without the process's section or with a missing include, a drain spare just inside and just past each follower's headroom, hand figures just inside and just past each target, and whole sizings that cannot meet a target, whose tuner loses too much or whose Q cell falls short, which write nothing, and one that writes its three files |
+| `tuned.test` | the `tuned` bench on stand-in tanks whose answers are known by calculation: the IQ and VTUNE searches from starts above and below the known setting, f0 read from the sweeps within 0.1 MHz of the known zero, a sweep with no zero crossing and one with two, a VTUNE span that stops short of the setting and one that just holds it, a span whose edge leaves f0 just inside and just past 1 MHz from 900 MHz, the tuning ends and one end that oscillates in the transient only, a Q that cannot reach 15, the Q window's edges just inside and just past, the noise figure of a resistive stand-in, decaying and growing rings, the ring-down at the bench's step against 20 ps, an end ring just decaying and just growing at the ends' coarse step, the hand-figure percentages above and below, a missing, garbled and mistyped hand file and one without the searches' start, the supply current, a range wholly above 900 MHz and a mid search that never finds a zero (each prints `q = 0` and only its ends' f0), and a strongly damped mode near 3 GHz that the kick also excites, whose `ring_decay` must stay within 2 % of the plain tank's, which a copy of the bench without its two-cycle lead-in fails |
+| `view.test` | the tiles' extracted view on stand-in netlists: each tile taken extracted or, for the resistor tiles, as drawn, the wiring allowance between the TANK pin and the tiles, a tile missing, ports in another order or missing, a netlist without its subcircuit, with two, with one left open or nested, a tile that the configuration lacks or that `signoff extract` refuses, a missing `signoff` command and a missing parameter file, and that a failed run leaves no view |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
 The cross-check runs `signoff extract signoff/tiles.toml mim_r3_c3 filler_c2_r2` on the tiles that `make suites` builds first, and measures each extracted netlist with one ngspice AC point at 1 MHz, with the kit's models at tt.

@@ -10,28 +10,31 @@ This release contains the schematic only, and the spiral is the locked lumped mo
 | Stage | Tiles | Size | Role |
 |---|---|---|---|
 | Input device | `bp_in`, two instances | nfet_01v8_lvt, 44 fingers of 4 um each (352 um) | about 2.0 mA, gm 28 mS at tt |
-| Cascode | `bp_cas` | nfet_01v8_lvt, 48 fingers of 4 um, gate on VDD | drives TANK |
-| DC block and gate bias | `bp_block`, `bp_gate` | 5 by 6 MIM units (5 pF) from IN, 16 units in series (99 kOhm) from IBIAS | the input device mirrors the bias diodes through the resistor, so its current follows its width |
-| Tank | `bp_tank` | 2 by 4 MIM units (1.33 pF) from TANK to VSS | with the spiral, sets f0 |
-| Q-enhancement cell | `bp_qf` (two instances), `bp_qtail`, `bp_qref`, `bp_qfilt` | follower and common-gate device of 40 fingers of 4 um each, a tail of 16 fingers fed from a 2-finger diode on IQ through 4 resistor units and a filler | adds negative conductance, set by IQ (tail 8 times IQ) |
-| Miller tuner | `bp_tcs`, `bp_tcouple`, `bp_tbias`, `bp_tload`, `bp_tsf`, `bp_tcf` | common-source device of 4 fingers, AC-coupled from TANK (6 MIM units) and biased from VTUNE (16 units), 516 Ohm load (12 units in parallel), follower of 16 fingers, two feedback MIM units (333 fF) | adds a Miller capacitance to TANK, set by VTUNE |
-| Output buffer | `bp_buf`, two instances | nfet_03v3_nvt, 16 fingers of 4 um at L = 0.5 um | two followers into the 200 fF load |
-| Bias mirrors | `bp_bias`, four instances | nfet_01v8_lvt at L = 0.35 um, 2 input fingers and ratio 6 | tails of both followers (about 270 uA each) and of the tuner's follower (two instances) |
+| Cascode | `bp_cas` | nfet_01v8_lvt, 40 fingers of 4 um, gate on VDD | drives TANK |
+| DC block and gate bias | `bp_block`, `bp_gate` | 8 by 12 MIM units (16.1 pF) with the top plates on GIN and the bottom plates on IN, 16 resistor units in series (99 kOhm) from IBIAS | the block is 20 times the input gate's 781 fF, and the input device mirrors the bias diodes through the resistor, so its current follows its width |
+| Tank capacitance | `bp_tcap`, two instances | nfet_01v8_lvt, 45 fingers of 4 um each, gate on TANK, drain, source and body on VSS (1.06 pF) | with the spiral, sets f0 |
+| Q-enhancement cell | `bp_qf` (two instances), `bp_qtail`, `bp_qref`, `bp_qfilt` | follower and common-gate device of 44 fingers of 4 um each, a tail of 24 fingers fed from a one-finger diode on IQ through 4 resistor units and a filler | adds negative conductance, set by IQ (tail 24 times IQ) |
+| Miller tuner | `bp_tcs`, `bp_tcouple`, `bp_tbias`, `bp_tload`, `bp_tsf`, `bp_tcf` | common-source device of 10 fingers, AC-coupled from TANK (6 MIM units) and biased from VTUNE (16 units), 310 Ohm load (20 units in parallel), follower of 16 fingers, two feedback MIM units (333 fF) | adds a Miller capacitance to TANK, set by VTUNE |
+| Output buffer | `bp_buf1`, `bp_buf2` | nfet_01v8_lvt of 16 fingers of 4 um, then nfet_03v3_nvt of 16 fingers of 4 um at L = 0.5 um | two followers into the 200 fF load |
+| Bias mirrors | `bp_bias` and `bp_btail`, two instances each | nfet_01v8_lvt at L = 0.35 um, 2 input fingers, ratio 6 and 4 | tails of the tuner's follower (273 uA each) and of the two buffer followers (182 uA each) |
 | Bypass | `bp_fill`, four instances | 4 by 2 filler units | on VDD, TANKR, IBIAS and the Q cell's tail gate |
 
 Every resistor tile brings its substrate out with `-substrate port`, and the block ties it to VSS.
 Inside the block only the filler `xftankr` touches TANKR.
+The tank's fixed capacitance is a MOS capacitor of short fingers rather than MIM, because the kit's capacitor corners move a MIM by +13.6 % and -12.7 %, while the MOS capacitance moves by -2.0 % at ss_hot and +1.8 % at ff_cold.
+Its fingers are L = 0.35 um, because the models and the extraction leave out a MOS capacitor's channel resistance, and by hand a finger's channel Q is 324 at 900 MHz, where a 2 um filler unit's would be near 12.
+The first buffer follower is an nfet_01v8_lvt, whose threshold puts its source (B1) about 0.6 V below TANK, so it keeps its drain headroom at ff, 85 C and 1.14 V, where a native follower ran in triode.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | IN | input | RF input from a 50 ohm source, DC-blocked inside the block |
-| OUT | output | buffered output into the mixer's 200 fF, about 1.0 V DC |
+| OUT | output | buffered output into the mixer's 200 fF, about 0.55 V DC |
 | TANK | inout | tank node, one end of the spiral |
 | TANKR | inout | tank return, the other end of the spiral; tie it to the supply that feeds VDD |
 | VTUNE | input | centre-frequency control voltage, 0.4 V (low-capacitance end) to 0.8 V (high-capacitance end) |
-| IQ | input | Q control current into the Q cell's diode, about 190 to 270 uA for Q 15 |
+| IQ | input | Q control current into the Q cell's diode, about 64 to 102 uA for Q 15 |
 | IBIAS | input | 182 uA reference current into the bias diodes |
 | VDD | supply | 1.2 V rail from the LDO |
 | VSS | ground | ground and guard rings |
@@ -40,61 +43,93 @@ Inside the block only the filler `xftankr` touches TANKR.
 
 Drive IBIAS with 182 uA and set VTUNE for the centre frequency, then raise IQ until Q reaches its target.
 Q rises steeply with IQ near 15, and past the point where the cell cancels the whole tank loss the amplifier oscillates, so a Q loop must approach its setting from below.
-The IQ that gives Q 15 moves with process, temperature and mismatch (see the table below), and it changes with VTUNE because the tuner's loss grows towards its high-capacitance end.
-Below a VTUNE of about 0.45 V the tuner's common-source device is nearly off, so the tuning curve is flat there and steep above it.
+The IQ that gives Q 15 moves with process, temperature and mismatch (see the tables below), and it changes with VTUNE because the tuner's loss grows towards its high-capacitance end.
+Below a VTUNE of about 0.45 V the tuner's common-source device is nearly off, so the tuning curve is flat there and steep above it, and above about 0.8 V its load runs out of headroom and the tuner's capacitance falls again.
+Expect 900 MHz near 0.7 V on the schematic and near 0.45 V once the layout's parasitics are on TANK.
 
-## Inductance
+## Inductance and tuning range
 
-The sizing script sets the spiral to 11.98 nH.
+The sizing script sets the spiral to 12.01 nH.
 A larger inductance raises the tank's parallel resistance and the gain per milliampere, and leaves less capacitance for the tuner and the devices, so the 6 mA budget closes only near 11 to 13 nH, as the design review's R14 found.
-The script first places as many MIM units as the tank needs at 12 nH, then sets the inductance so that 900 MHz lies at the centre of the tuning range in capacitance.
-The script stops with an error when the result falls outside 11 to 13 nH.
+The tuning range must hold 900 MHz for two netlists: the schematic, and the tiles' extracted view with an allowance of 100 fF and 1 Ohm on TANK for the wiring between the tiles.
+The view adds 234 fF on TANK at the low-capacitance end (`blocks/bandpass/tank_parasitics.tcl`), so the two reach 900 MHz about 330 fF of tank capacitance apart, against a tuner range of about 310 fF at ss_hot in the hand model.
+The script therefore puts the schematic near the tuner's high-capacitance end and the view near its low-capacitance end, sets the MOS fingers for that point at 12 nH, and then sets the inductance that centres it exactly.
+It stops with an error when the result falls outside 11 to 13 nH.
+
+The range cannot also hold the kit's capacitor corners, which move the tuner's MIM by about 50 fF at its low-capacitance end and 90 fF at its high one.
+The script prints that shortfall and writes its sizing, and the crossings with the passives low (on the schematic) or high (on the view) stay open (see Crossings below).
 
 ## Sizing and hand figures
 
-`blocks/bandpass/size.tcl` reads its device figures from ngspice runs of the kit's models at tt (one finger at its bias for gm, gmb, gds and the gate and drain capacitance, a `.noise` run for the input device's drain noise, one finger pair for the Q cell's admittance, and one unit each of the MIM and the resistor).
-It then applies the reference paper's design equations (Section IV-A): f0 from the spiral's parallel inductance and the tank capacitance (equations 5 and 10), Q from the tank's conductance less the Q cell's (equation 6, with the cell's conductance from equation 3), the gain as the input's gm over the tank conductance at Q 15 times the buffer's gain (equation 8), and the noise factor from the input device, the spiral's loss and the Q cell referred to the 50 ohm source at 290 K (equation 9).
-The input device has the fewest fingers that give gm of 22 mS or more and gm/ID of 14 or more at 2.0 mA.
-The feedback MIM of the tuner has the fewest units whose range in the hand model moves f0 by 4 % either way, which is what the kit's MIM corners (+13.6 % and -12.7 %) ask of the tank, and two units give 4.5 %.
-The hand model of the tuner counts the follower's output resistance in series with the feedback MIM, which loads the tank by about 0.46 mS even with the common-source device off.
-The script then checks that the Q cell at ss_hot, at the top of the IQ search, covers the tank's loss at the tuner's high-capacitance end with the MIM 12.7 % low (8.32 mS against 5.21 mS needed), and stops when it does not.
+`blocks/bandpass/size.tcl` reads its device figures from ngspice runs of the kit's models, with the header of each run taken from the process's section of `sky130.lib.spice` in the kit's combined model folder.
+Single fingers give gm, gmb, gds, the saturation voltage and the gate and drain capacitance, a `.noise` run gives the input device's drain noise, and AC runs of the tuner's and the Q cell's own tiles give their admittance on TANK.
+It then applies the reference paper's design equations (Section IV-A): f0 from the spiral's parallel inductance and the tank capacitance (equations 5 and 10), Q from the tank's conductance less the Q cell's (equation 6, with the cell's conductance from equation 3), the gain as the input's gm over the tank conductance at Q 15 times the buffer's gain and the DC block's divider (equation 8), and the noise factor from the input device, the spiral's loss and the Q cell referred to the 50 ohm source at 290 K (equation 9).
+
+- The input device has the fewest fingers that give gm of 22 mS or more and gm/ID of 14 or more at 2.0 mA.
+- The DC block has the fewest columns of 8 units that give 20 times the input gate's capacitance.
+- The tuner is read at both ends and mid tuning at tt, ss_hot and ff_cold, from AC runs of its tiles with their tail mirrors, and each end of the range is taken at its worst corner, with the Q cell's capacitance at the IQ that sets Q there and the MOS capacitance's move at that corner.
+- The feedback MIM has the fewest units whose range also holds the MIM corners, or else the most range whose loss at the high-capacitance end stays under 2 mS at ss_hot, which is two units.
+- The hand model reads the range about 45 fF short of the bench at the schematic's high-capacitance end and about 35 fF long at the view's low-capacitance end, so the centre moves 32 fF toward the view's side, a figure read from the runs of the crossings report.
+- The Q cell is read with its tail mirror at its real drain voltage, so the hand IQ counts the mirror's error, and IQ is found by secant steps on the tank's net conductance with the tuner's loss from its AC run.
+- The script checks that the Q cell at ss_hot, at the top of the IQ search (four times the hand IQ), covers the tank's loss at the tuner's high-capacitance end with the MIM 12.7 % low and the view's parasitics and wiring allowance on TANK (9.08 mS against 5.85 mS needed), and stops when it does not.
+- It checks both buffer followers at ff, 85 C and 1.14 V (0.674 V across the first against 0.106 V of saturation voltage, 0.499 V across the second against 0.076 V), and stops naming the follower whose drain-source voltage is under its saturation voltage plus 50 mV.
 
 The `tuned` bench compares each hand figure with its simulated value at tt.
-The simulated figures come from the `signoff run signoff/bandpass.toml` of the clean-clone `.ci/run` recorded in `reports/ci-budget.md`.
+The simulated figures come from the `signoff run signoff/bandpass.toml` of the clean-clone `.ci/run` recorded in `reports/ci-budget.md`, on the schematic, and the view's from the crossing run of `reports/bandpass-crossings.md`.
 
-| Figure | Hand | Simulated at tt | Difference | Limit |
-|---|---|---|---|---|
-| f0 at mid tuning (VTUNE 0.6 V) | 917.4 MHz | 916.3 MHz | 0.12 % | 30 % |
-| IQ for Q 15 | 171.7 uA | 221.9 uA | 22.6 % | 30 % |
-| voltage gain at Q 15 | 19.24 (25.7 dB) | 17.24 (24.73 dB) | 11.6 % | 30 % |
-| noise factor at Q 15 | 3.54 (5.49 dB) | 3.98 (6.00 dB) | 11.0 % | 30 % |
+| Figure | Hand | Schematic at tt | Difference | View at tt | Difference | Limit |
+|---|---|---|---|---|---|---|
+| f0 at mid tuning (VTUNE 0.6 V) | 937.6 MHz | 942.3 MHz | 0.50 % | 867.9 MHz | 8.0 % | 30 % |
+| IQ for Q 15 | 71.1 uA | 78.3 uA | 9.2 % | 71.7 uA | 0.7 % | 30 % |
+| voltage gain at Q 15 | 21.99 (26.8 dB) | 22.82 (27.17 dB) | 3.7 % | 20.84 (26.38 dB) | 5.5 % | 30 % |
+| noise factor at Q 15 | 3.24 (5.10 dB) | 3.61 (5.57 dB) | 10.2 % | 3.94 (5.95 dB) | 17.8 % | 30 % |
 
-The hand model gives the Q cell's conductance from an AC run of the cell at its bias, because the common-gate device's gate at VDD draws about 2.5 times the follower's share of the tail.
-It still places the IQ for Q 15 below the simulated one.
-Part of that is the tail's mirror error, since the diode and the tail sit at different drain voltages (the tail carried 3.7 % less than 8 times IQ in a run of the cell alone), and part is the tuner's loss, which the hand model puts about 0.1 mS under an AC run of the tuner on the schematic.
+The hand figures describe the schematic, so the view's f0 at mid tuning lies 8 % lower, by its parasitics and the allowance.
+The view's IQ for Q 15 lands close to the hand figure only because the view sits at a lower VTUNE, where the tuner loses less, which makes up for the loss that its parasitics add.
 
 ## Performance on the schematic
 
 The figures below come from the `signoff run signoff/bandpass.toml` of the clean-clone `.ci/run` recorded in `reports/ci-budget.md`, on the schematic, which met every `ROW/schematic` item.
+The crossings ff_hot_low (ff, 85 C, 1.14 V), tt_rc_high and ss_hot_rc_high (the kit's resistors and capacitors high) are corners of that configuration.
 The last column gives the least and greatest of 30 fixed-seed mismatch samples at tt, where the bench searches VTUNE and IQ again for each sample, each from the same start.
 
-| Row | Limit | tt | ss_hot | ff_cold | 30 samples at tt |
-|---|---|---|---|---|---|
-| `tune_low` (`f0_low_mhz`) | at most 900 MHz | 862.9 | 879.3 | 839.9 | 862.0 to 864.7 |
-| `tune_high` (`f0_high_mhz`) | at least 900 MHz | 945.2 | 944.7 | 946.4 | 944.9 to 945.7 |
-| `q` | at least 15 | 15.250 | 15.232 | 15.234 | 15.249 to 15.250 |
-| `ringdown` (`ring_decay`) | at most 0.5 | 0.145 | 0.145 | 0.145 | 0.145 to 0.145 |
-| `gain` (`gain_db`) | at least 14 dB | 24.73 | 22.81 | 26.93 | 24.26 to 24.95 |
-| `nf` (`nf_db`) | at most 8 dB | 6.00 | 7.38 | 4.39 | 5.93 to 6.15 |
-| `current` (`idd_ma`) | at most 6 mA | 5.21 | 5.53 | 4.99 | 5.03 to 5.33 |
+| Row | Limit | tt | ss_hot | ff_cold | ff_hot_low | tt_rc_high | ss_hot_rc_high | 30 samples at tt |
+|---|---|---|---|---|---|---|---|---|
+| `tune_low` (`f0_low_mhz`) | at most 900 MHz | 870.5 | 897.8 | 837.6 | 896.3 | 845.8 | 877.5 | 870.1 to 871.3 |
+| `tune_high` (`f0_high_mhz`) | at least 900 MHz | 990.6 | 993.5 | 989.0 | 988.7 | 979.8 | 983.4 | 990.1 to 991.1 |
+| `q` | at least 15 | 15.250 | 15.271 | 15.250 | 15.249 | 15.247 | 15.240 | 15.248 to 15.250 |
+| `ringdown` (`ring_decay`) | at most 0.5 | 0.143 | 0.143 | 0.145 | 0.143 | 0.141 | 0.141 | 0.142 to 0.143 |
+| `gain` (`gain_db`) | at least 14 dB | 27.17 | 25.53 | 29.13 | 25.93 | 27.28 | 25.61 | 26.95 to 27.47 |
+| `nf` (`nf_db`) | at most 8 dB | 5.57 | 6.92 | 4.01 | 6.70 | 5.60 | 6.97 | 5.43 to 5.67 |
+| `current` (`idd_ma`) | at most 6 mA | 5.25 | 5.83 | 4.91 | 5.64 | 5.16 | 5.60 | 5.14 to 5.41 |
 
-IQ for Q 15 read 222 uA at tt, 269 uA at ss_hot and 192 uA at ff_cold, and 213 to 234 uA over the samples.
-The noise figure at ss_hot is the tightest row, with 0.62 dB in hand, and the current at ss_hot has 0.47 mA in hand.
-The tuning range covers about 4 % of f0 below 900 MHz at tt but only 2.3 % at ss_hot, so ss_hot with the MIM at its low corner may not reach 900 MHz.
-The crossings that would show this are not run yet.
-On the tiles' extracted view (`make bandpass-tiles`), with the inductance lowered to 10.75 nH so that 900 MHz stays in the tuning range, the noise figure at ss_hot read 8.06 dB, past the 8 dB row, and the gain 21.03 dB (`reports/tuned-speed.md`), so the tiles' parasitics alone use up the noise margin (design review R26).
+IQ for Q 15 read 78 uA at tt, 95 uA at ss_hot and 68 uA at ff_cold, and 68 to 87 uA over the samples.
+The tightest rows are `tune_low` at ss_hot, 2.2 MHz inside its limit, and `current` at ss_hot, 0.17 mA inside, because the schematic reaches 900 MHz near the tuner's high-capacitance end, where the layout's parasitics will not be.
 
-The first buffer follower runs close to triode at ss_hot (0.14 V across it against a saturation voltage of 0.15 V), which costs some gain there and will show in IIP3, which no bench measures yet.
+## On the tiles' extracted view
+
+On the tiles' extracted view with the wiring allowance, every binding row is met at tt, ss_hot and ff_cold (`reports/bandpass-crossings.md`).
+900 MHz lies near VTUNE 0.45 V there, and the tightest rows are `tune_high` at ff_cold (901.1 MHz) and tt (902.0 MHz), and `nf` at ss_hot (7.30 dB).
+At ss_hot the input device gives 57 % of the noise factor's excess and the Q cell 28 %, with the split in the same report.
+
+## Crossings
+
+`signoff/bandpass_crossings.toml` runs the `tuned` bench at the crossings that the specification's ranges allow.
+The table gives where each crossing stands in the run of `reports/bandpass-crossings.md`, which has every figure.
+
+| Crossing | Schematic | View with the allowance |
+|---|---|---|
+| ss, -40 C, 1.14 V (`ss_cold_low`) | met | met |
+| ff, 85 C, 1.14 V (`ff_hot_low`) | met, kept as a corner | met (`tune_high` 900.5 MHz) |
+| tt, passives high (`tt_rc_high`) | met, kept as a corner | `tune_high` 893.4 MHz |
+| tt, passives low (`tt_rc_low`) | `tune_low` 900.6 MHz | met |
+| ss_hot, passives high (`ss_hot_rc_high`) | met, kept as a corner | `q = 0`, 896.0 MHz at the low-capacitance end, where neither end's search settled |
+| ss_hot, passives low (`ss_hot_rc_low`) | `q = 0`, `tune_low` 922.6 MHz | met |
+| ff_cold, passives high (`ff_cold_rc_high`) | met | `tune_high` 891.9 MHz |
+| ff_cold, passives low (`ff_cold_rc_low`) | met | met |
+
+The schematic and the view miss on opposite sides, because the tuning range is just wide enough to hold both at the typical passives and the capacitor corners then push one of them out.
+The two crossings that the schematic misses stand in `signoff/pending` under `unbuilt:bandpass:crossings`, and the report records the three attempts to widen the range.
 
 ## The tuned bench
 
@@ -104,27 +139,29 @@ f0 is where the susceptance rises through zero, found on the parabola through th
 A sweep whose susceptance changes sign anywhere else, or nowhere, gives no f0.
 
 At mid tuning the bench solves for f0 of 900 MHz and Q of 15.25 in VTUNE and IQ together.
-It starts from the point that the sizing script writes into `hand.spice` (the hand IQ, and the VTUNE at which the hand model of the tuner gives 900 MHz), takes the first Jacobian from one step in each, and then makes Newton steps with the Jacobian updated by Broyden's rule, for at most 10 sweeps in all.
+It starts from the point that the sizing script writes into `hand.spice` (the hand IQ, and the VTUNE at which the hand model of the tuner gives 900 MHz on the schematic), takes the first Jacobian from one step in each, and then makes Newton steps with the Jacobian updated by Broyden's rule, for at most 10 sweeps in all.
 It stops sooner once f0 lies within 18 kHz of 900 MHz and 1/Q within 0.2 % of 1/15.25.
 VTUNE stays inside the tuning range and, once f0 has been seen on both sides of 900 MHz, between the two VTUNE values that gave them, because the tuning curve is flat below about 0.45 V.
 Each IQ step is taken from the Jacobian with the VTUNE step as it was taken, so IQ still settles where VTUNE is held at an edge of its span, and a step of less than 1e-5 of the spans leaves the Jacobian as it is, since it holds more of the solver's noise than of the slope.
-IQ stays between 0 and the top of the search (three times the hand figure).
+IQ stays between iq_max/32768 and the top of the search (four times the hand figure).
 Every mismatch sample starts from the same point, so no sample depends on another.
-A search that ends outside Q 15 to 15.5, or more than 1 MHz from 900 MHz, prints `q = 0` and nothing else.
+A search that ends outside Q 15 to 15.5, or more than 1 MHz from 900 MHz, prints `q = 0` and measures nothing else at mid tuning, and the bench still goes on to both ends, starting their IQ searches from the searches' start IQ, so that you can see which end missed.
 
 At the setting found, the bench prints the gain from IN to OUT, the noise figure against the source at 290 K (the source resistor is noiseless in the run and its noise is added at 290 K), `idd_ma` (the VDD and TANKR source plus IBIAS and IQ), and a ring-down after a current pulse of 2 mA for about 60 ps (0.12 pC) into TANK, 0.1 ns into the transient.
 `ring_decay` is the peak of the whole TANK waveform ten f0 cycles after an early peak, over that early peak, and `ring_q` is the Q that this decay gives.
-The early peak is the largest in the period that starts two f0 cycles after the kick, found again within a quarter period of its largest sample, and each peak is read from the parabola through its three samples.
+The early peak is the largest in the period that starts two f0 cycles after the kick, so that a strongly damped mode that the kick also excites has died away before it (`tuned.test` holds a 3 GHz mode of Q 1 within 2 % of the plain tank, and a copy of the bench without the lead-in 38 % low).
+It is found again within a quarter period of its largest sample, and each peak is read from the parabola through its three samples.
 The swing is taken about the operating point at the start of the transient, and the ratio is scaled to exactly ten cycles of the AC f0.
 This ring runs at a 35 ps step, which reads the ratio within 2 % of a 20 ps step (`tuned.test`).
-In the comparison run of `reports/tuned-speed.md`, `ring_q` read 16.27 against a `q` of 15.25 on the schematic at tt.
-The two differ because the spiral's series resistance makes the admittance's Q lower than the Q of the tank's poles, and their ratio of 0.94 compares with 0.89 (1 - R^2 C / L) for a plain tank of the same series RL and parallel C.
+`ring_q` reads about 16.1 against a `q` of 15.25 on the schematic at tt.
+The two differ because the spiral's series resistance makes the admittance's Q lower than the Q of the tank's poles.
 
 At each end of the tuning range the bench steps IQ alone by secant from the IQ and slope found at mid tuning, for at most 7 sweeps, to Q 15.25, runs a ring-down there, and prints `f0_low_mhz` or `f0_high_mhz` only when that ring-down decays.
+Where the mid search left no slope, the first step moves IQ by a twentieth, so that the secant starts from a slope rather than from a step across the whole span.
 These two rings run at a 100 ps step and read the late peak five cycles after the early one, with the ratio scaled to ten cycles.
 The trapezoidal rule then reads a decay of 0.16 as 0.18, but it maps a decaying mode to a decaying one and a growing mode to a growing one at any step, and the ends ask only which of the two they have.
-Last, one sweep at the sizing's mid tuning (VTUNE 0.6 V) with the IQ of mid tuning gives `f0_mid_mhz` and the hand figure of f0.
+Last, after a mid search that succeeded, one sweep at the sizing's mid tuning (VTUNE 0.6 V) with the IQ of mid tuning gives `f0_mid_mhz` and the hand figure of f0.
 
 An extracted netlist has thousands of nodes, so the bench selects ngspice's KLU solver, which solves such a netlist two to three times faster than the default sparse solver.
 ngspice 45 has no noise analysis with KLU, so the bench switches to the sparse solver for its one noise run.
-A run took 6.8 s of one core on the schematic at ss_hot, against 26.6 s for the bisection bench that it replaced, and 28.8 s on the tiles' extracted view at ss_hot with the inductance at 10.75 nH (see `reports/tuned-speed.md`, which also compares every figure of the two benches).
+A run took 6.8 s of one core on the schematic at ss_hot, against 26.6 s for the bisection bench that it replaced, and 28.8 s on the earlier tiles' view at ss_hot (see `reports/tuned-speed.md`, which also compares every figure of the two benches).

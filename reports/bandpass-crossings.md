@@ -44,7 +44,10 @@ Figures past a limit are in bold.
 Every binding row is met at tt, ss_hot and ff_cold on both netlists, and the noise figure at ss_hot on the view is 7.30 dB.
 The margins at those corners are small: the schematic's high-capacitance end sits 2.2 MHz below 900 MHz at ss_hot, and the view's low-capacitance end 1.1 MHz above it at ff_cold.
 On the schematic six of the eight crossings are met, and the two with the passives low miss `tune_low`.
-On the view the four crossings with typical or low passives are met, and the three with the passives high miss `tune_high`; at ss_hot_rc_high neither end reached Q 15 within its search, so the run printed `q = 0` and no f0 at all.
+On the view the five crossings with typical or low passives are met, and the three with the passives high miss `tune_high`.
+At ss_hot_rc_high on the view, VTUNE held at 0.4 V gave 896.0 MHz at Q 15.25, so the run printed `q = 0`.
+Neither end printed its f0 there: the high-capacitance end reached only Q 14.5 at 273 uA in its 7 sweeps, and the low-capacitance end's first step took the slope left by the other end, jumped to the top of the IQ span and ended at Q 14.99.
+That second miss is a weakness of the bench's end search, which takes its first slope from the end before it, and it is not mended in this change.
 
 Before this change, the schematic missed at five of the six crossings tried (the design review's R20 and R25): the four with the passives high or low lost the tuning range, and ff_hot_low lost gain (13.86 dB) to the first follower in triode.
 The crossings that were missed then and are met now on the schematic (ff_hot_low, tt_rc_high and ss_hot_rc_high) are kept as corners of `signoff/bandpass.toml`.
