@@ -57,7 +57,7 @@ test size-3 {the straight-line readings of the tuner's points and the Q cell's t
         [dict create admittance [list -6e-3 [expr {$omega * 400e-15}]]]]
     list [size::between {0.4 1 0.6 3 0.8 4} 0.5] [size::between {0.8 4 0.6 3 0.4 1} 0.5] \
         [size::between {0.4 1 0.6 3} 0.3] [size::between {0.6 3 0.4 1} 0.9] \
-        [near [size::qcell_between $line 60e-6 240e-6 -4e-3] 350e-15 1e-9]
+        [near [size::qcell_between $line -4e-3] 350e-15 1e-9]
 } -result {2.0 2.0 1 3 1}
 
 test size-3-channel {the hand channel Q of a MOS capacitor finger} -body {

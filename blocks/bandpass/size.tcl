@@ -512,7 +512,7 @@ let yimag = imag(-i(vtank))"
 
 # The Q cell's capacitance where its conductance is aim, on the straight
 # line through its runs at two IQ settings
-proc size::qcell_between {line first second aim} {
+proc size::qcell_between {line aim} {
     variable f0
     variable pi
     lassign $line a b
@@ -767,7 +767,7 @@ proc size::main {} {
             foreach end {cmin cmax} {
                 set at_end [dict get $points $name $end]
                 set aim [expr {$omega * $needed / $q - [dict get $coil conductance] - [lindex $devices 0] - [dict get $at_end g]}]
-                set cell_c [qcell_between $line 60e-6 240e-6 $aim]
+                set cell_c [qcell_between $line $aim]
                 dict set points $name $end v [expr {[dict get $at_end c] + $cell_c \
                     + [dict get $mos_shift $name] * ($needed - [dict get $points tt mid c] - 0.4e-12 - [lindex $devices 1] / $omega)}]
             }
