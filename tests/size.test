@@ -137,6 +137,14 @@ test size-3-parasitics {the view's parasitics file: read in any order of its set
     lappend results [catch {size::parasitics [file join $folder absent.tcl]}]
 } -result {{1e-13 2e-13 3e-13} {1e-4 2e-4 3e-4} {size: the file none.tcl does not set tank_parasitics} {size: the file broken.tcl does not set tank_parasitics} {size: the file short.tcl gives capacitance at 2.0 settings, not 3} {size: the file word.tcl gives capacitance "many"} {size: the file norun.tcl gives no run} 1}
 
+test size-3-part {a device run's part of the block takes the named instances with VSS as ground, and refuses an unknown one} -body {
+    set params [dict merge $size::plan {in_fingers 44 cf_units 2 block_columns 12}]
+    set text [size::part $params {xtcf xtsf} {xtsf.VDD vsf}]
+    list [regexp -all -line {^xtcf tank ts bp_tcf$} $text] [regexp -all -line {^xtsf vsf td ts 0 bp_tsf$} $text] \
+        [regexp -all -line {^\.subckt bp_tcf } $text] [regexp -all -line {^\.subckt bp_in } $text] \
+        [catch {size::part $params {xtcf xnothing}} message] $message
+} -result {1 1 1 0 1 {size: the block has no instance xnothing}}
+
 test size-3-start {the searches' starting VTUNE from the tuner's capacitance at three points} -body {
     # 350, 474 and 773 fF at 0.4, 0.6 and 0.8 V: 562 fF lies on the upper
     # line at 0.6 + 0.2 (562 - 474) / (773 - 474) = 0.6589 V, and 400 fF on
