@@ -135,7 +135,8 @@ proc parasitics::main {} {
         append commit " with uncommitted changes"
     }
     dict with corner {}
-    set run "[clock format [clock seconds] -format %Y-%m-%d -gmt 1], $process at $temp C and $vdd V,\
+    # the date from date(1), since the tests run this inside Magic, whose Tcl has no clock
+    set run "[exec date -u +%Y-%m-%d], $process at $temp C and $vdd V,\
         the view of commit $commit at IQ [hand_param $text iq_start] A"
     set text "# Capacitance and conductance that the tiles' extracted view adds on TANK,\n"
     append text "# written by blocks/bandpass/parasitics.tcl (make bandpass-parasitics)\n"
