@@ -22,10 +22,11 @@ BANDPASS_SOURCES := $(wildcard blocks/bandpass/*.tcl) $(SOURCES)
 RING_CELLS ?= $(filter-out mim_% res_%,$(CASE_CELLS))
 
 # configurations that make signs off, and benches gated on the schematic
+# as config:bench:samples, where samples "" takes the limits' own count
 CONFIGS := tiles bandpass
-SCHEMATIC_BENCHES := tiles:rf tiles:pair tiles:mirror bandpass:tuned
+SCHEMATIC_BENCHES := tiles:rf:0 tiles:pair:0 tiles:mirror:0 bandpass:tuned:
 
-.PHONY: all tiles bandpass bandpass-tiles bandpass-parasitics ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
+.PHONY: all tiles bandpass bandpass-layout bandpass-tiles bandpass-parasitics ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
 
 all: ringcheck signoff
 
@@ -41,6 +42,13 @@ bandpass: build/bandpass/bandpass_amp.spice
 
 build/bandpass/bandpass_amp.spice: $(BANDPASS_SOURCES)
 	tclsh blocks/bandpass/size.tcl
+
+# the amplifier's layout, from its sizing and its tiles
+bandpass-layout: build/bandpass/bandpass_amp.mag
+
+build/bandpass/bandpass_amp.mag: build/bandpass/bandpass_amp.spice blocks/bandpass/layout.tcl $(SOURCES)
+	rm -f $@ build/bandpass/bandpass_amp.gds
+	$(call magic_run,blocks/bandpass/layout.tcl)
 
 # the amplifier's tiles built from its sizing, and its schematic with each
 # tile's subcircuit replaced by the one that signoff extract gives
@@ -58,10 +66,12 @@ build/bandpass/bandpass_amp_tiles.spice: build/bandpass/bandpass_amp.spice block
 bandpass-parasitics: build/bandpass/bandpass_amp_tiles.spice
 	tclsh blocks/bandpass/parasitics.tcl
 
-ringcheck: tiles
+ringcheck: tiles bandpass-layout
 	tclsh bin/ringcheck -path leaf -ground VSS -ground VN $(patsubst %,build/tiles/%.mag,$(RING_CELLS))
+	tclsh bin/ringcheck -path leaf -path build/bandpass/tiles -netlist build/bandpass/bandpass_amp.spice \
+		-ground VSS -ground VN build/bandpass/bandpass_amp.mag
 
-signoff: tiles bandpass
+signoff: tiles bandpass-layout
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run signoff/$$config.toml"; \
 		signoff run signoff/$$config.toml || exit 1; \
@@ -82,11 +92,12 @@ leaves:
 suites: tiles
 	$(call magic_run,tests/all.tcl)
 
-schematic: tiles
+schematic: tiles bandpass
 	@for entry in $(SCHEMATIC_BENCHES); do \
-		config=$${entry%%:*}; bench=$${entry#*:}; \
-		echo "make: signoff sim signoff/$$config.toml $$bench --schematic --samples 0"; \
-		signoff sim signoff/$$config.toml $$bench --schematic --samples 0 || exit 1; \
+		config=$${entry%%:*}; rest=$${entry#*:}; bench=$${rest%%:*}; samples=$${rest#*:}; \
+		option=$${samples:+--samples $$samples}; \
+		echo "make: signoff sim signoff/$$config.toml $$bench --schematic $$option"; \
+		signoff sim signoff/$$config.toml $$bench --schematic $$option || exit 1; \
 	done
 
 test: suites ringcheck signoff schematic datasheet-check bandpass-tiles

@@ -127,6 +127,11 @@ proc hoya::draw::abutment {cell} {
 proc hoya::draw::extent {cell} {
     addpath $::hoya::leafdir
     addpath $::hoya::outdir
+    # a fresh scratch cell each time, since a copy left from an earlier
+    # call would widen the box and keep an old version of the cell in use
+    if {[lsearch -exact [cellname list allcells] hoya_scratch] >= 0} {
+        cellname delete hoya_scratch
+    }
     load hoya_scratch -silent
     box 0um 0um 0um 0um
     set instance [getcell $cell child 0 0 parent 0um 0um]

@@ -15,7 +15,7 @@ if {[string first [file normalize [pwd]]/ $hoya::leafdir] == 0} {
 
 # Only the drawing steps need Magic, so the checks and the netlist writer
 # also load in a plain tclsh.
-foreach part {check netlist draw ring device groups pair mirror resistor mim filler ringcheck} {
+foreach part {check netlist draw ring device groups pair mirror resistor mim filler ringcheck block} {
     source [file join $hoya::home $part.tcl]
 }
 

@@ -30,6 +30,10 @@ namespace eval hoya::ringcheck {
     variable known {}
     variable cells
     variable flat
+
+    # subcircuits of the netlists given, by name in lower case
+    variable subcircuits {}
+    variable netlists {}
 }
 
 proc hoya::ringcheck::fail {message} {
@@ -186,6 +190,108 @@ proc hoya::ringcheck::read_mag {path} {
     return [dict create path $path unit $unit paint $paint labels $labels uses $uses]
 }
 
+# Subcircuits of SPICE netlists, by name in lower case, each with its name
+# as written, its ports, where it is and its instance lines by id in lower
+# case. Names match in any case, as SPICE reads them.
+proc hoya::ringcheck::read_netlists {paths} {
+    set found [dict create]
+    set read {}
+    foreach path $paths {
+        if {[file normalize $path] in $read} {
+            continue
+        }
+        lappend read [file normalize $path]
+        if {![file exists $path]} {
+            fail "no netlist file $path"
+        }
+        if {![file isfile $path] || ![file readable $path]} {
+            fail "netlist $path is not a readable file"
+        }
+        set channel [open $path]
+        set lines [split [::read $channel] \n]
+        close $channel
+
+        # join continuation lines onto their card
+        set cards {}
+        set number 0
+        foreach line $lines {
+            incr number
+            set text [string trim [regsub {(^|\s)[$;].*$} $line ""]]
+            if {$text eq "" || [string index $text 0] eq "*"} {
+                continue
+            }
+            if {[string index $text 0] eq "+"} {
+                if {![llength $cards]} {
+                    fail "$path line $number: continuation line with no card before it"
+                }
+                lset cards end 1 "[lindex $cards end 1] [string range $text 1 end]"
+                continue
+            }
+            lappend cards [list $number $text]
+        }
+
+        set current ""
+        foreach card $cards {
+            lassign $card number text
+            set where "$path line $number"
+            set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $text =]]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".subckt"} {
+                if {$current ne ""} {
+                    fail "$where: .subckt inside subcircuit [dict get $found $current name]"
+                }
+                set name [lindex $words 1]
+                if {$name eq "" || [string first = $name] >= 0} {
+                    fail "$where: .subckt with no name"
+                }
+                set current [string tolower $name]
+                if {[dict exists $found $current]} {
+                    fail "$where: subcircuit $name is also at [dict get $found $current where]"
+                }
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0 || [string tolower $word] eq "params:"} {
+                        break
+                    }
+                    if {[string tolower $word] in [string tolower $ports]} {
+                        fail "$where: subcircuit $name has port $word twice"
+                    }
+                    lappend ports $word
+                }
+                dict set found $current [dict create name $name ports $ports where $where instances {}]
+            } elseif {$first eq ".ends"} {
+                if {$current eq ""} {
+                    fail "$where: .ends outside a subcircuit"
+                }
+                set name [dict get $found $current name]
+                if {[llength $words] > 1 && [string tolower [lindex $words 1]] ne $current} {
+                    fail "$where: .ends [lindex $words 1] closes subcircuit $name"
+                }
+                set current ""
+            } elseif {$current ne "" && [string match x* $first]} {
+                set id [lindex $words 0]
+                set params [lsearch -glob $words *=*]
+                if {$params < 0} {
+                    set params [llength $words]
+                }
+                set nodes [lrange $words 1 [expr {$params - 1}]]
+                if {![llength $nodes] || [lsearch -not -glob [lrange $words $params end] *=*] >= 0} {
+                    fail "$where: cannot read instance line \"$text\""
+                }
+                if {[dict exists $found $current instances $first]} {
+                    fail "$where: instance $id is also at [dict get $found $current instances $first where]"
+                }
+                dict set found $current instances $first \
+                    [dict create id $id nets [lrange $nodes 0 end-1] subckt [lindex $nodes end] where $where]
+            }
+        }
+        if {$current ne ""} {
+            fail "$path ends inside subcircuit [dict get $found $current name]"
+        }
+    }
+    return $found
+}
+
 # Find and read a cell, once for each name in a run.
 proc hoya::ringcheck::cell {name folders {from ""}} {
     variable cells
@@ -216,9 +322,14 @@ proc hoya::ringcheck::move {rect a b c d e f} {
 }
 
 # Flattened paint and labels of a cell in its own coordinates, in 5 nm steps.
-# Labels of subcells keep their text, so a ground port of an inner tile counts.
+# Labels of subcells keep their text, so a ground port of an inner tile counts,
+# unless the cell is a subcircuit of a netlist given: then each use is renamed
+# by its instance line. Owners give, for each rectangle of a transistor
+# layer, the use and cell that placed it when that cell has cells of its own
+# (a tile in a block), or nothing.
 proc hoya::ringcheck::flatten {name folders {from ""}} {
     variable flat
+    variable subcircuits
     if {[info exists flat($name)]} {
         return $flat($name)
     }
@@ -230,6 +341,10 @@ proc hoya::ringcheck::flatten {name folders {from ""}} {
             lappend here $folder
         }
     }
+    set block {}
+    if {[dict exists $subcircuits [string tolower $name]]} {
+        set block [dict get $subcircuits [string tolower $name]]
+    }
 
     set paint [dict create]
     dict for {layer rects} [dict get $layout paint] {
@@ -239,6 +354,10 @@ proc hoya::ringcheck::flatten {name folders {from ""}} {
         }
         dict set paint $layer $scaled
     }
+    set owners [dict create]
+    foreach layer [transistor_layers $paint] {
+        dict set owners $layer [lrepeat [llength [dict get $paint $layer]] {}]
+    }
     set labels {}
     foreach label [dict get $layout labels] {
         lassign $label layer x0 y0 x1 y1 text
@@ -246,9 +365,11 @@ proc hoya::ringcheck::flatten {name folders {from ""}} {
     }
     set children {}
     set transistors [expr {[llength [transistor_layers $paint]] > 0}]
+    set ids [dict create]
 
     foreach use [dict get $layout uses] {
         set child [dict get $use cell]
+        set id [dict get $use id]
         if {$child eq $name} {
             fail "[dict get $use where]: $name contains itself"
         }
@@ -264,14 +385,39 @@ proc hoya::ringcheck::flatten {name folders {from ""}} {
             set folders_here [concat [list [dict get $use folder]] $here]
         }
         set inner [flatten $child $folders_here [dict get $use where]]
+        set leaf [dict get $inner leaf]
+
+        # Leaf cells are pieces of one device (fingers, tap strips, MIM
+        # units), which a netlist gives as device lines, so they keep their
+        # labels unless an instance line names them.
+        set renamed 0
+        if {[llength $block]} {
+            if {[dict exists $ids [string tolower $id]]} {
+                fail "[dict get $use where]: use id $id is also at [dict get $ids [string tolower $id]] (SPICE names ignore case)"
+            }
+            dict set ids [string tolower $id] [dict get $use where]
+            if {!$leaf || [dict exists $block instances [string tolower $id]]} {
+                set nets [nets $block $use]
+                set renamed 1
+            }
+        }
+
         dict for {layer rects} [dict get $inner paint] {
             foreach rect $rects {
                 dict lappend paint $layer [move $rect $a $b $c $d $e $f]
             }
         }
+        set owner [expr {$leaf ? "" : [list $id $child]}]
+        foreach layer [transistor_layers [dict get $inner paint]] {
+            dict lappend owners $layer {*}[lrepeat [llength [dict get $inner paint $layer]] $owner]
+        }
         foreach label [dict get $inner labels] {
             lassign $label layer x0 y0 x1 y1 text
             lassign [move [list $x0 $y0 $x1 $y1] $a $b $c $d $e $f] x0 y0 x1 y1
+            if {$renamed} {
+                set key [string tolower $text]
+                set text [expr {[dict exists $nets $key] ? [dict get $nets $key] : "$id/$text"}]
+            }
             lappend labels [list $layer $x0 $y0 $x1 $y1 $text]
         }
         if {$child ni $children} {
@@ -281,9 +427,43 @@ proc hoya::ringcheck::flatten {name folders {from ""}} {
             set transistors 1
         }
     }
-    set flat($name) [dict create paint $paint labels $labels children $children \
+    set flat($name) [dict create paint $paint labels $labels children $children owners $owners \
         transistors $transistors leaf [expr {![llength [dict get $layout uses]]}]]
     return $flat($name)
+}
+
+# Nets of a use in a subcircuit, as a dict from each port of the child in
+# lower case to the net that the instance line ties it to.
+proc hoya::ringcheck::nets {block use} {
+    variable subcircuits
+    variable netlists
+    set id [dict get $use id]
+    set child [dict get $use cell]
+    set where [dict get $use where]
+    set parent [dict get $block name]
+    if {![dict exists $block instances [string tolower $id]]} {
+        fail "$where: use $id of $child has no instance line in subcircuit $parent at [dict get $block where]"
+    }
+    set instance [dict get $block instances [string tolower $id]]
+    set line [dict get $instance where]
+    if {[string tolower [dict get $instance subckt]] ne [string tolower $child]} {
+        fail "$where: use $id places $child, but instance [dict get $instance id] at $line places [dict get $instance subckt]"
+    }
+    if {![dict exists $subcircuits [string tolower $child]]} {
+        fail "$where: use $id places $child, which has no .subckt in [join $netlists {, }]"
+    }
+    set ports [dict get $subcircuits [string tolower $child] ports]
+    set count [llength [dict get $instance nets]]
+    if {$count != [llength $ports]} {
+        set listed [expr {[llength $ports] ? " ([join $ports])" : ""}]
+        fail "$line: instance [dict get $instance id] of $child has $count [expr {$count == 1 ? "net" : "nets"}],\
+            but $child has [llength $ports] [expr {[llength $ports] == 1 ? "port" : "ports"}]$listed"
+    }
+    set result [dict create]
+    foreach port $ports net [dict get $instance nets] {
+        dict set result [string tolower $port] $net
+    }
+    return $result
 }
 
 proc hoya::ringcheck::transistor_layers {paint} {
@@ -427,16 +607,21 @@ proc hoya::ringcheck::bounds {rects} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# The transistors of a flattened cell, as {type {x0 y0 x1 y1} rects}, in
-# the order of their lower left corners.
-proc hoya::ringcheck::transistors {paint} {
+# The transistors of a flattened cell, as {type {x0 y0 x1 y1} rects owners},
+# in the order of their lower left corners. Owners are the {id cell} of the
+# tiles that placed the transistor, from the owners of the flattening.
+proc hoya::ringcheck::transistors {paint {owners {}}} {
     variable devices
     set found {}
     foreach layer [transistor_layers $paint] {
         set rects [dict get $paint $layer]
+        set tags [expr {[dict exists $owners $layer] ? [dict get $owners $layer] : {}}]
         foreach group [groups $rects] {
             set members [lmap i $group {lindex $rects $i}]
-            lappend found [list [dict get $devices $layer] [bounds $members] $members]
+            set held [lsort -unique [lmap i $group {
+                expr {[llength [lindex $tags $i]] ? [lindex $tags $i] : [continue]}
+            }]]
+            lappend found [list [dict get $devices $layer] [bounds $members] $members $held]
         }
     }
     return [lsort -command hoya::ringcheck::by_corner $found]
@@ -612,19 +797,28 @@ proc hoya::ringcheck::ungrounded {paint labels ground} {
         }
     }
 
-    set problems {}
-    set done {}
+    # Each net is named by its lowest, then leftmost, corner of ring, so
+    # that the order of the file does not pick the piece reported.
+    set corners [dict create]
     for {set i 0} {$i < $conductors} {incr i} {
         if {![lindex $ringpart $i]} {
             continue
         }
         set net [root parent $i]
-        if {$net in $done} {
-            continue
-        }
-        lappend done $net
-        set netnames [expr {[dict exists $names $net] ? [dict get $names $net] : {}}]
         lassign [lindex $rects $i] x0 y0
+        if {[dict exists $corners $net]} {
+            lassign [dict get $corners $net] x y
+            if {$y0 > $y || ($y0 == $y && $x0 >= $x)} {
+                continue
+            }
+        }
+        dict set corners $net [list $x0 $y0]
+    }
+
+    set problems {}
+    dict for {net corner} $corners {
+        lassign $corner x0 y0
+        set netnames [expr {[dict exists $names $net] ? [dict get $names $net] : {}}]
         set grounds [lmap name $ground {expr {$name in $netnames ? $name : [continue]}}]
         if {![llength $grounds]} {
             lappend problems [list $x0 $y0 "is not on the ground net [join $ground { or }]"]
@@ -634,7 +828,7 @@ proc hoya::ringcheck::ungrounded {paint labels ground} {
             lappend problems [list $x0 $y0 "joins $first to [join [lsort $others] {, }]"]
         }
     }
-    return $problems
+    return [lsort -integer -index 1 [lsort -integer -index 0 $problems]]
 }
 
 # Check one cell, flattened from its own border. Returns a list of failure
@@ -643,7 +837,7 @@ proc hoya::ringcheck::check_cell {name folders ground {say puts}} {
     variable ring_layers
     set layout [flatten $name $folders]
     set paint [dict get $layout paint]
-    set found [transistors $paint]
+    set found [transistors $paint [dict get $layout owners]]
     if {![llength $found]} {
         return [list "ring check: $name: no transistor layer that the check reads"]
     }
@@ -656,9 +850,10 @@ proc hoya::ringcheck::check_cell {name folders ground {say puts}} {
 
     set failures {}
     foreach transistor [reached $ring $found] {
-        lassign $transistor type box
+        lassign $transistor type box members held
         lassign $box x0 y0 x1 y1
-        lappend failures "ring check: $name: $type at ([um $x0], [um $y0]) to ([um $x1], [um $y1]) um has no closed ring"
+        set tiles [lmap owner $held {lassign $owner id cell; string cat "$id ($cell): "}]
+        lappend failures "ring check: $name: [join $tiles {}]$type at ([um $x0], [um $y0]) to ([um $x1], [um $y1]) um has no closed ring"
     }
     foreach problem [ungrounded $paint [dict get $layout labels] $ground] {
         lassign $problem x y why
@@ -695,14 +890,22 @@ proc hoya::ringcheck::tiles {name folders} {
 
 # Check layouts (paths of .mag files) and return their failure messages.
 # Subcells are looked for beside each layout and then in the folders given.
+# Cells that are subcircuits of the -netlist files rename the labels of
+# their tiles to the nets of their instance lines.
 proc hoya::ringcheck::check {paths args} {
     variable cells
     variable flat
+    variable subcircuits
+    variable netlists
     set options [hoya::check::options hoya::ringcheck \
-        [list -path {} -ground VSS -tech [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech magic sky130A.tech] -say puts] $args]
+        [list -path {} -ground VSS -tech [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech magic sky130A.tech] -netlist {} -say puts] $args]
     array unset cells
     array unset flat
+    set subcircuits {}
+    set netlists {}
     read_tech [dict get $options -tech]
+    set subcircuits [read_netlists [dict get $options -netlist]]
+    set netlists [dict get $options -netlist]
     if {![llength $paths]} {
         fail "no layout given"
     }

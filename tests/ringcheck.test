@@ -105,6 +105,146 @@ test ringcheck-15 {union area of overlapping and abutting rectangles, by hand} -
         [llength [hoya::ringcheck::groups {{0 0 10 10} {10 10 20 20} {10 0 20 5}}]]
 } -result {195 195 2}
 
+# Failures of the check on one case file with netlists of the case folder.
+proc ring_netlist {name args} {
+    set netlists [lmap one $args {file join $::cases $one.spice}]
+    return [hoya::ringcheck::check [list [file join $::cases $name.mag]] -netlist $netlists -say list]
+}
+
+# Exit status and last line of the command-line check. On a nonzero exit
+# exec adds a line of its own after the output, which is dropped.
+proc front {args} {
+    set status 0
+    if {[catch {exec tclsh [file join $testlib::root bin ringcheck] {*}$args} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
+    set lines [split $output \n]
+    if {$status != 0 && [lindex $lines end] eq "child process exited abnormally"} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return [list $status [lindex $lines end]]
+}
+
+test ringcheck-20 {a block that straps a tile's S to its ring passes when the netlist ties S to VSS} -body {
+    set ::said {}
+    set netlists [list [file join $cases tile_strap.spice] [file join $cases strap_vss.spice]]
+    list [hoya::ringcheck::check [list [file join $cases block_strap.mag]] -netlist $netlists -say {lappend ::said}] $::said
+} -result {{} {{ring check: block_strap: 1 nfet_01v8_lvt in 7 bands of ring material, pass} {ring check: tile_strap: 1 nfet_01v8_lvt in 3 bands of ring material, pass}}}
+
+test ringcheck-21 {the same strap fails when the netlist puts S on another net} -body {
+    ring_netlist block_strap tile_strap strap_n1
+} -result {{ring check: block_strap: ring material at (0.500, 0.500) um joins VSS to N1}}
+
+test ringcheck-22 {without a netlist the strap joins VSS to the tile's own port name} -body {
+    ring block_strap
+} -result {{ring check: block_strap: ring material at (0.500, 0.500) um joins VSS to S}}
+
+test ringcheck-23 {of two strapped tiles only the one on N1 fails, in both orders of the uses and instance lines} -body {
+    list [ring_netlist block_pair_a tile_strap pair_vss_n1] [ring_netlist block_pair_b tile_strap pair_vss_n1]
+} -result [list \
+    {{ring check: block_pair_a: ring material at (3.000, 0.500) um joins VSS to N1}} \
+    {{ring check: block_pair_b: ring material at (3.000, 0.500) um joins VSS to N1}}]
+
+test ringcheck-24 {two tiles on other nets fail in the order of their corners, in both orders of the file} -body {
+    list [ring_netlist block_pair_a tile_strap pair_n2_n1] [ring_netlist block_pair_b tile_strap pair_n2_n1]
+} -result [list \
+    {{ring check: block_pair_a: ring material at (0.500, 0.500) um joins VSS to N2} {ring check: block_pair_a: ring material at (3.000, 0.500) um joins VSS to N1}} \
+    {{ring check: block_pair_b: ring material at (0.500, 0.500) um joins VSS to N2} {ring check: block_pair_b: ring material at (3.000, 0.500) um joins VSS to N1}}]
+
+test ringcheck-25 {two tile rings joined on metal, one tied to N1, are named by their lowest left corner in both orders} -body {
+    list [ring_netlist block_link_a tile_strap link_n1] [ring_netlist block_link_b tile_strap link_n1]
+} -result [list \
+    {{ring check: block_link_a: ring material at (0.500, 0.500) um joins VSS to N1}} \
+    {{ring check: block_link_b: ring material at (0.500, 0.500) um joins VSS to N1}}]
+
+test ringcheck-26 {names match in any case, and a label that is no port of the tile is a net inside its instance} -body {
+    ring_netlist block_strap strap_inner
+} -result {{ring check: block_strap: ring material at (0.500, 0.500) um joins VSS to xs/S}}
+
+test ringcheck-27 {a use with no instance line, another cell, a tile with no .subckt, and one net short or over fail} -body {
+    list [ring_netlist block_strap tile_strap strap_missing] \
+        [ring_netlist block_strap tile_strap strap_wrong_cell] \
+        [ring_netlist block_strap strap_vss] \
+        [ring_netlist block_strap tile_strap strap_fewer] \
+        [ring_netlist block_strap tile_strap strap_more]
+} -match glob -result [list \
+    {{ring check: */block_strap.mag line 16: use xs of tile_strap has no instance line in subcircuit block_strap at */strap_missing.spice line 2}} \
+    {{ring check: */block_strap.mag line 16: use xs places tile_strap, but instance xs at */strap_wrong_cell.spice line 3 places tile_ringed}} \
+    {{ring check: */block_strap.mag line 16: use xs places tile_strap, which has no .subckt in */strap_vss.spice}} \
+    {{ring check: */strap_fewer.spice line 3: instance xs of tile_strap has 3 nets, but tile_strap has 4 ports (D G S VSS)}} \
+    {{ring check: */strap_more.spice line 3: instance xs of tile_strap has 5 nets, but tile_strap has 4 ports (D G S VSS)}}]
+
+test ringcheck-28 {a missing, unreadable or garbled netlist, or one subcircuit in two netlists, stops the check} -setup {
+    set folder [testlib::scratch ringcheck-netlist]
+    file mkdir [file join $folder folder.spice]
+} -body {
+    set result {}
+    foreach netlists [list [file join $cases none.spice] [file join $folder folder.spice] \
+            [file join $cases garbled_instance.spice] [file join $cases garbled_open.spice] \
+            [list [file join $cases tile_strap.spice] [file join $cases strap_inner.spice]]] {
+        lappend result [catch {hoya::ringcheck::check [list [file join $cases block_strap.mag]] -netlist $netlists -say list} message] $message
+    }
+    set result
+} -match glob -result [list \
+    1 {ring check: no netlist file */none.spice} \
+    1 {ring check: netlist */folder.spice is not a readable file} \
+    1 {ring check: */garbled_instance.spice line 3: cannot read instance line "xs"} \
+    1 {ring check: */garbled_open.spice ends inside subcircuit block_strap} \
+    1 {ring check: */strap_inner.spice line 2: subcircuit TILE_STRAP is also at */tile_strap.spice line 2}]
+
+test ringcheck-29 {netlist cards that cannot be read, and a use id twice in a subcircuit, fail at their line} -setup {
+    set folder [testlib::scratch ringcheck-cards]
+    set texts {
+        "+ xs OUT IN VSS VSS tile_strap"
+        ".subckt\n.ends"
+        ".subckt block_strap IN OUT VSS\n.subckt tile_strap D G S VSS\n.ends\n.ends"
+        ".subckt block_strap IN OUT VSS\n.ends tile_strap"
+        ".ends"
+        ".subckt block_strap IN OUT VSS\nXS OUT IN VSS VSS tile_strap\nxs OUT IN VSS VSS tile_strap\n.ends"
+        ".subckt block_strap IN OUT Vss VSS\n.ends"
+        ".subckt block_strap IN OUT VSS\nxs OUT IN VSS VSS tile_strap m=1 VSS\n.ends"
+    }
+    set paths {}
+    foreach text $texts {
+        set path [file join $folder card[llength $paths].spice]
+        set channel [open $path w]
+        puts $channel "* a netlist with one card that cannot be read\n$text"
+        close $channel
+        lappend paths $path
+    }
+} -body {
+    set result {}
+    foreach path $paths {
+        catch {hoya::ringcheck::check [list [file join $cases block_strap.mag]] -netlist $path -say list} message
+        lappend result [string map [list $folder/ {}] $message]
+    }
+    lappend result {*}[ring_netlist block_twice tile_strap twice]
+} -match glob -result [list \
+    {ring check: card0.spice line 2: continuation line with no card before it} \
+    {ring check: card1.spice line 2: .subckt with no name} \
+    {ring check: card2.spice line 3: .subckt inside subcircuit block_strap} \
+    {ring check: card3.spice line 3: .ends tile_strap closes subcircuit block_strap} \
+    {ring check: card4.spice line 2: .ends outside a subcircuit} \
+    {ring check: card5.spice line 4: instance xs is also at card5.spice line 3} \
+    {ring check: card6.spice line 2: subcircuit block_strap has port VSS twice} \
+    {ring check: card7.spice line 3: cannot read instance line "xs OUT IN VSS VSS tile_strap m=1 VSS"} \
+    {ring check: */block_twice.mag line 21: use id XA is also at */block_twice.mag line 17 (SPICE names ignore case)}]
+
+test ringcheck-30 {a bare tile among ringed ones names its instance; a transistor drawn in the block does not} -body {
+    ring block_mixed
+} -result [list \
+    {ring check: block_mixed: xbare (tile_bare): nfet_01v8_lvt at (3.250, 0.500) to (3.600, 1.500) um has no closed ring} \
+    {ring check: block_mixed: nfet_01v8_lvt at (8.000, 0.500) to (8.500, 1.000) um has no closed ring} \
+    {ring check: tile_bare: nfet_01v8_lvt at (0.750, 0.500) to (1.100, 1.500) um has no closed ring}]
+
+test ringcheck-31 {the command line takes -netlist more than once and stops on a missing one} -body {
+    set block [file join $cases block_strap.mag]
+    list [front -netlist [file join $cases tile_strap.spice] -netlist [file join $cases strap_vss.spice] $block] \
+        [front -netlist [file join $cases tile_strap.spice] -netlist [file join $cases strap_n1.spice] $block] \
+        [front -netlist [file join $cases none.spice] $block]
+} -match glob -result {{0 {ring check: PASS (layouts 1)}} {1 {ring check: FAIL (findings 1, layouts 1)}} {2 {ring check: FAIL, ring check: no netlist file */none.spice}}}
+
 # A device tile built here, as the build does, for the checks on real layouts.
 set outdir [testlib::scratch ringcheck-tiles]
 set hoya::outdir $outdir

@@ -3,7 +3,7 @@
 `bandpass_amp` is a tuned amplifier for a sub-GHz receiver front end on a 1.2 V rail.
 It follows the reference chip (The Design of a 3-V 900-MHz CMOS Bandpass Amplifier, Sections III and IV): a cascode gain stage drives an LC tank whose spiral loss is cancelled by a Q-enhancement cell, a Miller tuner sets the centre frequency, and two source followers drive the mixer.
 Every device is an instance of a hoya-tiles primitive, written by that primitive's own netlist writer with the parameters that the layout will use.
-This release contains the schematic only, and the spiral is the locked lumped model between TANK and TANKR.
+The block is laid out from its tiles by `blocks/bandpass/layout.tcl`, and the spiral is the locked lumped model between TANK and TANKR, which the layout leaves to the next release.
 
 ## Circuit
 
@@ -111,6 +111,61 @@ The tightest rows are `tune_low` at ss_hot, 2.2 MHz inside its limit, and `curre
 On the tiles' extracted view with the wiring allowance, every binding row is met at tt, ss_hot and ff_cold (`reports/bandpass-crossings.md`).
 900 MHz lies near VTUNE 0.45 V there, and the tightest rows are `tune_high` at ff_cold (901.1 MHz) and tt (902.0 MHz), and `nf` at ss_hot (7.30 dB).
 At ss_hot the input device gives 57 % of the noise factor's excess and the Q cell 28 %, with the split in the same report.
+
+## Layout
+
+![bandpass_amp](bandpass_amp.png)
+
+The picture is `doc/bandpass_amp.png`, made by `doc/render.py` from `build/bandpass/bandpass_amp.gds` (900 px wide, all layers).
+`make bandpass-layout` writes `build/bandpass/bandpass_amp.mag` and `.gds` beside the schematic.
+The script builds each tile of `bandpass::tiles` once, places one instance per line of `bandpass::instances` with the same instance names, and draws the routes with `hoya::block`, which puts a via stack or via array on every junction of a net between two metals.
+The block is 279.6 by 127.6 um (35,753 um2).
+
+The floorplan runs from left to right:
+
+| Region | Contents |
+|---|---|
+| left | the DC block (`xblock`, 141 by 101 um) with IN on its left apron, and the TANKR filler (`xftankr`) above it |
+| channel | GIN on metal5 low along the input row, and the spine of TANK on metal5, 4 um wide, from the cascode up to the upper edge |
+| core rows, bottom up | `xin1 xin2 xgate`, `xcas`, `xtcap1 xtcap2`, `xqtail xqref xqfilt`, `xqf xqg`, `xbtail1 xbtail2`, `xbuf1 xbuf2`, then the tuner row `xttail1 xttail2 xtsf xtcs xtload xtbias` and the tuner MIMs `xtcf xtcouple` at the top |
+| right of the stack | the IBIAS and VDD rails on metal4, then the fillers `xfbias`, `xfqg` and `xfvdd` beside the nodes they bypass |
+
+Each core row abuts the one below, so the rings of neighbouring tiles join into one piece of tap.
+Every tile whose gate is on TANK keeps its gate strip on the spine's side, and the others are mirrored so that theirs face the rails.
+TANK reaches the cascode's drain bus and the Q pair's drain through metal3 strips over the buses, the gates of the tank capacitors, the Q follower and the first buffer through metal2 pads, and the tuner MIMs' top plates through metal5 stubs, one into each MIM unit, from a strap over their upper dummy row.
+A via4 array cannot cross the gap between two MIM units, because the unit's contact leaves a sliver of via4 too narrow for the rules there, so each stub takes its own array.
+The input devices' sources run to VSS on a metal4 plate, 1.5 um tall and as wide as both devices, straight down to the VSS pin on the lower edge.
+
+| Pin | Edge | Metal |
+|---|---|---|
+| IN | left, on the DC block's apron | metal3 |
+| VSS | lower, under the input devices | metal4 |
+| IBIAS | lower, on the gate resistor's bus | metal2 |
+| TANK, TANKR | upper, side by side about 7 um apart | metal5 |
+| VTUNE | right, on the tuner bias resistor's bus | metal2 |
+| IQ, OUT, VDD | right | metal5 |
+
+IN and GIN stay in the left part of the block, more than 10 um from the TANK spine and the buffer.
+
+## After extraction
+
+`signoff/bandpass.toml` names the layout, and `signoff run` checks it with the kit's full DRC (KLayout and Magic) and with LVS against the schematic, then judges every row on the extracted netlist at every corner and over 30 samples.
+The block is extracted with capacitance only (`parasitics = "c"`) in this release, and `signoff/pending` keeps the RC sign-off open under `unbuilt:bandpass:layout`.
+Magic's RC extraction of the block gives 100,173 resistors, 88,139 of them on VSS, and a `tuned` run of 208 s at ss_hot against the 40 s that CI allows, while the capacitance-only netlist runs in 13 s.
+
+| Figure at ss_hot | extracted, capacitance only | extracted with RC (one run) |
+|---|---|---|
+| `f0_low_mhz` | 841.3 | 842.3 |
+| `f0_high_mhz` | 917.6 | 909.1 |
+| `iq_ua` | 75.9 | 89.8 |
+| `gain_db` | 24.69 | 24.96 |
+| `nf_db` | 7.01 | 7.04 |
+| `idd_ma` | 4.76 | 5.25 |
+
+The extracted columns are `signoff sim signoff/bandpass.toml tuned --corner ss_hot --samples 0` on the layout of this release, once with the configuration's `parasitics = "c"` and once with `"rc"`, each on one core.
+Wire resistance lowers the high end of the tuning range by 8.5 MHz and costs 14 uA of IQ at ss_hot (0.49 mA of supply with the tail ratio), because the resistance in series with the tank capacitance adds loss that the Q search pays for.
+Every binding row still holds with it at ss_hot, with 0.75 mA left on `current`, and the noise figure lies 0.26 dB below the 7.30 dB of the tiles' view with its wiring allowance.
+Against the schematic, the tuning range moves down by about 40 MHz, because the layout adds the tiles' junctions and the wiring on TANK, and 900 MHz now lies near VTUNE 0.55 V at ss_hot.
 
 ## Crossings
 
