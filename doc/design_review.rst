@@ -444,27 +444,27 @@ The view of that probe is now ``make bandpass-tiles``, and the figures of R26 an
    * - R21
      - Each ohm in series with the tank costs about 0.17 mS, which the Q search pays in IQ and current, so a single via cut or a thin TANK route fails ``hand_q`` and ``current``.
      - blocks a binding row
-     - Via arrays at every junction on TANK, and TANK on wide upper metal.
-     - ``hand_q``, ``current`` and ``current_mc`` after extraction
-     - open, ``unbuilt:bandpass:layout``
+     - ``hoya::block`` draws a via stack or via array over the whole overlap of every junction, TANK runs on a 4 um metal5 spine with metal3 strips over the drain buses, and the tuner MIMs take one via4 array per unit. With RC extraction at ss_hot (one run, ``doc/bandpass.md``) IQ rose from 76 to 90 uA and ``current`` read 5.25 mA, within its 6 mA.
+     - ``hand_q``, ``current`` and ``current_mc`` after extraction (capacitance only in CI), and the RC run at ss_hot
+     - open, ``unbuilt:bandpass:layout``: the RC sign-off does not fit CI yet (X6)
    * - R22
      - In a block, LVS-clean metal puts the labels of tile ports that the schematic ties to ground on the ring, and the ring check fails it as joined to another net.
      - fails a good layout
-     - The check is to name ring material by the block net that the instance list gives each label.
+     - With ``-netlist``, the check names each tile's labels in a block by the net that the block's instance line gives that port, accepts ground, and keeps the rule for every other net. ``make ringcheck`` checks ``bandpass_amp`` that way, and the block fault gives one input instance a ringless copy of its tile.
      - ``ringcheck.test`` and the fault ``ring_deleted_block``
-     - open, ``unbuilt:bandpass:layout``
+     - covered
    * - R23
      - Once the layout exists, ``signoff run`` judges only the extracted rows, so a mismatch row met after extraction could hide one missed on the schematic.
      - hides a fault
-     - ``make schematic`` is to run the amplifier's 30 samples on the schematic, gated, from the change that adds the layout.
+     - ``make schematic`` runs the amplifier's ``tuned`` bench on the schematic, gated, at every corner and over its 30 samples, from the change that adds the layout.
      - the schematic step of ``make test``
-     - open, ``unbuilt:bandpass:layout``
+     - covered
    * - R24
      - A ``tank_short`` strap on metal that no TANKR shape touches extracts as a floating piece and leaves LVS clean.
      - hides a fault
-     - The patch is to draw the strap on the pins' own metal, with an LVS report that names TANK and TANKR.
+     - TANK and TANKR are both metal5 pins on the upper edge, and the patch draws the strap on metal5 between them. The fault's entry asks for "TANK and TANKR" in the LVS report, which says "the ports TANK and TANKR are shorted".
      - the fault ``tank_short``
-     - open, ``unbuilt:fault:tank_short``
+     - covered
    * - R25
      - At ff, 85 C and 1.14 V the first buffer follower runs in triode and the gain falls to 13.86 dB.
      - blocks a binding row
@@ -547,3 +547,28 @@ These cases were found while the tuner, the tank and the buffer were sized for t
      - None in this change. tt_rc_low and ss_hot_rc_low stay out of reach with their figures after three recorded attempts. A tuner with less phase lag, or less capacitance on TANK from the layout, would widen the range.
      - the crossing run
      - open, ``unbuilt:bandpass:crossings``
+
+   * - X6
+     - Magic's RC extraction of ``bandpass_amp`` gives 100,173 resistors, 88,139 of them on VSS, where the rings' tap pieces and contacts make a fine mesh, and a ``tuned`` run takes 208 s at ss_hot against 40 s, so 36 runs and three fault rebuilds would not fit CI's 60 minutes
+     - overruns a budget
+     - None in this change. CI judges the block after extraction of capacitance only (13 s a run), and one RC run at ss_hot, which met every binding row, is recorded in ``doc/bandpass.md``. A lighter VSS network (fewer ring contacts, or rings strapped on upper metal) is the next step.
+     - the RC run at ss_hot
+     - open, ``unbuilt:bandpass:layout``
+   * - X7
+     - A via4 array over a MIM's top plate that crosses the gap between two units leaves a via4 sliver 0.58 um wide over the gap, which Magic's rules refuse once flattened
+     - fails a good layout
+     - The layout reaches the tuner MIMs' top plates through one metal5 stub into each unit from a strap over the upper dummy row, so each via4 array lies inside one unit's contact.
+     - ``drc`` on ``bandpass_amp``
+     - covered
+   * - X8
+     - Metal2 straps from the drain bus of one row and the source bus of the row above to their rings met at the rows' shared edge and formed metal2 wider than 3 um, which needs 0.28 um to the drain fingers
+     - fails a good layout
+     - The straps stop 0.1 um short of the tile's edge, and keep clear of a resistor bus that lies on the row's edge.
+     - ``drc`` on ``bandpass_amp``
+     - covered
+   * - X9
+     - ``hoya::block`` refused shorts only where two shapes overlapped, so shapes of two nets that only touch edge to edge passed and shorted on extraction, and a gap at the end of a nested group was dropped
+     - hides a fault
+     - Shorts are now refused where two shapes of different nets touch, and a trailing gap counts. Six cases of ``block.test`` stay listed misses (``knownBug``): errors that do not start with ``hoya::block``, a garbled tile layout taken as a tile with no ports, and a tile rebuilt after a block used it.
+     - ``block.test``
+     - partly covered; the six misses are open

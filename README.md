@@ -382,7 +382,7 @@ Metal4 covers the whole pitch, so the top plates of abutted units join.
 | File | Contents |
 |---|---|
 | `bandpass_amp.spice` | the schematic, every tile's subcircuit as its own netlist writer gives it, then `bandpass_amp` |
-| `params.tcl` | the tile parameters, which the layout script will read |
+| `params.tcl` | the tile parameters, which the layout script reads |
 | `hand.spice` | the hand figures, the inductance, IBIAS, the top of the IQ search, the tuning range and the point where the bench's searches start, as `.param` lines that the `tuned` bench reads |
 
 The script reads its device figures from ngspice runs of the kit's models, with each run's header taken from the process's section of the kit's combined library `sky130.lib.spice`, and prints each step as it goes.
@@ -393,9 +393,16 @@ A tuning range too short for the capacitor crossings does not stop it: it prints
 The searches start from the hand IQ and from the VTUNE at which the hand model of the tuner puts f0 at 900 MHz on the schematic.
 `doc/bandpass.md` describes the circuit, its pins and how to drive it.
 
+### Layout
+
+`make bandpass-layout` runs `blocks/bandpass/layout.tcl` in Magic, which builds the tiles into `build/bandpass/tiles/` and writes `bandpass_amp.mag` and `.gds` into `build/bandpass/`.
+The script places the tiles with `hoya::block` from rows and columns of instance names and routes each net from a table of net, metal, width and points; `hoya::block` draws a via stack over every junction of a net between two metals, and refuses, naming the cause and writing nothing, an unknown instance or port, overlapping tiles, a metal the kit lacks, a width under the metal's least, a route that is not straight or off the grid, shapes of two nets that touch, a via stack through another net, a net left in more than one piece, and a pin off the edge.
+`doc/render.py` draws a layout as a picture with KLayout (`$PYTHON_EXE doc/render.py build/bandpass/bandpass_amp.gds doc/bandpass_amp.png 900` made the one in `doc/`).
+`doc/bandpass.md` describes the floorplan and the pins.
+
 ### The tiles' extracted view
 
-Until the amplifier has a layout, its tiles' own parasitics are read from a view of the schematic in which each tile is extracted alone:
+The sizing reads the tiles' own parasitics from a view of the schematic in which each tile is extracted alone:
 
 ```
 make bandpass-tiles
