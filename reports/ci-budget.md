@@ -1,27 +1,20 @@
 # CI budget
 
-Each step of `make test` was timed on two cores (`taskset -c 0,1`) on 2026-12-23, with the 34 tile cases, the `rf`, `pair` and `mirror` benches, the three tile faults, the amplifier's schematic, its `tuned` bench at six corners (the three of the specification and the crossings ff_hot_low, tt_rc_high and ss_hot_rc_high) and its three faults, and the amplifier's tiles' extracted view.
-The whole of `.ci/run` must end within 60 minutes, and the plan keeps about 10 minutes in hand.
-A clean clone of commit 4d1bd4a beside a copy of the shared folder ran `CI=true HOME=$(mktemp -d) bash .ci/run` in 8 min 36 s of wall time on two cores.
-The sign-off steps are read from that run's log.
-The sizing, the view, the schematic runs, the ring check and the suites were timed again with `taskset -c 0,1 make STEP` in that clone after the run; the build of the tiles was not timed again.
+`.ci/run` was run on a clean clone of commit bd8952e beside a copy of the shared folder, with `CI=true HOME=$(mktemp -d)` and two cores (`taskset -c 0,1`), on 2026-12-23.
+It passed in 17 min 36 s of wall time, against the 60 minutes that CI allows.
+That run held the 34 tile cases, the `rf`, `pair` and `mirror` benches, the three tile faults, the amplifier's sizing, its layout, the ring check of every case and of `bandpass_amp`, the amplifier's sign-off on its extracted layout at six corners (the three of the specification and the crossings ff_hot_low, tt_rc_high and ss_hot_rc_high) and over 30 samples with its six faults, its schematic's `tuned` bench gated at the six corners and over 30 samples, and the tiles' extracted view.
+The times below are read from that run's log; the steps that print no time of their own were not timed one by one.
 
 | Step | Make target | Budget | Measured |
 |---|---|---|---|
-| install and build | `tiles` | 4 min | 2.1 s from an empty `build/tiles/` in an earlier change (no package was missing) |
-| amplifier sizing | `bandpass` | inside the build budget | 29.3 s, most of it the AC runs of the tuner's tiles at three corners |
-| tcltest suites | `suites` | 3 min | 146 s, with the extraction cross-checks of the passive tiles, four whole sizings and the header, headroom and parasitics cases in `size.test`, 36 stand-in runs in `tuned.test` and the refused extractions of `view.test` |
-| ring check on every case | `ringcheck` | inside the build budget | 15.1 s |
-| `signoff run` tiles, faults included | `signoff` | 8 min | 210 s of checks (lvs 36 s, drc 38 s, pex 45 s, spec 57 s, faults 34 s), which run side by side |
-| `signoff run` bandpass, faults included | `signoff` | 20 min | 101 s for spec (6 corners and 30 samples on the schematic) and 99 s for the three faults, which now run at 6 corners |
+| tcltest suites | `suites` | 3 min | not timed alone; 342 cases passed and 6 were skipped as listed misses |
+| `signoff run` tiles, faults included | `signoff` | 8 min | checks of drc 45 s, lvs 50 s, pex 59 s, spec 67 s and faults 73 s, which run side by side |
+| `signoff run` bandpass, faults included | `signoff` | 20 min | drc 21 s, lvs 9 s, pex 8 s, spec 194 s (6 corners and 30 samples on the extracted layout) and faults 260 s (the half-width device's three entries rebuild the sizing and the layout) |
 | `signoff run` ldo | not built yet | 8 min | |
-| schematic runs at the corners | `schematic` | 5 min | 22.1 s (`tiles:rf`, `tiles:pair`, `tiles:mirror` and `bandpass:tuned` at 6 corners) |
-| the amplifier's tiles' extracted view | `bandpass-tiles` | inside the build budget | 13.8 s after the sizing |
-| datasheet check | `datasheet-check` | inside the sign-off budget | under 1 s after the sign-off run |
+| schematic runs, the amplifier's 30 samples gated | `schematic` | 7 min | not timed alone |
 
-A `tuned` run of the amplifier's schematic at ss_hot took 6.8 s of wall time on one core, and 28.8 s on the earlier tiles' view with the inductance at 10.75 nH, against the 40 s that the plan allows a run on an extracted netlist (`reports/tuned-speed.md`).
-Before the bench was reworked, the same runs took 26.6 s on the schematic, and 6 min 1 s on the view at tt.
-The runs of `reports/bandpass-crossings.md` on this change's view were not timed one by one.
+The amplifier is extracted with capacitance only, and a `tuned` run on that netlist took 13.4 s of wall time at ss_hot on one core, against the 40 s that the plan allows.
+With RC extraction the same run took 3 min 29 s (`doc/bandpass.md`), so the 36 runs of the sign-off and the fault runs would take about an hour on two cores, and the RC sign-off stays open under `unbuilt:bandpass:layout`.
 
 The `signoff run` on the tiles of this timing ended `SIGNOFF PASS tiles`, with these figures on the netlists extracted with wire resistance and capacitance:
 
@@ -34,4 +27,4 @@ The `signoff run` on the tiles of this timing ended `SIGNOFF PASS tiles`, with t
 
 The schematic of `dev_nlvt_w4_f16` gave `rf_ft` of 7.96, 7.13 and 9.18 GHz.
 
-The `signoff run` on the amplifier ended `SIGNOFF OPEN bandpass`, with every `ROW/schematic` item met at the six corners and over the 30 samples and its figures in `doc/bandpass.md`, the rows after extraction open until the layout is drawn, and the surviving `cascode_half_width` entry open with its cause (19.88 dB at ss_hot with the half-width device).
+The `signoff run` on the amplifier ended `SIGNOFF PASS bandpass`, with every row met on the extracted layout at the six corners and over the 30 samples, and its six faults caught.
