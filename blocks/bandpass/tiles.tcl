@@ -15,8 +15,4 @@ source $parameters
 # build every tile afresh, so that no tile of an earlier sizing is left
 set hoya::outdir [file join build bandpass tiles]
 file delete -force $hoya::outdir
-foreach tile [bandpass::tiles $params] {
-    lassign $tile name writer arguments
-    puts "tiles: $name, hoya::$writer $arguments"
-    hoya::$writer $name {*}$arguments
-}
+hoya::block::tiles [bandpass::tiles $params]
