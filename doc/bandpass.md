@@ -141,11 +141,11 @@ The input devices' sources run to VSS on a metal4 plate, 1.5 um tall and as wide
 | IN | left, on the DC block's apron | metal3 |
 | VSS | lower, under the input devices | metal4 |
 | IBIAS | lower, on the gate resistor's bus | metal2 |
-| TANK, TANKR | upper, side by side about 7 um apart | metal5 |
+| TANK, TANKR | upper, side by side, 5 um between their edges | metal5 |
 | VTUNE | right, on the tuner bias resistor's bus | metal2 |
 | IQ, OUT, VDD | right | metal5 |
 
-IN and GIN stay in the left part of the block, more than 10 um from the TANK spine and the buffer.
+IN and GIN stay in the left and lower part of the block, below the cascode row, and away from the TANK spine, B1 and OUT.
 
 ## After extraction
 
