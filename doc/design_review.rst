@@ -551,8 +551,8 @@ These cases were found while the tuner, the tank and the buffer were sized for t
    * - X6
      - Magic's RC extraction of ``bandpass_amp`` gives 100,173 resistors, 88,139 of them on VSS, where the rings' tap pieces and contacts make a fine mesh, and a ``tuned`` run takes 208 s at ss_hot against 40 s, so 36 runs and three fault rebuilds would not fit CI's 60 minutes
      - overruns a budget
-     - None in this change. CI judges the block after extraction of capacitance only (13 s a run), and one RC run at ss_hot, which met every binding row, is recorded in ``doc/bandpass.md``. A lighter VSS network (fewer ring contacts, or rings strapped on upper metal) is the next step.
-     - the RC run at ss_hot
+     - None. CI judges the block after extraction of capacitance only (13 s a run), and one RC run at ss_hot, which met every binding row, is recorded in ``doc/bandpass.md``. The report "RC extraction of the amplifier" records three attempts: short via groups at the column ends and a filler without via strips to its sheet cut Magic's count to 63,453 resistors but the run only to 4 min 08 s, and even the netlist with every VSS resistor shorted took 41.0 s, so the bar is out of reach for this bench.
+     - the RC run at ss_hot and the three attempts
      - open, ``unbuilt:bandpass:layout``
    * - X7
      - A via4 array over a MIM's top plate that crosses the gap between two units leaves a via4 sliver 0.58 um wide over the gap, which Magic's rules refuse once flattened

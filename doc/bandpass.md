@@ -151,7 +151,8 @@ IN and GIN stay in the left and lower part of the block, below the cascode row, 
 
 `signoff/bandpass.toml` names the layout, and `signoff run` checks it with the kit's full DRC (KLayout and Magic) and with LVS against the schematic, then judges every row on the extracted netlist at every corner and over 30 samples.
 The block is extracted with capacitance only (`parasitics = "c"`) in this release, and `signoff/pending` keeps the RC sign-off open under `unbuilt:bandpass:layout`.
-Magic's RC extraction of the block gives 100,173 resistors, 88,139 of them on VSS, and a `tuned` run of 208 s at ss_hot against the 40 s that CI allows, while the capacitance-only netlist runs in 13 s.
+Magic's RC extraction of the block gives a netlist of about 100,000 resistors, 88,139 of them on VSS, and a `tuned` run of 3.5 to 4.7 minutes at ss_hot against the 40 s that CI allows, while the capacitance-only netlist runs in 13 s.
+"RC extraction of the amplifier" records three attempts at the bar: the layout as drawn, a layout with short via groups and a lighter filler (4 min 08 s), and the same netlist with an ideal ground (41.0 s). An ideal ground alone misses it, so the RC sign-off is out of reach for this bench.
 
 | Figure at ss_hot | extracted, capacitance only | extracted with RC (one run) |
 |---|---|---|

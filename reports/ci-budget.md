@@ -14,7 +14,7 @@ The times below are read from that run's log; the steps that print no time of th
 | schematic runs, the amplifier's 30 samples gated | `schematic` | 7 min | not timed alone |
 
 The amplifier is extracted with capacitance only, and a `tuned` run on that netlist took 13.4 s of wall time at ss_hot on one core, against the 40 s that the plan allows.
-With RC extraction the same run took 3 min 29 s (`doc/bandpass.md`), so the 36 runs of the sign-off and the fault runs would take about an hour on two cores, and the RC sign-off stays open under `unbuilt:bandpass:layout`.
+With RC extraction the same run took 3 min 29 s (`doc/bandpass.md`), and 4 min 43 s in a later run (the report "RC extraction of the amplifier"), so the 36 runs of the sign-off and the fault runs would take about an hour on two cores, and the RC sign-off stays open under `unbuilt:bandpass:layout`.
 
 The `signoff run` on the tiles of this timing ended `SIGNOFF PASS tiles`, with these figures on the netlists extracted with wire resistance and capacitance:
 
