@@ -18,7 +18,7 @@ A second run of the same deck, with a time stamp on each line of ngspice's outpu
 | Step | Time |
 |---|---|
 | reading the netlist | 10.7 s |
-| 20 sweeps of 16 points | 3 to 4 s each |
+| 21 sweeps of 16 points | 3 to 4 s each |
 | the ring-down at mid tuning (462 points) | 102 s |
 | the ring-downs at the two ends | 44 s each |
 | the noise point, on Sparse 1.3 | 101 s |
