@@ -1,10 +1,6 @@
 # Bandpass amplifier layout
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root hoya]
-package require hoya
-source [file join $root blocks bandpass amp.tcl]
-drc off
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set parameters [file join build bandpass params.tcl]
 set schematic [file join build bandpass bandpass_amp.spice]
