@@ -321,6 +321,49 @@ test tuned-5-deep {a ring decaying to 0.2, and the reference ring at Q 15.25, re
         [near [dict get $reference ring_decay] [ring_ratio $c900 [conductance_for_q $c900 $qaim]] 0.03]
 } -result {1 1}
 
+# value of a let in the bench's control script
+proc deck_value {name} {
+    set deck [testlib::read [file join $testlib::root benches tuned.spice]]
+    if {![regexp -line "^let $name = (\\S+)\$" $deck -> value]} {
+        return -code error "the bench has no $name"
+    }
+    return $value
+}
+
+# Ring ratio over ten periods of f0 that the trapezoidal rule gives at a
+# fixed step. The tank's poles solve L C s^2 + (R C + g L) s + 1 + g R = 0,
+# and the rule maps each pole s to z = (1 + s h / 2) / (1 - s h / 2).
+proc trapezoidal_ratio {capacitance g f0 step} {
+    global inductance spiral_r
+    set sigma [expr {($spiral_r / $inductance + $g / $capacitance) / 2}]
+    set w [expr {sqrt((1 + $g * $spiral_r) / ($inductance * $capacitance) - $sigma ** 2)}]
+    set x [expr {$sigma * $step / 2}]
+    set y [expr {$w * $step / 2}]
+    set magnitude [expr {sqrt((($x - 1) ** 2 + $y ** 2) / (($x + 1) ** 2 + $y ** 2))}]
+    return [expr {exp(10 * log($magnitude) / ($step * $f0))}]
+}
+
+# At a ratio near 1 the ring's Q is about ten times as sensitive to a peak as
+# the ratio is, and the 35 ps step sits up to 0.5 % below a crest, which
+# the parabola through three samples takes back.
+test tuned-5-peak {a ring decaying to 0.9 reads ring_q within 0.4 % of the trapezoidal rule's, and a copy that takes each peak from its largest sample misses it} -body {
+    # the stand-in's conductance in the transient is extra less per_amp times
+    # the IQ found; ring_q = 10 pi / ln(1 / ratio) at the bench's own step
+    set extra [extra_for_ratio 0.9]
+    set sampled {"        let peak = abs(yb - pa * pa / (4 * pb))" "        let peak = abs(yb)"
+        "        let tpeak = tb - pa / (2 * pb)" "        let tpeak = tb"}
+    set result {}
+    foreach {name edits} [list ring_0.9 {} ring_0.9_sampled $sampled] {
+        set figures [figures $name [standin extra $extra] {} $edits]
+        set g [expr {$extra - $per_amp * [dict get $figures iq_ua] * 1e-6}]
+        set ratio [trapezoidal_ratio $c900 $g [expr {[dict get $figures f0_mhz] * 1e6}] [deck_value tstep_mid]]
+        set hand [expr {10 * $pi / log(1 / $ratio)}]
+        puts "tuned: $name reads ring_q [dict get $figures ring_q] against [format %.3f $hand] by hand"
+        lappend result [near [dict get $figures ring_q] $hand 0.004]
+    }
+    set result
+} -result {1 0}
+
 test tuned-6-top {a Q that tops out at 15.05 prints q, one that tops out at 14.95 prints q = 0 and the high end's f0} -body {
     # the IQ search runs to iq_max, where the floor gives the topmost Q. The
     # floor of 14.95, -3.75 mS, is short of the -4.31 mS of Q 15.25 at

@@ -207,6 +207,7 @@ At the setting found, the bench prints the gain from IN to OUT, the noise figure
 `ring_decay` is the peak of the whole TANK waveform ten f0 cycles after an early peak, over that early peak, and `ring_q` is the Q that this decay gives.
 The early peak is the largest in the period that starts two f0 cycles after the kick, so that a strongly damped mode that the kick also excites has died away before it (`tuned.test` holds a 3 GHz mode of Q 1 within 2 % of the plain tank, and a copy of the bench without the lead-in 38 % low).
 It is found again within a quarter period of its largest sample, and each peak is read from the parabola through its three samples.
+At 35 ps a sample can lie 0.5 % below the crest, which matters for a slow ring (`tuned.test` reads the `ring_q` of a ring that decays to 0.9 within 0.1 % of the Q of the ratio that the trapezoidal rule gives at that step, and a copy of the bench that takes each peak from its largest sample reads it 1 % high).
 The swing is taken about the operating point at the start of the transient, and the ratio is scaled to exactly ten cycles of the AC f0.
 This ring runs at a 35 ps step, which reads the ratio within 2 % of a 20 ps step (`tuned.test`).
 `ring_q` reads about 16.1 against a `q` of 15.25 on the schematic at tt.
