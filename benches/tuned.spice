@@ -144,6 +144,16 @@ let vneg = 0
 let have_pos = 0
 let have_neg = 0
 let slope_i = 0
+let slope_mid = 0
+let slope_new = 0
+let flat = 0
+let held = 0
+let iq_under = 0
+let iq_over = 0
+let have_under = 0
+let have_over = 0
+let middle = 0
+let limit = 0
 let early = 0
 let late = 0
 let te = 0
@@ -358,32 +368,54 @@ while point lt 4
     end
     if tries ge tries_mid
       let ok = found & (g gt 0) & (q ge qlow) & (q le qhigh) & (abs(f0 - fc) lt ftol)
-      let slope_i = jd
+      let slope_mid = jd
       let phase = 1
     end
   end
 
-  * Points 1 and 2: secant steps in IQ on qaim / Q - 1, from the IQ and
-  * the slope of point 0, or from the searches' start IQ where point 0
-  * failed
+  * Points 1 and 2: secant steps in IQ on qaim / Q - 1, each from the IQ
+  * and the slope of point 0, or from the searches' start IQ where point 0
+  * failed. Where a secant sees Q not rise with IQ, as on the flat part of
+  * a saturated Q cell, the step heads for the end of the IQ span that the
+  * error points to. Until Q has been seen on both sides of the aim, a
+  * step moves IQ by no more than half of IQ or a sixteenth of the span,
+  * whichever is more. After that, a step that does not land between this
+  * IQ and the middle of the last IQ on each side bisects them instead.
   if (point = 1) | (point = 2)
     if found = 0
       let tries = tries_end
     end
+    let flat = 0
+    let held = 0
     if found & (tries gt 1)
-      if iqset ne iq_old
-        if (qerr - qerr_old) / (iqset - iq_old) lt 0
-          let slope_i = (qerr - qerr_old) / (iqset - iq_old)
+      if iqset = iq_old
+        let held = 1
+      else
+        let slope_new = (qerr - qerr_old) / (iqset - iq_old)
+        if slope_new lt 0
+          let slope_i = slope_new
+        else
+          let flat = 1
         end
       end
     end
-    if found & (abs(qerr) lt qerr_done)
+    if found & (qerr gt 0)
+      let iq_under = iqset
+      let have_under = 1
+    end
+    if found & (qerr le 0)
+      let iq_over = iqset
+      let have_over = 1
+    end
+
+    * An IQ held at an edge of its span gives the same sweep again, so stop.
+    if found & ((abs(qerr) lt qerr_done) | held)
       let tries = tries_end
     end
     if found & (tries lt tries_end)
       let qerr_old = qerr
       let iq_old = iqset
-      if slope_i lt 0
+      if (slope_i lt 0) & (flat = 0)
         let iqset = iqset - qerr / slope_i
       else
         let iqset = iq_floor + (iq_max - iq_floor) * (qerr gt 0)
@@ -398,6 +430,25 @@ while point lt 4
           let di = -di
         end
         let iqset = iq_old + di
+      end
+
+      * bisect or limit the step
+      if have_under & have_over
+        let middle = (iq_under + iq_over) / 2
+        if (iqset - iq_old) * (iqset - middle) ge 0
+          let iqset = middle
+        end
+      else
+        let limit = iq_old / 2
+        if limit lt (iq_max - iq_floor) / 16
+          let limit = (iq_max - iq_floor) / 16
+        end
+        if iqset gt iq_old + limit
+          let iqset = iq_old + limit
+        end
+        if iqset lt iq_old - limit
+          let iqset = iq_old - limit
+        end
       end
       if iqset lt iq_floor
         let iqset = iq_floor
@@ -565,6 +616,9 @@ while point lt 4
     let ok = 0
     let decay = 0
     let iqset = iq_mid
+    let slope_i = slope_mid
+    let have_under = 0
+    let have_over = 0
     if point = 1
       let vt = vt_cmax
     end

@@ -559,6 +559,29 @@ test tuned-17-start {with no zero of susceptance at mid tuning, both ends search
         [near [dict get $figures f0_high_mhz] [end_mhz 1.2] 0.005]
 } -result {{f0_high_mhz f0_low_mhz q} 0 1 1}
 
+test tuned-17-flat {a Q cell that saturates early at the low-capacitance end alone still gives that end's f0} -body {
+    # The saturation falls from 6 mS at VTUNE 0 to the 3.08 mS of Q 16.5 at
+    # 1.2 V, which per_amp reaches at 0.367 mA. At 1.2 V the IQ of mid
+    # tuning, 0.45 mA, lies on the flat part, where Q stays 16.5 and dQ/dIQ
+    # is nil, while at VTUNE 0 and at mid tuning (4.78 mS) the slope is the
+    # full per_amp. Q 15.25 at 1.2 V needs 0.361 mA, just below the flat part.
+    set flat [expr {-[conductance_for_q [tank_capacitance 1.2] 16.5]}]
+    set saturation "(6e-3 + [expr {$flat - 6e-3}] * v(VTUNE) / 1.2)"
+    set figures [figures flat_high [standin saturation $saturation]]
+    puts "tuned: flat_high prints [names $figures]"
+    list [near [dict get $figures q] $qaim 0.01] [near [dict get $figures f0_low_mhz] [end_mhz 0] 0.005] \
+        [expr {[dict exists $figures f0_high_mhz] && [near [dict get $figures f0_high_mhz] [end_mhz 1.2] 0.005]}]
+} -result {1 1 1}
+
+test tuned-17-top {a Q that tops out at 15.05 at mid tuning, which leaves both ends starting at the top of the IQ span, gives the low-capacitance end's f0} -body {
+    # the floor of Q 15.05 at 900 MHz, -3.72 mS, is past the -3.02 mS of
+    # Q 15.25 at 1.2 V, which needs 0.361 mA; at iq_max that end's tank
+    # conductance is negative
+    set figures [figures tops_15.05 [standin saturation [expr {-[conductance_for_q $c900 15.05]}]]]
+    list [dict exists $figures f0_low_mhz] [dict exists $figures f0_high_mhz] \
+        [expr {[dict exists $figures f0_high_mhz] && [near [dict get $figures f0_high_mhz] [end_mhz 1.2] 0.005]}]
+} -result {0 1 1}
+
 # Largest swing of TANK over the first f0 period after the kick, from one
 # transient of two copies of the bench's circuit at one setting. The first
 # stand-in takes the bench's kick, and the second takes none into TANK, so

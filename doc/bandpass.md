@@ -213,7 +213,12 @@ This ring runs at a 35 ps step, which reads the ratio within 2 % of a 20 ps step
 `ring_q` reads about 16.1 against a `q` of 15.25 on the schematic at tt.
 The two differ because the spiral's series resistance makes the admittance's Q lower than the Q of the tank's poles.
 
-At each end of the tuning range the bench steps IQ alone by secant from the IQ and slope found at mid tuning, for at most 7 sweeps, to Q 15.25, runs a ring-down there, and prints `f0_low_mhz` or `f0_high_mhz` only when that ring-down decays.
+At each end of the tuning range the bench steps IQ alone by secant to Q 15.25, for at most 7 sweeps, runs a ring-down there, and prints `f0_low_mhz` or `f0_high_mhz` only when Q lies in the window and that ring-down decays.
+Both ends start from the IQ and the slope found at mid tuning, so that one end does not take its first step from the other end's slope.
+Until Q has been seen on both sides of 15.25, a step moves IQ by no more than half of IQ or a sixteenth of the span, whichever is more.
+After that, the search keeps the last IQ on each side of the aim, and a secant step that does not land between the present IQ and the middle of those two is replaced by the middle, as in Dekker's method.
+Where a secant sees Q not rise with IQ, as on the flat part of a saturated Q cell, the step heads for the end of the IQ span that the error points to, within the same limit.
+The search also stops when IQ is held at an edge of its span, because the next sweep would repeat the last one.
 Where the mid search left no slope, the first step moves IQ by a twentieth, so that the secant starts from a slope rather than from a step across the whole span.
 These two rings run at a 100 ps step and read the late peak five cycles after the early one, with the ratio scaled to ten cycles.
 The trapezoidal rule then reads a decay of 0.16 as 0.18, but it maps a decaying mode to a decaying one and a growing mode to a growing one at any step, and the ends ask only which of the two they have.
