@@ -154,6 +154,12 @@ let have_under = 0
 let have_over = 0
 let middle = 0
 let limit = 0
+let seen = 0
+let cause = 0
+let iq_now_ua = 0
+let f0_now_mhz = 0
+let fc_mhz = 0
+let ftol_mhz = 0
 let early = 0
 let late = 0
 let te = 0
@@ -219,6 +225,7 @@ while point lt 4
   let at = vecmax(ix * (d ne 0))
   let rising = d[at] gt 0
   let found = (crossings eq 1) & rising
+  let seen = seen | found
   let j = at
   if j gt fpoints - 3
     let j = fpoints - 3
@@ -608,6 +615,81 @@ while point lt 4
     let phase = 1
   end
 
+  * A search that ends without its figure says why, on a line with no
+  * "name = number" in it, since sign-off reads each of those as a figure.
+  * The causes are no zero (1), conductance (2), Q (3), f0 (4), Q and f0
+  * (5) and a ring that grows (6).
+  if phase
+    let cause = 0
+    if (point = 0) & (ok = 0)
+      let cause = 1
+    end
+    if ((point = 1) | (point = 2)) & ((ok = 0) | (decay ge 1))
+      let cause = 1
+    end
+    if (point = 3) & (found = 0)
+      let cause = 1
+    end
+    if cause & found & (g le 0)
+      let cause = 2
+    end
+    if cause & found & (g gt 0) & ((q lt qlow) | (q gt qhigh))
+      let cause = 3
+    end
+    if (cause = 3) & (point = 0) & (abs(f0 - fc) ge ftol)
+      let cause = 5
+    end
+    if (cause = 1) & found & (g gt 0) & (point = 0)
+      let cause = 4
+    end
+    if (cause = 1) & ok
+      let cause = 6
+    end
+  end
+  if phase & cause
+    let iq_now_ua = iqset * 1e6
+    let f0_now_mhz = f0 / 1e6
+    let fc_mhz = fc / 1e6
+    let ftol_mhz = ftol / 1e6
+    if point = 0
+      set search = "mid search"
+      set missing = "figures at mid tuning"
+    end
+    if point = 1
+      set search = "high-capacitance end"
+      set missing = "f0_low_mhz"
+    end
+    if point = 2
+      set search = "low-capacitance end"
+      set missing = "f0_high_mhz"
+    end
+    if point = 3
+      set search = "mid tuning of the sizing"
+      set missing = "f0_mid_mhz or hand_f0_pct"
+    end
+    if (cause = 1) & seen
+      echo "tuned: $search: no $missing, no single rising zero of susceptance in the sweep at VTUNE $&vt V and IQ $&iq_now_ua uA, last Q $&q at f0 $&f0_now_mhz MHz"
+    end
+    if (cause = 1) & (seen = 0)
+      echo "tuned: $search: no $missing, no single rising zero of susceptance in the sweep at VTUNE $&vt V and IQ $&iq_now_ua uA, no Q or f0 read"
+    end
+    if cause = 2
+      echo "tuned: $search: no $missing, conductance $&g S not positive, at VTUNE $&vt V, IQ $&iq_now_ua uA, Q $&q, f0 $&f0_now_mhz MHz"
+    end
+    if cause = 3
+      echo "tuned: $search: no $missing, Q $&q outside $&qlow to $&qhigh, at VTUNE $&vt V, IQ $&iq_now_ua uA, f0 $&f0_now_mhz MHz"
+    end
+    if cause = 4
+      echo "tuned: $search: no $missing, f0 $&f0_now_mhz MHz more than $&ftol_mhz MHz from $&fc_mhz MHz, at VTUNE $&vt V, IQ $&iq_now_ua uA, Q $&q"
+    end
+    if cause = 5
+      echo "tuned: $search: no $missing, Q $&q outside $&qlow to $&qhigh and f0 $&f0_now_mhz MHz more than $&ftol_mhz MHz from $&fc_mhz MHz, at VTUNE $&vt V, IQ $&iq_now_ua uA"
+    end
+    if cause = 6
+      echo "tuned: $search: no $missing, ring-down did not decay, ratio $&decay over ten cycles, at VTUNE $&vt V, IQ $&iq_now_ua uA, Q $&q, f0 $&f0_now_mhz MHz"
+    end
+  end
+
   * next point
   if phase
     let point = point + 1
@@ -619,6 +701,7 @@ while point lt 4
     let slope_i = slope_mid
     let have_under = 0
     let have_over = 0
+    let seen = 0
     if point = 1
       let vt = vt_cmax
     end

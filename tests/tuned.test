@@ -649,5 +649,105 @@ test tuned-18-lead {with no lead-in before the early peak, the same mode moves r
         [near [dict get $figures ring_decay] [dict get $reference ring_decay] 0.02]
 } -result {1 0}
 
+# Lines of a run that say why a search gave no figure, each as the search
+# and the rest of the line
+proc reasons {run} {
+    set result {}
+    foreach line [regexp -all -inline -line {^tuned: .*$} [dict get $run output]] {
+        if {![regexp {^tuned: ([^:]+): (.*)$} $line -> search rest]} {
+            return -code error "garbled reason line \"$line\""
+        }
+        lappend result $search $rest
+    }
+    return $result
+}
+
+proc searches {run} {
+    set result {}
+    foreach {search rest} [reasons $run] {
+        lappend result $search
+    }
+    return $result
+}
+
+# number that a pattern picks from the reason of one search, or "none"
+proc reason_value {run search pattern} {
+    set rest [dict get [reasons $run] $search]
+    if {![regexp $pattern $rest -> value] || ![string is double -strict $value]} {
+        return none
+    }
+    return $value
+}
+
+test tuned-19-saturated {a Q that saturates below 15 names the mid search and the high-capacitance end with their Q} -body {
+    # the floor of Q 12 at 900 MHz gives w0^3 L C^2 / (floor + R C / L) = 7.88
+    # at VTUNE 0, both at the top of the IQ span
+    set floor [conductance_for_q $c900 12]
+    set run [bench saturated_12 [standin saturation [expr {-$floor}]]]
+    set mid [reason_value $run "mid search" {^no figures at mid tuning, Q (\S+) outside 15 to 15\.5, at VTUNE}]
+    set high [reason_value $run "high-capacitance end" {^no f0_low_mhz, Q (\S+) outside 15 to 15\.5, at VTUNE}]
+    list [searches $run] [near $mid 12 0.005] [near $high [tank_q [tank_capacitance 0] $floor] 0.005] \
+        [names [dict get $run figures]]
+} -result {{{mid search} {high-capacitance end}} 1 1 {f0_high_mhz q}}
+
+test tuned-19-grows {an end that oscillates names that end and a ring ratio above 1, and prints no f0} -body {
+    set low [bench grows_low [standin extra -2e-3 when {v(VTUNE) < 0.1}]]
+    set high [bench grows_high [standin extra -2e-3 when {v(VTUNE) > 1.1}]]
+    set pattern {^no f0_\w+_mhz, ring-down did not decay, ratio (\S+) over ten cycles, at VTUNE}
+    list [searches $low] [expr {[reason_value $low "high-capacitance end" $pattern] > 1}] \
+        [dict exists [dict get $low figures] f0_low_mhz] \
+        [searches $high] [expr {[reason_value $high "low-capacitance end" $pattern] > 1}] \
+        [dict exists [dict get $high figures] f0_high_mhz]
+} -result {{{high-capacitance end}} 1 0 {{low-capacitance end}} 1 0}
+
+test tuned-19-crossing {a sweep with no zero of susceptance names all three searches, with no Q or f0 read} -body {
+    set run [bench no_crossing [standin cextra 5p]]
+    set result [list [searches $run] [dict get $run figures]]
+    foreach {search rest} [reasons $run] {
+        lappend result [regexp {no single rising zero of susceptance in the sweep at VTUNE \S+ V and IQ 400 uA, no Q or f0 read$} $rest]
+    }
+    set result
+} -result {{{mid search} {high-capacitance end} {low-capacitance end}} {q 0} 1 1 1}
+
+test tuned-19-edge {a span edge that leaves f0 at 901.1 MHz names the mid search and that f0} -body {
+    set run [bench edge_901.1 [standin] [hand_params bp_vtune_cmax [vtune_for 901.1e6]]]
+    set f0 [reason_value $run "mid search" {^no figures at mid tuning, f0 (\S+) MHz more than 1 MHz from 900 MHz, at VTUNE}]
+    list [searches $run] [expr {abs($f0 - 901.1) <= 0.02}] [names [dict get $run figures]]
+} -result {{{mid search}} 1 {f0_high_mhz f0_low_mhz q}}
+
+test tuned-19-conductance {an end whose tank conductance stays negative names that end and its conductance} -body {
+    # g0 of Q 15.55 at 900 MHz, less per_amp iq_max / 2^15, plus R C / L
+    # of the spiral at C(1.2) gives -38 uS at the low-capacitance end
+    set g0 [conductance_for_q $c900 15.55]
+    set run [bench bottom_15.55 [standin g0 $g0]]
+    set hand [expr {$g0 - $per_amp * $iq_max / 2 ** 15 + [spiral_g [tank_capacitance 1.2]]}]
+    set g [reason_value $run "low-capacitance end" {^no f0_high_mhz, conductance (\S+) S not positive, at VTUNE}]
+    list [searches $run] [near $g $hand 0.01] [names [dict get $run figures]]
+} -result {{{mid search} {low-capacitance end}} 1 {f0_low_mhz q}}
+
+test tuned-19-mid-tuning {a sizing mid tuning with no zero of susceptance names that sweep and prints no f0_mid_mhz} -body {
+    # C(2.5 V) = 0.5 C900 puts f0 near 1270 MHz, above the sweep
+    set run [bench mid_tuning_2.5 [standin] [hand_params bp_vtune_mid 2.5]]
+    set figures [dict get $run figures]
+    list [reasons $run] [dict exists $figures f0_mid_mhz] [dict exists $figures hand_f0_pct] [dict exists $figures q]
+} -match regexp -result {^\{\{mid tuning of the sizing\} \{no f0_mid_mhz or hand_f0_pct, no single rising zero of susceptance in the sweep at VTUNE 2\.5 V and IQ \S+ uA, no Q or f0 read\}\} 0 0 1$}
+
+test tuned-19-quiet {runs that print every figure print no reason, and no reason line reads as a figure} -body {
+    set quiet {}
+    foreach {name cell} [list reference [standin] ring_0.45 [standin extra [extra_for_ratio 0.45]] \
+        supply [standin itank 1e-3]] {
+        lappend quiet [llength [reasons [bench $name $cell]]]
+    }
+    set equals {}
+    foreach name [lsort [array names runs]] {
+        foreach {search rest} [reasons $runs($name)] {
+            if {[string first = $rest] >= 0} {
+                lappend equals $name
+            }
+        }
+    }
+    list $quiet $equals
+} -result {{0 0 0} {}}
+
 puts "tuned: [array size runs] bench runs"
 cleanupTests

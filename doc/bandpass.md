@@ -227,3 +227,29 @@ Last, after a mid search that succeeded, one sweep at the sizing's mid tuning (V
 An extracted netlist has thousands of nodes, so the bench selects ngspice's KLU solver, which solves such a netlist two to three times faster than the default sparse solver.
 ngspice 45 has no noise analysis with KLU, so the bench switches to the sparse solver for its one noise run.
 A run took 6.8 s of one core on the schematic at ss_hot, against 26.6 s for the bisection bench that it replaced, and 28.8 s on the earlier tiles' view at ss_hot (see `reports/tuned-speed.md`, which also compares every figure of the two benches).
+
+### When a search gives no figure
+
+A search that ends without its figure prints one line that starts with `tuned:`, names the search and the cause, and gives the last VTUNE, IQ, Q and f0 of that search, for example:
+
+    tuned: high-capacitance end: no f0_low_mhz, Q 7.8798 outside 15 to 15.5, at VTUNE 0 V, IQ 1000 uA, f0 842.199 MHz
+
+The line holds no equals sign, because sign-off reads every `name = number` line as a figure.
+A failed mid search still prints `q = 0` before its line.
+
+| Search | Missing figures |
+|---|---|
+| `mid search` | every figure at mid tuning except `q = 0` |
+| `high-capacitance end` | `f0_low_mhz` |
+| `low-capacitance end` | `f0_high_mhz` |
+| `mid tuning of the sizing` | `f0_mid_mhz` and `hand_f0_pct` |
+
+| Cause | Text | Searches |
+|---|---|---|
+| The last sweep has no single rising zero of susceptance | `no single rising zero of susceptance in the sweep at VTUNE ... V and IQ ... uA`, then the last Q and f0 of the search, or `no Q or f0 read` | all |
+| The conductance at f0 is zero or negative | `conductance ... S not positive` | mid search and ends |
+| Q lies outside 15 to 15.5 | `Q ... outside 15 to 15.5` | mid search and ends |
+| f0 lies more than 1 MHz from 900 MHz | `f0 ... MHz more than 1 MHz from 900 MHz`, joined to the Q cause by "and" when both apply | mid search |
+| The ring-down grows | `ring-down did not decay, ratio ... over ten cycles` | ends |
+
+The mid tuning of the sizing is not swept after a failed mid search, so it prints no line then.
