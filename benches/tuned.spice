@@ -143,6 +143,10 @@ let vpos = 0
 let vneg = 0
 let have_pos = 0
 let have_neg = 0
+let fpos = 0
+let fneg = 0
+let kept = 0
+let newton_v = 0
 let slope_i = 0
 let slope_mid = 0
 let slope_new = 0
@@ -277,13 +281,27 @@ while point lt 4
     if found = 0
       let tries = tries_mid
     end
+
+    * Keep the last VTUNE on each side of 900 MHz with its error. When the
+    * same side is replaced twice running, the error of the other end is
+    * halved, as in the Illinois variant of regula falsi.
     if found & (ferr gt 0)
+      if kept = 1
+        let fneg = fneg / 2
+      end
       let vpos = vt
+      let fpos = ferr
       let have_pos = 1
+      let kept = 1
     end
     if found & (ferr le 0)
+      if kept = -1
+        let fpos = fpos / 2
+      end
       let vneg = vt
+      let fneg = ferr
       let have_neg = 1
+      let kept = -1
     end
     if found & (tries = 1)
       let ferr_old = ferr
@@ -345,9 +363,15 @@ while point lt 4
       if (det = 0) & (ja ne 0)
         let vt = vt - ferr / ja
       end
+
+      * Near a flat edge of the tuning curve, the Jacobian of the steep part
+      * gives VTUNE steps far too small. So once f0 has been bracketed, a
+      * Newton step that leaves the bracket, or follows a sweep that did not
+      * halve the f0 error, gives way to regula falsi on the bracket.
       if have_pos & have_neg
-        if (vt - vpos) * (vt - vneg) ge 0
-          let vt = (vpos + vneg) / 2
+        let newton_v = ((vt - vpos) * (vt - vneg) lt 0) & (abs(ferr) le abs(ferr_old) / 2)
+        if (newton_v = 0) & (fpos ne fneg)
+          let vt = vneg - fneg * (vpos - vneg) / (fpos - fneg)
         end
       end
       if vt lt vlow

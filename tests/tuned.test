@@ -70,6 +70,20 @@ proc tank_capacitance {vtune} {
     return [expr {$c900 * (1 - $tune_slope * ($vtune - $vtune_known))}]
 }
 
+# Stand-in capacitance of the option knee at a VTUNE. It follows steep
+# times the reference slope well below vknee and flattens to cflat well
+# above it.
+proc knee_capacitance {vtune cflat vknee width steep} {
+    global c900 tune_slope
+    return [expr {$cflat + $steep * $c900 * $tune_slope * $width * log(1 + exp(($vknee - $vtune) / $width))}]
+}
+
+# knee whose zero of susceptance at VTUNE 1.2 falls at f
+proc knee_at {f vknee width steep} {
+    set cflat [expr {[tank_c $f] - [knee_capacitance 1.2 0 $vknee $width $steep]}]
+    return [list $cflat $vknee $width $steep]
+}
+
 # hand f0 in MHz at a VTUNE, of a tank scaled by cscale
 proc end_mhz {vtune {cscale 1}} {
     return [expr {[tank_f0 [expr {$cscale * [tank_capacitance $vtune]}]] / 1e6}]
@@ -104,17 +118,23 @@ proc kick {} {
 # mode is a series RLC of 1 pF, resonant at f with quality q and driven
 # by a 1 V copy of the bench's kick, and gain times its current flows into
 # TANK. It has no AC source, so the tank's admittance stays that of the
-# stand-in without it.
+# stand-in without it. knee, a list of cflat, vknee, width and steep, bends
+# C(VTUNE) from steep times the reference slope below vknee to cflat above
+# it, over about width (see knee_capacitance).
 proc standin {args} {
     global c900 tune_slope vtune_known per_amp pi
     set options [dict merge [list g0 0 per_amp $per_amp saturation 1 \
         extra 0 when 1 rin 100 gain 10 rdd 1e3 itank 0 cextra 0 branch {} \
-        cscale 1 cmid 0 mode {}] $args]
+        cscale 1 cmid 0 mode {} knee {}] $args]
     dict with options {}
     set fixed [expr {$c900 * (1 + $tune_slope * $vtune_known) * 1e12 * $cscale}]
     set slope [expr {$c900 * $tune_slope * 1e12 * $cscale}]
     set per_volt [expr {$per_amp / 1e3}]
     set capacitance "$fixed - $slope * v(VTUNE)"
+    if {$knee ne ""} {
+        lassign $knee cflat vknee width steep
+        set capacitance "[expr {$cflat * 1e12}] + [expr {$steep * $slope * $width}] * ln(1 + exp(($vknee - v(VTUNE)) / $width))"
+    }
     if {$cmid != 0} {
         append capacitance " + (abs(v(VTUNE) - 0.6) < 0.3 ? [expr {$cmid * 1e12}] : 0)"
     }
@@ -527,6 +547,24 @@ test tuned-16-edge {a span whose edge leaves f0 at 900.9 MHz prints q, one that 
         [names $past] [dict get $past q] [near [dict get $past f0_low_mhz] 901.1 0.005] \
         [near [dict get $past f0_high_mhz] [end_mhz 1.2] 0.005]
 } -result {1 1 {f0_high_mhz f0_low_mhz q} 0 1 1}
+
+# A tuning curve that is steep mid-range and nearly flat towards the
+# low-capacitance end, as on an extracted netlist, with 900 MHz 1.15 MHz
+# inside that edge. Near the edge, the Jacobian of the steep part gives
+# VTUNE steps far too small for Broyden's rule to mend within the sweeps.
+test tuned-16-knee {a tuning curve that flattens at the low-capacitance end, 1.15 MHz above 900 MHz, gives the figures at 900 MHz from the usual start} -body {
+    # twice the reference slope up to 1.15 V, flat within 10 mV past it;
+    # f0 is 899.42 MHz at 1.15 V and 901.15 MHz at 1.2 V
+    set knee [knee_at 901.15e6 1.15 0.01 2]
+    set below [expr {[tank_f0 [knee_capacitance 1.15 {*}$knee]] / 1e6}]
+    set figures [figures knee_901.15 [standin knee $knee]]
+    set q [dict get $figures q]
+    set f0 [expr {[dict exists $figures f0_mhz] ? [dict get $figures f0_mhz] : 0}]
+    set vtune [expr {[dict exists $figures vtune_v] ? [dict get $figures vtune_v] : 0}]
+    puts "tuned: knee_901.15 reads q $q, f0 $f0 MHz and VTUNE $vtune V"
+    list [expr {$below < 900}] [near $q $qaim 0.01] [expr {abs($f0 - 900) < 0.2}] \
+        [expr {$vtune > 1.15 && $vtune < 1.2}] [near [dict get $figures f0_high_mhz] 901.15 0.0002]
+} -result {1 1 1 1 1}
 
 test tuned-16 {a VTUNE span that stops short of the known setting prints q = 0 and both ends' f0, one that just holds it gives the figures} -body {
     # the stand-in reaches 900 MHz at 0.5 V; from 0.55 V its f0 is 906 MHz

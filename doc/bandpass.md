@@ -197,7 +197,10 @@ A sweep whose susceptance changes sign anywhere else, or nowhere, gives no f0.
 At mid tuning the bench solves for f0 of 900 MHz and Q of 15.25 in VTUNE and IQ together.
 It starts from the point that the sizing script writes into `hand.spice` (the hand IQ, and the VTUNE at which the hand model of the tuner gives 900 MHz on the schematic), takes the first Jacobian from one step in each, and then makes Newton steps with the Jacobian updated by Broyden's rule, for at most 10 sweeps in all.
 It stops sooner once f0 lies within 18 kHz of 900 MHz and 1/Q within 0.2 % of 1/15.25.
-VTUNE stays inside the tuning range and, once f0 has been seen on both sides of 900 MHz, between the two VTUNE values that gave them, because the tuning curve is flat below about 0.45 V.
+VTUNE stays inside the tuning range.
+Once f0 has been seen on both sides of 900 MHz, the search keeps the last VTUNE on each side with its f0 error.
+A Newton step that leaves this bracket, or that follows a sweep which did not halve the f0 error, is replaced by regula falsi on the bracket, and when the same end of the bracket is replaced twice running, the error kept for the other end is halved (the Illinois variant).
+This is needed because the tuning curve of an extracted netlist can be nearly flat towards an edge of the span (below about 0.45 V), where the Jacobian of the steep part gives VTUNE steps far too small.
 Each IQ step is taken from the Jacobian with the VTUNE step as it was taken, so IQ still settles where VTUNE is held at an edge of its span, and a step of less than 1e-5 of the spans leaves the Jacobian as it is, since it holds more of the solver's noise than of the slope.
 IQ stays between iq_max/32768 and the top of the search (four times the hand figure).
 Every mismatch sample starts from the same point, so no sample depends on another.
