@@ -26,7 +26,13 @@ RING_CELLS ?= $(filter-out mim_% res_%,$(CASE_CELLS))
 CONFIGS := tiles bandpass
 SCHEMATIC_BENCHES := tiles:rf:0 tiles:pair:0 tiles:mirror:0 bandpass:tuned:
 
-.PHONY: all tiles bandpass bandpass-layout bandpass-tiles bandpass-parasitics ringcheck signoff datasheet datasheet-check leaves suites schematic test clean
+# benches held on signoff's RC netlist of the amplifier at every corner of
+# signoff/bandpass_rc.toml; a bench is gated once all its rows pass there,
+# and until then it is run and printed only
+RC_BENCHES := tuned
+RC_PRINTED :=
+
+.PHONY: all tiles bandpass bandpass-layout bandpass-tiles bandpass-parasitics ringcheck signoff datasheet datasheet-check leaves suites schematic rc test clean
 
 all: ringcheck signoff
 
@@ -100,7 +106,23 @@ schematic: tiles bandpass
 		signoff sim signoff/$$config.toml $$bench --schematic $$option || exit 1; \
 	done
 
-test: suites ringcheck signoff schematic datasheet-check bandpass-tiles
+# Each run must end on a line that names extracted netlists, since a run
+# on the schematic would not judge the layout at all.
+rc: bandpass-layout
+	tclsh bin/samecorners signoff/bandpass.toml signoff/bandpass_rc.toml
+	@for bench in $(RC_BENCHES) $(RC_PRINTED); do \
+		echo "make: signoff sim signoff/bandpass_rc.toml $$bench --samples 0"; \
+		signoff sim signoff/bandpass_rc.toml $$bench --samples 0 > build/rc-$$bench.out 2>&1; status=$$?; \
+		cat build/rc-$$bench.out; \
+		tail -n 1 build/rc-$$bench.out | grep -qi 'extracted' || { echo "make: the RC run of $$bench did not judge extracted netlists"; exit 1; }; \
+		case " $(RC_BENCHES) " in \
+		*" $$bench "*) [ $$status -eq 0 ] || { echo "make: $$bench misses on the RC netlist"; exit 1; } ;; \
+		*) [ $$status -le 1 ] || { echo "make: the RC run of $$bench failed with status $$status"; exit 1; }; \
+		   [ $$status -eq 0 ] || echo "make: $$bench misses on the RC netlist, printed and not gated" ;; \
+		esac; \
+	done
+
+test: suites ringcheck signoff schematic datasheet-check bandpass-tiles rc
 
 clean:
 	rm -rf build

@@ -15,9 +15,12 @@ set netlist [read $channel]
 close $channel
 
 namespace eval layout {
-    # widths of the spine of TANK and of the rails, in um
+    # widths of the spine of TANK, of the IBIAS rail and of the VDD rail,
+    # in um; a wider spine adds more capacitance on TANK than its
+    # resistance costs (the report "RC extraction of the amplifier")
     variable spine 4
     variable rail 2
+    variable vddrail 5
 
     # gate pads stay under 3 um across, where metal2 needs wider spacing
     variable padheight 2.9
@@ -159,7 +162,7 @@ set stack {column
 set fillers {column xfbias 3 xfqg 3 xfvdd}
 set core [list column \
     {row xin1 xin2 1 xgate} \
-    [list row $stack 10 $fillers] \
+    [list row $stack 14 $fillers] \
     {row xttail1 xttail2 {xtsf v} xtcs 1 xtload 1 xtbias} \
     2 \
     {row xtcf 2 xtcouple}]
@@ -169,14 +172,17 @@ hoya::block::place [list row $left 10 $core]
 # channel and rails
 lassign [layout::box xblock] - - channel0
 lassign [layout::box xin1] core0
-set spinex [layout::grid [expr {$core0 - 2 - $layout::spine / 2.0}]]
+lassign [layout::box xftankr] - - fx1
+set tankrx [layout::grid [expr {$fx1 + 2.5}]]
+set spine $layout::spine
+set spinex [layout::grid [expr {$core0 - 2 - $spine / 2.0}]]
 set stackright 0
 foreach instance {xcas xtcap2 xqfilt xqg xbtail2 xbuf2} {
     set stackright [expr {max($stackright, [lindex [layout::box $instance] 2])}]
 }
 lassign [layout::box xfbias] fillerleft
 set ibiasx [layout::grid [expr {$stackright + 4}]]
-set vddx [layout::grid [expr {$fillerleft - 2.5}]]
+set vddx [layout::grid [expr {$fillerleft - 1 - $layout::vddrail / 2.0}]]
 lassign [layout::box xftankr] - - - top
 lassign [layout::box xtbias] - - right
 
@@ -257,7 +263,7 @@ lappend routes [list VSS m1 0.6 [list $x [layout::grid [expr {$rty0 + 1}]] $x $y
 # TANK: the spine on metal5 from the cascode to the upper edge
 lassign [layout::port xcas D] - cdy0 - cdy1
 set spinebottom [layout::grid [expr {$cdy0 - 0.5}]]
-lappend routes [list TANK m5 $layout::spine [list $spinex $spinebottom $spinex $top]]
+lappend routes [list TANK m5 $spine [list $spinex $spinebottom $spinex $top]]
 lappend routes [list TANK m3 1.6 [list [layout::grid [expr {$spinex - 1.5}]] [layout::mid $cdy0 $cdy1] \
     [lindex [layout::port xcas D] 2] [layout::mid $cdy0 $cdy1]]]
 set spineleft [layout::grid [expr {$spinex - 1.5}]]
@@ -280,13 +286,11 @@ foreach instance {xtcf xtcouple} {
         lappend routes [list TANK m5 2 [list $x [layout::grid [expr {$strapy - 1}]] $x [layout::mid $my0 $my1]]]
     }
 }
-set tankpin [list TANK m5 [layout::grid [expr {$spinex - $layout::spine / 2.0}]] [layout::grid [expr {$top - 2}]] \
-    [layout::grid [expr {$spinex + $layout::spine / 2.0}]] $top]
+set tankpin [list TANK m5 [layout::grid [expr {$spinex - $spine / 2.0}]] [layout::grid [expr {$top - 2}]] \
+    [layout::grid [expr {$spinex + $spine / 2.0}]] $top]
 
 # TANKR: the filler's plate, through a pad below it, up to the upper edge
 lassign [layout::port xftankr VP] px0 py0 px1 py1
-lassign [layout::box xftankr] - - fx1
-set tankrx [layout::grid [expr {$fx1 + 2.5}]]
 lappend routes [list TANKR m3 2.4 [list $px0 [layout::grid [expr {$py1 - 1.2}]] [layout::grid [expr {$tankrx + 1.5}]] [layout::grid [expr {$py1 - 1.2}]]]]
 lappend routes [list TANKR m5 3 [list $tankrx [layout::grid [expr {$py1 - 2.4}]] $tankrx $top]]
 set tankrpin [list TANKR m5 [layout::grid [expr {$tankrx - 1.5}]] [layout::grid [expr {$top - 2}]] [layout::grid [expr {$tankrx + 1.5}]] $top]
@@ -298,16 +302,41 @@ foreach instance {xtcap1 xtcap2} {
     lappend routes [layout::to_ring $instance D $avoid] [layout::to_ring $instance S]
 }
 
+# The tank current returns from the tank capacitors' sources and drains
+# through VSS, in series with the tank, so a metal3 strap joins both
+# capacitors' source straps and metal4 trunks take it down to the input
+# row's plate at the VSS pin. The trunks keep right of the cascode, whose
+# ring lies too close to its drain strap for a via stack, and stop at the
+# source straps, below the landing of IQ.
+lassign [layout::to_ring xtcap1 S] - - - strap1
+lassign [layout::to_ring xtcap2 S] - - - strap2
+lassign $strap1 sx0 returny
+lassign $strap2 - - sx1
+set returny [layout::grid [expr {$returny + 0.3}]]
+lappend routes [list VSS m3 0.6 [list $sx0 $returny $sx1 $returny]]
+lassign [layout::box xcas] - - casright
+lassign [layout::port xtcap2 G] - - tgx1
+lassign [layout::port xin2 S] - - platex1
+set trunk0 [expr {max($casright, $tgx1) + 4}]
+set trunk1 [expr {$platex1 - 1.6}]
+lassign [layout::port xin1 S] - platey0 - platey1
+foreach fraction {0 0.5 1} {
+    set x [layout::grid [expr {$trunk0 + $fraction * ($trunk1 - $trunk0)}]]
+    lappend routes [list VSS m4 3 [list $x [layout::mid $platey0 $platey1] $x [layout::grid [expr {$returny + 0.6}]]]]
+}
+
 # rails of IBIAS and VDD between the stack and the fillers
 lassign [layout::box xttail1] - r8y0
 set railtop [layout::grid [expr {$r8y0 + 1}]]
 lassign [layout::port xgate A] gax0 gay0 gax1 gay1
 lappend routes [list IBIAS m3 0.5 [list $gax0 [layout::mid $gay0 $gay1] [layout::grid [expr {max($gax1, $ibiasx + 1)}]] [layout::mid $gay0 $gay1]]]
 lappend routes [list IBIAS m4 $layout::rail [list $ibiasx $gay0 $ibiasx $railtop]]
-lappend routes [list VDD m4 $layout::rail [list $vddx [layout::ymid [layout::port xcas G]] $vddx $railtop]]
+lappend routes [list VDD m4 $layout::vddrail [list $vddx [layout::grid [expr {[layout::ymid [layout::port xcas G]] - 1.3}]] $vddx $railtop]]
 
-# cascode gate to VDD
+# cascode gate to VDD, on metal3 as well as the pad
 lappend routes [layout::pad VDD xcas [layout::grid [expr {$vddx + 1}]]]
+lassign [layout::port xcas G] cgx0 cgy0 cgx1 cgy1
+lappend routes [list VDD m3 2.6 [list [layout::grid [expr {$cgx0 - 0.3}]] [layout::mid $cgy0 $cgy1] $vddx [layout::mid $cgy0 $cgy1]]]
 
 # Q-cell tail, reference and filter
 lappend routes [layout::to_ring xqtail S] [layout::to_ring xqref S]
@@ -449,9 +478,20 @@ lappend routes [list IBIAS m3 0.4 [list [layout::grid [expr {$ibiasx - 0.5}]] [l
 lassign [layout::port xfvdd VP] fvx0 fvy0 fvx1 fvy1
 lappend routes [list VDD m3 0.4 [list [layout::grid [expr {$vddx - 0.5}]] [layout::mid $fvy0 $fvy1] $fvx1 [layout::mid $fvy0 $fvy1]]]
 set vddy [layout::grid [expr {$fvy1 + 12}]]
-lappend routes [list VDD m5 1.6 [list [layout::grid [expr {$vddx - 0.8}]] $vddy $right $vddy]]
-lappend routes [list VDD m4 $layout::rail [list $vddx $railtop $vddx [layout::grid [expr {$vddy + 0.8}]]]]
-set vddpin [list VDD m5 [layout::grid [expr {$right - 2}]] [layout::grid [expr {$vddy - 0.8}]] $right [layout::grid [expr {$vddy + 0.8}]]]
+lappend routes [list VDD m5 $layout::vddrail [list [layout::grid [expr {$vddx - $layout::vddrail / 2.0}]] $vddy $right $vddy]]
+lappend routes [list VDD m4 $layout::vddrail [list $vddx $railtop $vddx [layout::grid [expr {$vddy + $layout::vddrail / 2.0}]]]]
+set vddpin [list VDD m5 [layout::grid [expr {$right - 2}]] [layout::grid [expr {$vddy - $layout::vddrail / 2.0}]] \
+    $right [layout::grid [expr {$vddy + $layout::vddrail / 2.0}]]]
+
+# VDD on metal5 over its rail as well, in pieces between the metal5 of
+# IQ and OUT, which cross the rail to the right edge
+set crossings [lsort -real [list [layout::mid $iay0 $iay1] $outy]]
+set low [layout::grid [expr {[layout::ymid [layout::port xcas G]] - 1.3}]]
+foreach crossing [concat $crossings [expr {$vddy + 10}]] {
+    set high [layout::grid [expr {min($crossing - 2.6, $vddy)}]]
+    lappend routes [list VDD m5 $layout::vddrail [list $vddx $low $vddx $high]]
+    set low [layout::grid [expr {$crossing + 2.6}]]
+}
 
 # VTUNE on the bias resistor's lower bus at the right edge
 lassign [layout::port xtbias A] vtx0 vty0 vtx1 vty1
