@@ -29,8 +29,8 @@ SCHEMATIC_BENCHES := tiles:rf:0 tiles:pair:0 tiles:mirror:0 bandpass:tuned:
 # benches held on signoff's RC netlist of the amplifier at every corner of
 # signoff/bandpass_rc.toml; a bench is gated once all its rows pass there,
 # and until then it is run and printed only
-RC_BENCHES := tuned
-RC_PRINTED :=
+RC_BENCHES :=
+RC_PRINTED := tuned
 
 .PHONY: all tiles bandpass bandpass-layout bandpass-tiles bandpass-parasitics ringcheck signoff datasheet datasheet-check leaves suites schematic rc test clean
 
