@@ -59,10 +59,11 @@ let fmax = 1200e6
 let fpoints = 16
 let last = fpoints - 1
 let before = fpoints - 2
-let tries_mid = 10
+let tries_mid = 12
 let tries_end = 7
 let ferr_done = 2e-5
 let qerr_done = 2e-3
+let qband = 0.3
 
 * Ring-down: kick, lead-in in f0 periods, the cycles between the two
 * peaks, and the steps. Against 20 ps, the trapezoidal rule reads the
@@ -142,6 +143,7 @@ let norm = 0
 let vpos = 0
 let vneg = 0
 let have_pos = 0
+let near = 0
 let have_neg = 0
 let fpos = 0
 let fneg = 0
@@ -284,8 +286,11 @@ while point lt 4
 
     * Keep the last VTUNE on each side of 900 MHz with its error. When the
     * same side is replaced twice running, the error of the other end is
-    * halved, as in the Illinois variant of regula falsi.
-    if found & (ferr gt 0)
+    * halved, as in the Illinois variant of regula falsi. f0 moves with IQ
+    * as well, so only a sweep with Q near its aim may bound VTUNE; a
+    * sweep far from it would fence VTUNE off from the setting.
+    let near = found & (abs(qerr) lt qband)
+    if near & (ferr gt 0)
       if kept = 1
         let fneg = fneg / 2
       end
@@ -294,7 +299,7 @@ while point lt 4
       let have_pos = 1
       let kept = 1
     end
-    if found & (ferr le 0)
+    if near & (ferr le 0)
       if kept = -1
         let fpos = fpos / 2
       end
