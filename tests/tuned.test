@@ -120,12 +120,17 @@ proc kick {} {
 # TANK. It has no AC source, so the tank's admittance stays that of the
 # stand-in without it. knee, a list of cflat, vknee, width and steep, bends
 # C(VTUNE) from steep times the reference slope below vknee to cflat above
-# it, over about width (see knee_capacitance).
+# it, over about width (see knee_capacitance). ciq adds ciq farads per
+# ampere of IQ to the tank, as the Q cell's capacitance grows with its
+# current on an extracted netlist, so that f0 moves with IQ.
 proc standin {args} {
-    global c900 tune_slope vtune_known per_amp pi
-    set options [dict merge [list g0 0 per_amp $per_amp saturation 1 \
+    global c900 tune_slope vtune_known pi
+
+    # Read the default per_amp by its global name, because dict with
+    # would write a per_amp option back to a linked global.
+    set options [dict merge [list g0 0 per_amp $::per_amp saturation 1 \
         extra 0 when 1 rin 100 gain 10 rdd 1e3 itank 0 cextra 0 branch {} \
-        cscale 1 cmid 0 mode {} knee {}] $args]
+        cscale 1 cmid 0 mode {} knee {} ciq 0] $args]
     dict with options {}
     set fixed [expr {$c900 * (1 + $tune_slope * $vtune_known) * 1e12 * $cscale}]
     set slope [expr {$c900 * $tune_slope * 1e12 * $cscale}]
@@ -137,6 +142,9 @@ proc standin {args} {
     }
     if {$cmid != 0} {
         append capacitance " + (abs(v(VTUNE) - 0.6) < 0.3 ? [expr {$cmid * 1e12}] : 0)"
+    }
+    if {$ciq != 0} {
+        append capacitance " + [expr {$ciq * 1e9}] * v(IQ)"
     }
     set lines [list \
         ".subckt bandpass_amp IN OUT TANK TANKR VTUNE IQ IBIAS VDD VSS" \
@@ -565,6 +573,32 @@ test tuned-16-knee {a tuning curve that flattens at the low-capacitance end, 1.1
     list [expr {$below < 900}] [near $q $qaim 0.01] [expr {abs($f0 - 900) < 0.2}] \
         [expr {$vtune > 1.15 && $vtune < 1.2}] [near [dict get $figures f0_high_mhz] 901.15 0.0002]
 } -result {1 1 1 1 1}
+
+# On an extracted netlist the Q cell's capacitance grows with its current,
+# so f0 moves with IQ. A sweep with IQ far too high can then read f0 below
+# 900 MHz at a VTUNE where the right IQ gives f0 above it, and a bracket
+# taken from it fences VTUNE off from the setting.
+test tuned-16-stale {with f0 moving with IQ near a flat low-capacitance end, the bench gives the figures at 900 MHz, and a copy that lets a sweep with Q far from its aim bound VTUNE prints q = 0} -body {
+    # The knee of tuned-16-knee, ending at 901.16 MHz at IQ 0.45 mA, with
+    # 3 fF more on the tank per uA of IQ. A g0 of 60 mS, with per_amp for
+    # Q 15.25 at 900 MHz and 0.45 mA, makes Q steep in IQ, so the first
+    # Newton step lands near 1.2 V with Q near 28 and f0 near 899.5 MHz.
+    # At the right IQ, f0 is 900 MHz at 1.155 V and above 901 MHz from 1.18 V.
+    set ciq 3e-9
+    set g0 60e-3
+    set knee [knee_at 901.16e6 1.15 0.01 2]
+    lset knee 0 [expr {[lindex $knee 0] - $ciq * $iq_known}]
+    set cell [standin knee $knee ciq $ciq g0 $g0 per_amp [expr {($g0 - [conductance_for_q $c900 $qaim]) / $iq_known}]]
+    set edge [expr {[tank_f0 [expr {[knee_capacitance 1.2 {*}$knee] + $ciq * $iq_known}]] / 1e6}]
+    set weak [bench stale_bracket_weak $cell {} {"let qband = 0.3" "let qband = 1e9"}]
+    set figures [figures stale_bracket $cell]
+    set f0 0
+    regexp -line {^tuned: mid search: no figures at mid tuning, f0 (\S+) MHz more than 1 MHz} [dict get $weak output] -> f0
+    puts "tuned: stale_bracket_weak stops at f0 $f0 MHz, stale_bracket reads q [dict get $figures q], f0 [dict get $figures f0_mhz] MHz and VTUNE [dict get $figures vtune_v] V"
+    list [expr {$edge > 901}] [dict get [dict get $weak figures] q] [expr {$f0 > 901}] \
+        [near [dict get $figures q] $qaim 0.01] [expr {abs([dict get $figures f0_mhz] - 900) < 0.2}] \
+        [expr {[dict get $figures vtune_v] > 1.15 && [dict get $figures vtune_v] < 1.18}]
+} -result {1 0 1 1 1 1}
 
 test tuned-16 {a VTUNE span that stops short of the known setting prints q = 0 and both ends' f0, one that just holds it gives the figures} -body {
     # the stand-in reaches 900 MHz at 0.5 V; from 0.55 V its f0 is 906 MHz

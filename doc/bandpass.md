@@ -201,6 +201,7 @@ VTUNE stays inside the tuning range.
 Once f0 has been seen on both sides of 900 MHz, the search keeps the last VTUNE on each side with its f0 error.
 A Newton step that leaves this bracket, or that follows a sweep which did not halve the f0 error, is replaced by regula falsi on the bracket, and when the same end of the bracket is replaced twice running, the error kept for the other end is halved (the Illinois variant).
 This is needed because the tuning curve of an extracted netlist can be nearly flat towards an edge of the span (below about 0.45 V), where the Jacobian of the steep part gives VTUNE steps far too small.
+Only a sweep with qaim/Q - 1 within 0.3 may replace an end of the bracket, since f0 moves with IQ (`tuned-16-stale` in `tuned.test`).
 Each IQ step is taken from the Jacobian with the VTUNE step as it was taken, so IQ still settles where VTUNE is held at an edge of its span, and a step of less than 1e-5 of the spans leaves the Jacobian as it is, since it holds more of the solver's noise than of the slope.
 IQ stays between iq_max/32768 and the top of the search (four times the hand figure).
 Every mismatch sample starts from the same point, so no sample depends on another.
