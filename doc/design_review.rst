@@ -196,8 +196,8 @@ These cases were found by reviewing the amplifier's budget against the specifica
      - A half-width input device halves its mirrored current and costs 6 dB, while the noise-driven design keeps 21 to 23 dB at ss_hot, so the gain row still passes with the fault planted.
      - hides a fault
      - The design is not weakened. The gain entry stays, and two more entries of the same patch must fail ``nf`` (the input's share of F - 1 doubles) and ``hand_gain`` (the hand gain is then twice the simulated one).
-     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught, and ``cascode_half_width`` survives with 19.9 dB at ss_hot (16.6 dB before the crossings change)
-     - the surviving entry stands in ``signoff/pending`` as ``bandpass:faults:cascode_half_width``
+     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught by their rows. ``cascode_half_width`` is caught because the layout built with the narrower device leaves the VTUNE search at ff_cold outside its window, so that run prints ``q = 0`` and no gain, and not by a gain under 14 dB
+     - covered for ``nf`` and ``hand_gain``; the gain entry is caught through the ``q = 0`` run at ff_cold only
    * - R18
      - A Q cell of 1.0 to 1.5 mA cannot cancel the 3.66 mS that Q 15 needs at ss_hot once the tuner's loss is added, so the IQ search ends outside its window at the high-capacitance end.
      - blocks a binding row
@@ -549,10 +549,10 @@ These cases were found while the tuner, the tank and the buffer were sized for t
      - open, ``unbuilt:bandpass:crossings``
 
    * - X6
-     - Magic's RC extraction of ``bandpass_amp`` gives 100,173 resistors, 88,139 of them on VSS, where the rings' tap pieces and contacts make a fine mesh, and a ``tuned`` run takes 208 s at ss_hot against 40 s, so 36 runs and three fault rebuilds would not fit CI's 60 minutes
+     - Magic's RC extraction of ``bandpass_amp`` gives 100,173 resistors, 88,139 of them on VSS, where the rings' tap pieces and contacts make a fine mesh, and a ``tuned`` run takes 208 s at ss_hot against the plan's budget of 40 s, so 36 runs and three fault rebuilds would not fit CI's 60 minutes
      - overruns a budget
-     - None. CI judges the block after extraction of capacitance only (13 s a run), and one RC run at ss_hot, which met every binding row, is recorded in ``doc/bandpass.md``. The report "RC extraction of the amplifier" records three attempts: short via groups at the column ends and a filler without via strips to its sheet cut Magic's count to 63,453 resistors but the run only to 4 min 08 s, and even the netlist with every VSS resistor shorted took 41.0 s, so the bar is out of reach for this bench.
-     - the RC run at ss_hot and the three attempts
+     - CI judges the samples and faults after extraction of capacitance only, and ``make rc`` runs the RC netlist at the six kept corners (R31, R33). The report "RC extraction of the amplifier" records three attempts at the 40 s budget, which is a budget of the plan and not a limit of the specification.
+     - ``make rc`` and the report's timed runs
      - open, ``unbuilt:bandpass:layout``
    * - X7
      - A via4 array over a MIM's top plate that crosses the gap between two units leaves a via4 sliver 0.58 um wide over the gap, which Magic's rules refuse once flattened
@@ -572,3 +572,73 @@ These cases were found while the tuner, the tank and the buffer were sized for t
      - Shorts are now refused where two shapes of different nets touch, and a trailing gap counts. Six cases of ``block.test`` stay listed misses (``knownBug``): errors that do not start with ``hoya::block``, a garbled tile layout taken as a tile with no ports, and a tile rebuilt after a block used it.
      - ``block.test``
      - partly covered; the six misses are open
+
+Amplifier on its RC netlist
+---------------------------
+
+These cases were found by running the ``tuned`` bench on signoff's RC netlist of the block and on copies of it with the resistors of chosen nets removed (``reports/short_nets.tcl``), as recorded in the report "RC extraction of the amplifier", and by reading the block's resistance from each pin on Magic's own RC network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R31
+     - The capacitance-only sign-off met every row while the RC netlist printed ``q = 0`` at tt_rc_high, with the range's high end at 898.0 MHz, because wire resistance on TANK and VDD costs 8.9 MHz of it there.
+     - blocks a binding row
+     - ``make rc`` runs ``signoff sim signoff/bandpass_rc.toml tuned --samples 0`` at all six kept corners in CI, and VDD was rerouted (R37). The landed layout prints ``q`` 15.25 and ``f0_high_mhz`` 900.3 at tt_rc_high on the RC netlist.
+     - ``make rc`` in CI, and the diagnosis tables of the report
+     - partly covered; the bench is printed and not gated while ``tune_low`` misses at ss_hot_rc_high (X13)
+   * - R33
+     - signoff's RC netlist holds about 100,000 resistors and a ``tuned`` run on it takes 2 to 5 minutes of one core, so 36 runs and the faults do not fit CI on two cores.
+     - overruns a budget
+     - CI runs the six kept corners with ``signoff sim`` and leaves the samples and faults after RC extraction open. signoff's netlist is never pruned or edited; the diagnosis copies are not signed off.
+     - ``reports/ci-budget.md``
+     - open, ``unbuilt:bandpass:layout``
+   * - R34
+     - Three attempts against the plan's 40 s budget were read as a row out of reach, which left the specification's "after Magic RC extraction" unjudged.
+     - hides a fault
+     - The open-items row no longer calls the RC sign-off out of reach, and the RC runs are held in CI.
+     - the open-items list that CI prints
+     - covered
+   * - R35
+     - The MOS tank capacitor's drain, source and body reach the tank's AC ground through VSS, in series with the tank, and on the first layout that return cost 10 uA of IQ and 0.43 mA of supply at ss_hot.
+     - blocks a binding row
+     - A metal3 strap joins both capacitors' source straps and three 3 um metal4 trunks take the return to the input row's VSS plate at the pin. The VSS network now costs 5 uA and 0.20 mA there.
+     - ``current`` on the RC netlist in ``make rc``, and the report's diagnosis
+     - covered
+   * - R36
+     - ``signoff sim`` exits 1 on any missed row and does not read the open-items list, so a bench with a miss on the RC netlist cannot stand open in a gated list, and a run with ``--schematic`` would not judge the layout.
+     - hides a fault
+     - ``make rc`` has its own list: a gated bench fails on any miss, a printed bench only on a failed run, and every run must end on a line that names extracted netlists. ``bin/samecorners`` checks that the RC configuration keeps the corners of ``signoff/bandpass.toml``.
+     - ``make rc``, ``corners.test``
+     - covered
+   * - X10
+     - A spine of TANK twice as wide and a wider VDD route over the common-gate device's drains cut the pins' resistance to the tiles to a third, yet added 21 fF on TANK and lowered the range's high end by 5 MHz before any resistance (layout L1 of the report).
+     - none
+     - The landed layout keeps the first layout's TANK routes and widens only VDD and the VSS return, which add 2.6 fF.
+     - the report's table of layouts
+     - covered
+   * - X11
+     - After the rerouting, the resistance of TANK still costs 5.2 MHz of the range's high end at tt_rc_high, and a layout that cut the wiring's share of it to about a third gave back only 1.2 MHz (layout L1 of the report). Extracted alone, each tank capacitor tile (45 fingers of 4 um, 564 fF) reads Q 34 at 900 MHz, a series resistance of 9.2 ohm from about 360 ohm of poly contacts and gate bus a finger, so the two add about 190 uS of loss on TANK that the schematic (Q 1926) and the capacitance-only netlist do not show.
+     - blocks a binding row
+     - None in this change. The series resistance follows the finger count, not the width, so the same capacitance in fingers of 2 or 1 um reads Q 75 or 146; that needs more fingers than one device tile holds, and so a new floorplan and sizing, which the recentring takes up. The sizing's hand figure of channel Q (324) leaves this resistance out.
+     - the report's probe of the tank capacitor tile
+     - open, ``unbuilt:bandpass:layout``
+   * - X12
+     - Where the tuning curve is flat near the low-capacitance end and 900 MHz lies just over 1 MHz inside it, the mid search ends at VTUNE 0.4 V with f0 901.16 MHz and prints ``q = 0`` (first layout's RC netlist with VSS shorted, at ss_hot_rc_high).
+     - fails a good layout
+     - The mid search falls back on Illinois regula falsi once f0 is bracketed, which mends the stand-in ``tuned-16-knee``, but the same copy still ends at 901.158 MHz after ten sweeps. The weakness turns a reachable setting into a miss, never into a pass.
+     - ``tuned-16-knee``
+     - open; the stand-in passes and the netlist copy does not
+   * - X13
+     - On the RC netlist at ss_hot_rc_high the high-capacitance end does not reach Q 15 within the IQ search's span (Q 12.75 at 284.5 uA on the first layout, 14.93 on the landed layout with sixteen sweeps), because the tuner's loss is largest there and wire resistance adds to it, so ``tune_low`` has no figure.
+     - blocks a binding row
+     - None in this change; less resistance on TANK (X11) or less tuner loss is needed, and the recentring takes it up.
+     - ``make rc``, printed
+     - open, ``unbuilt:bandpass:layout``

@@ -121,6 +121,43 @@ proc layout::units {instance} {
     return $centres
 }
 
+# Centres of strips of a width along a span, at least a pitch apart,
+# that keep out of the spans given as pairs of low and high x
+proc layout::spread {low high keepout width pitch} {
+    set free [list [list $low $high]]
+    foreach {a b} $keepout {
+        set next {}
+        foreach span $free {
+            lassign $span x0 x1
+            if {$b <= $x0 || $a >= $x1} {
+                lappend next $span
+                continue
+            }
+            if {$a > $x0} {
+                lappend next [list $x0 $a]
+            }
+            if {$b < $x1} {
+                lappend next [list $b $x1]
+            }
+        }
+        set free $next
+    }
+    set centres {}
+    foreach span [lsort -real -index 0 $free] {
+        lassign $span x0 x1
+        set room [expr {$x1 - $x0 - $width}]
+        if {$room < 0} {
+            continue
+        }
+        set count [expr {int($room / $pitch) + 1}]
+        set step [expr {$count > 1 ? $room / ($count - 1) : 0}]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend centres [grid [expr {$x0 + $width / 2.0 + $i * $step}]]
+        }
+    }
+    return $centres
+}
+
 # The pad between two abutting devices on the gate strip of the second,
 # clear of the first one's metal2
 proc layout::between {net first second} {
@@ -220,8 +257,10 @@ set casny [layout::mid $dy0 $dy1]
 lappend routes [list CASN m3 0.9 [list $dx0 $casny $dx1 $casny]]
 lappend routes [layout::along CASN m3 0.9 [layout::port xcas S]]
 lassign [layout::port xcas S] cx0 cy0 cx1 cy1
+set casnx {}
 foreach fraction {0.1 0.5 0.9} {
     set x [layout::grid [expr {$cx0 + 1 + $fraction * ($cx1 - $cx0 - 2)}]]
+    lappend casnx $x
     lappend routes [list CASN m3 2 [list $x $casny $x [layout::mid $cy0 $cy1]]]
 }
 
@@ -265,6 +304,8 @@ lassign [layout::port xcas D] - cdy0 - cdy1
 set spinebottom [layout::grid [expr {$cdy0 - 0.5}]]
 lappend routes [list TANK m5 $spine [list $spinex $spinebottom $spinex $top]]
 lappend routes [list TANK m3 1.6 [list [layout::grid [expr {$spinex - 1.5}]] [layout::mid $cdy0 $cdy1] \
+    [layout::grid [expr {$core0 + 0.5}]] [layout::mid $cdy0 $cdy1]]]
+lappend routes [list TANK m3 1 [list [layout::grid [expr {$core0 - 0.5}]] [layout::mid $cdy0 $cdy1] \
     [lindex [layout::port xcas D] 2] [layout::mid $cdy0 $cdy1]]]
 set spineleft [layout::grid [expr {$spinex - 1.5}]]
 foreach instance {xtcap1 xqf xbuf1} {
@@ -305,24 +346,42 @@ foreach instance {xtcap1 xtcap2} {
 # The tank current returns from the tank capacitors' sources and drains
 # through VSS, in series with the tank, so a metal3 strap joins both
 # capacitors' source straps and metal4 trunks take it down to the input
-# row's plate at the VSS pin. The trunks keep right of the cascode, whose
-# ring lies too close to its drain strap for a via stack, and stop at the
-# source straps, below the landing of IQ.
+# row's plate at the VSS pin. The trunks stop at the source straps, below
+# the landing of IQ, and keep clear of the via stacks of GIN, CASN and
+# TANK that they would cross. Over the cascode the drain's metal3 is 1 um
+# wide, so that a trunk's via stack on the ring above keeps its spacing.
 lassign [layout::to_ring xtcap1 S] - - - strap1
 lassign [layout::to_ring xtcap2 S] - - - strap2
 lassign $strap1 sx0 returny
 lassign $strap2 - - sx1
 set returny [layout::grid [expr {$returny + 0.3}]]
 lappend routes [list VSS m3 0.6 [list $sx0 $returny $sx1 $returny]]
-lassign [layout::box xcas] - - casright
-lassign [layout::port xtcap2 G] - - tgx1
+lassign [layout::port xin1 S] platex0 platey0 - platey1
 lassign [layout::port xin2 S] - - platex1
-set trunk0 [expr {max($casright, $tgx1) + 4}]
-set trunk1 [expr {$platex1 - 1.6}]
-lassign [layout::port xin1 S] - platey0 - platey1
-foreach fraction {0 0.5 1} {
-    set x [layout::grid [expr {$trunk0 + $fraction * ($trunk1 - $trunk0)}]]
+lassign [layout::box xgate] gatebox
+set keepout {}
+foreach x $casnx {
+    lappend keepout [expr {$x - 2.9}] [expr {$x + 2.9}]
+}
+lassign [layout::box xtcap2] tc2x0
+lassign [layout::port xtcap2 G] - - tgx1
+lassign [layout::box xin2] in2x0
+lassign [layout::port xin2 G] - - igx1
+lappend keepout [expr {$tc2x0 - 3}] [expr {$tgx1 + 2}] [expr {$in2x0 - 3}] [expr {$igx1 + 2}]
+# Where two rows abut, a trunk takes both rings in one via stack through
+# a metal1 patch over them, since two stacks side by side would leave
+# their cuts too close together.
+lassign [layout::box xin1] - - - inrowtop
+lassign [layout::box xcas] - - casright castop
+set ring $hoya::ring::width
+foreach x [layout::spread [expr {$platex0 + 2}] [expr {min($platex1 - 1.6, $gatebox - 2.5)}] $keepout 3 10] {
     lappend routes [list VSS m4 3 [list $x [layout::mid $platey0 $platey1] $x [layout::grid [expr {$returny + 0.6}]]]]
+    foreach edge [list $inrowtop $castop] {
+        if {$edge == $castop && $x > $casright} {
+            continue
+        }
+        lappend routes [list VSS m1 3 [list $x [layout::grid [expr {$edge - $ring}]] $x [layout::grid [expr {$edge + $ring}]]]]
+    }
 }
 
 # rails of IBIAS and VDD between the stack and the fillers

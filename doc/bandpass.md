@@ -135,6 +135,10 @@ Every tile whose gate is on TANK keeps its gate strip on the spine's side, and t
 TANK reaches the cascode's drain bus and the Q pair's drain through metal3 strips over the buses, the gates of the tank capacitors, the Q follower and the first buffer through metal2 pads, and the tuner MIMs' top plates through metal5 stubs, one into each MIM unit, from a strap over their upper dummy row.
 A via4 array cannot cross the gap between two MIM units, because the unit's contact leaves a sliver of via4 too narrow for the rules there, so each stub takes its own array.
 The input devices' sources run to VSS on a metal4 plate, 1.5 um tall and as wide as both devices, straight down to the VSS pin on the lower edge.
+The tank capacitors return the tank's current through VSS, in series with the tank, so a metal3 strap joins their source straps and three metal4 trunks, 3 um wide, take it down to that plate beside the cascode.
+VDD runs up the right of the stack on a metal4 rail 5 um wide with metal5 over it, in three pieces between the metal5 of IQ and OUT, and leaves the block on a metal5 strap 5 um wide.
+The cascode's gate is fed along its whole pad by a metal3 strap 2.6 um wide from that rail.
+The spine of TANK stays 4 um wide, because a wider spine added more capacitance on TANK than its resistance cost (see After extraction).
 
 | Pin | Edge | Metal |
 |---|---|---|

@@ -1,7 +1,8 @@
 # RC extraction of the amplifier
 
-The plan asks for `bandpass_amp` to be signed off after Magic's RC extraction (`parasitics = "rc"`), with a `tuned` run on that netlist of at most 40 s of one core at ss_hot, so that the sign-off's 36 runs and its fault runs fit CI.
-This study records three attempts at that bar. None reached it, so CI still judges the block after extraction of capacitance only, and `unbuilt:bandpass:layout` stays open.
+The specification holds `bandpass_amp` to every binding row after Magic's RC extraction (`parasitics = "rc"`).
+The first part of this study timed a `tuned` run on that netlist against a plan budget of 40 s of one core at ss_hot, so that the sign-off's 36 runs and its fault runs would fit CI.
+Three attempts missed that budget, which is a budget of the plan and not a limit of the specification, so the RC netlist is now held in CI by `make rc` at every corner of `signoff/bandpass.toml` (see the last sections), while the samples and the faults after RC extraction stay open under `unbuilt:bandpass:layout`.
 
 All runs were made on 2026-12-23 on this machine, each ngspice run on one thread.
 Attempts 1 and 2 ran with `signoff/bandpass.toml` with `parasitics = "rc"` in place of `"c"`, which `signoff/bandpass_rc.toml` now holds.
@@ -57,7 +58,108 @@ Its three ring-downs took 16.3, 8.9 and 8.5 s, and the noise point 1.3 s.
 A 15.4 ns ring-down alone used 1,034 Newton iterations: ngspice's accounting gave 6.3 s of matrix load and 1.4 s of LU factor, against 2.0 s and 0.16 s on the netlist extracted with capacitance only.
 The wiring of the other nets thus costs about 4 ms an iteration, and the bench needs about 2,800 solves, most of them in the ring-downs that define the `ringdown` row.
 
-## Outcome
+## Outcome of the timing attempts
 
-The bar is out of reach for this bench: the netlist would need fewer resistors than the 12,242 of attempt 3, and the columns and gate contacts of the devices on the other nets already hold that many.
-The RC sign-off stays open in `signoff/pending`, CI signs the block off after extraction of capacitance only, and attempt 1's RC figures at ss_hot stand in "Q-enhanced 900 MHz bandpass amplifier", After extraction.
+No attempt reached the 40 s budget: the netlist would need fewer resistors than the 12,242 of attempt 3, and the columns and gate contacts of the devices on the other nets already hold that many.
+A `tuned` run on the RC netlist takes 2 to 5 minutes of one core, which fits six runs in CI but not the samples and faults, so `make rc` runs the six corners with `signoff sim` and `signoff run` still judges the samples and faults after extraction of capacitance only.
+
+## Where the RC netlist loses the tuning range
+
+The diagnosis runs below were made on 2026-12-23 on signoff's RC netlist of the block (`signoff run signoff/bandpass_rc.toml --only pex`) and on copies of it written by `reports/short_nets.tcl`.
+That script removes every resistor of the named nets and merges each net's nodes into one, or with `-scale` multiplies those resistors instead.
+Its copies serve diagnosis only and are never signed off.
+Each copy was run with `signoff sim signoff/bandpass_crossings.toml tuned --schematic --samples 0 --corner CORNER -D netlist=COPY`, one ngspice thread each, and the capacitance-only netlist of `signoff run signoff/bandpass.toml --only pex` in the same way.
+A `q` of 0 means that the mid search ended outside its window, and then only the ends print their f0.
+
+The first layout (main at 0287694) gave these figures.
+
+| Netlist | tt_rc_high `f0_high_mhz` | `q` | ss_hot `f0_low_mhz` | `f0_high_mhz` | `iq_ua` | `idd_ma` |
+|---|---|---|---|---|---|---|
+| capacitance only | 906.9 | 15.25 | 841.3 | 917.6 | 75.9 | 4.76 |
+| RC | 898.0 | 0 | 842.3 | 909.1 | 89.7 | 5.24 |
+| RC, VSS shorted | 898.0 | 0 | 832.3 | 908.9 | 79.3 | 4.81 |
+| RC, VSS and TANKR shorted | 898.0 | 0 | 832.3 | 908.9 | 79.3 | 4.81 |
+| RC, VSS and one of tg, casn, qg, qx, td, ts shorted | 897.4 to 898.3 | 0 | 831.0 to 832.6 | 908.4 to 909.2 | 78.5 to 79.4 | 4.80 to 4.82 |
+| RC, VSS and TANK shorted | 903.3 | 15.25 | 838.3 | 914.1 | 73.4 | 4.70 |
+| RC, VSS and VDD shorted | 901.9 | 15.25 | 837.8 | 912.7 | 84.3 | 4.94 |
+| RC, VSS, TANK and VDD shorted | 907.0 | 15.24 | 843.5 | 917.6 | 77.9 | 4.82 |
+| RC, every net shorted | 906.9 | 15.25 | 841.3 | 917.6 | 75.9 | 4.76 |
+| RC, TANK and VDD resistors scaled by 0.5 | 902.6 | 15.25 | 848.4 | 913.6 | 89.5 | 5.26 |
+| RC, TANK and VDD resistors scaled by 0.25 | 904.8 | 15.26 | 851.3 | 915.8 | 89.5 | 5.27 |
+
+The resistance of TANK and VDD costs the whole 8.9 MHz of the range's high end at tt_rc_high, 5.3 MHz of it on TANK and 3.9 MHz on VDD, and every other net under 0.7 MHz.
+The VSS network moves no end of the range at tt_rc_high, but at ss_hot it costs 10 uA of IQ and 0.43 mA of supply, because the MOS tank capacitor returns through it.
+The copy with every net shorted gives the capacitance-only figures to the last digit, which checks the script on the whole netlist.
+
+To see where that resistance lies, the effective resistance from each pin to every node of its net was computed on Magic's own RC network (`flat.res.ext` of the pex step, whose nodes carry their places) and grouped by the tile that holds each node.
+On the first layout a tile was reached from the TANK pin through 1.3 to 2.3 ohm of the block's own wiring (the 4 um spine alone is 0.8 ohm from the pin to the cascode), and from the VDD pin through 2.4 ohm (the common-gate device's gate), 5.5 ohm (the Q follower's drain) and 5.6 ohm (the cascode's gate).
+Inside the tiles, each gate finger lies 190 to 205 ohm from its pin, through the poly, its contacts and the metal1 gate bus, which the tile feeds from one end only.
+
+## Layout routed for the tank
+
+Six layouts were built and extracted in turn, each run as above at tt_rc_high (capacitance only, RC with VSS shorted, and RC), and each passed drc and lvs (`signoff run signoff/bandpass.toml --only drc,lvs,pex`).
+Every variant has the VDD and VSS changes described below, and they differ in TANK's spine, its strap over the tank capacitors, and the VDD route of the Q pair.
+
+| Layout | Spine of TANK | Capacitors' strap | Q pair's VDD | TANK capacitance | capacitance only | RC, VSS shorted | RC |
+|---|---|---|---|---|---|---|---|
+| first layout | 4 um | 2 um | metal3, 1 um | 384.1 fF | 906.9 | 898.0 | 898.0, `q = 0` |
+| L1 | 8.9 um, 1 um over the tiles | 4 um | metal3 2 um and metal4 2.6 um | 405.4 fF | 901.8 | 895.6 | 896.9, `q = 0` |
+| Va | 4 um | 2 um | metal3 2 um and metal4 2.6 um | 391.9 fF | 904.8 | 897.6 | 898.9, `q = 0` |
+| Vb | 4 um | 4 um | metal3 2 um and metal4 2.6 um | 393.5 fF | 904.5 | 897.2 | 898.5, `q = 0` |
+| Vc | 7.6 um, clear of the tiles | 2 um | metal3 2 um and metal4 2.6 um | 399.4 fF | 902.9 | 896.5 | not run |
+| Vd | 7.6 um, clear of the tiles | 2 um | metal3, 1 um | 394.5 fF | 904.3 | 897.8 | not run |
+| landed | 4 um | 2 um | metal3, 1 um | 386.7 fF | 906.3 | 898.9 | 900.3, `q` 15.25 |
+
+Every wider route took back part of the resistance's cost but added more capacitance on TANK than it gave back.
+L1's spine cut the pin's resistance to the tank capacitors to 1.0 and 1.5 ohm and to the Q follower's gate to 0.26 ohm, and the range lost to resistance fell from 8.9 to 6.2 MHz, yet the spine lay over the tuner MIM's bottom plate and the tiles' rings and added 21 fF, so the range's high end fell 5 MHz before any resistance.
+A wider route of the Q pair's VDD over the common-gate device's drain fingers added 5.3 fF to VDD and gave back 0.2 MHz.
+The landed layout therefore keeps the first layout's TANK routes and changes only those that add little capacitance:
+
+- VDD runs on a 5 um metal4 rail with metal5 over it in three pieces between the metal5 of IQ and OUT, and leaves the block on a 5 um metal5 strap, in place of a 2 um rail and a 1.6 um strap.
+- The cascode's gate is fed along its whole pad by a 2.6 um metal3 strap from the rail.
+- The tank capacitors' sources are joined by a metal3 strap, and three 3 um metal4 trunks take that return straight down to the input row's VSS plate at the pin, beside the cascode.
+
+The landed layout gave these figures, from the same kind of runs.
+
+| Netlist | tt_rc_high `f0_high_mhz` | `q` | ss_hot `f0_low_mhz` | `f0_high_mhz` | `iq_ua` | `idd_ma` |
+|---|---|---|---|---|---|---|
+| capacitance only | 906.3 | 15.23 | 840.8 | 917.0 | 75.6 | 4.75 |
+| RC | 900.3 | 15.25 | 841.8 | 910.9 | 86.8 | 5.07 |
+| RC, VSS shorted | 898.9 | 0 | 834.1 | 909.7 | 81.9 | 4.87 |
+| RC, VSS and TANK shorted | 904.1 | 15.25 | 840.0 | 914.8 | 75.7 | 4.76 |
+| RC, VSS and VDD shorted | 901.3 | 15.24 | 837.3 | 912.0 | 84.0 | 4.93 |
+| RC, VSS, TANK and VDD shorted | 906.3 | 15.24 | 842.9 | 917.0 | 77.6 | 4.81 |
+
+The RC row comes from `signoff sim signoff/bandpass_rc.toml tuned --samples 0` at all six corners on the landed layout (303 s on six cores), with the bench as it stood before its last change to the mid search, and the other rows from the diagnosis runs.
+Of the 8.9 MHz that resistance cost at tt_rc_high, 1.5 MHz came back, all of it on VDD (3.9 to 2.4 MHz), while TANK still costs 5.2 MHz, and 0.6 MHz went to the 2.6 fF that the VSS strap adds.
+The aim of 5 MHz was not reached.
+The VSS return now costs 0.20 mA of supply and 5 uA of IQ at ss_hot, against 0.43 mA and 10 uA before.
+What TANK still costs lies mostly inside the tiles, because L1, which cut the wiring's share to about a third, gave back only 1.2 MHz of it.
+Each gate finger on TANK lies 190 to 205 ohm from the pin, through its poly contacts (152 ohm a cut in the kit's Magic rules), its poly and a metal1 gate bus fed from one end.
+A probe measured what that does to the tank capacitor.
+Device tiles of 45 fingers were drawn with `hoya::device` at W of 4, 2 and 1 um (and 12 fingers at 4 um), extracted alone with `signoff extract` and `parasitics = "rc"`, and read with one AC point at 900 MHz, gate at 1.1 V, drain, source and body at ground, tt.
+
+| Tile | Capacitance | Q at 900 MHz | Series resistance |
+|---|---|---|---|
+| `bp_tcap` as drawn (schematic) | 529 fF | 1926 | |
+| `bp_tcap` extracted (45 fingers of 4 um) | 564 fF | 34.2 | 9.2 ohm |
+| 45 fingers of 2 um | 289 fF | 75.4 | 8.1 ohm |
+| 45 fingers of 1 um | 152 fF | 145.9 | 8.0 ohm |
+| 12 fingers of 4 um | 152 fF | 52.5 | 22.1 ohm |
+
+The series resistance follows the finger count and hardly the finger's width, so each finger brings about 360 ohm of contacts and gate bus, and the Q of a given capacitance rises with the number of fingers it is split into.
+The two tank capacitor tiles thus add about 190 uS of loss on TANK (94 uS each, at Q 34), about a fifth of the tank's net conductance at Q 15, and neither the schematic nor the capacitance-only netlist shows it.
+That loss, more than the block's wiring, is why the RC netlist needs more IQ and reaches a lower range.
+Splitting the tank capacitance into fingers of 1 or 2 um needs two to four times the fingers, more than one device tile holds (64), and so a new floorplan and sizing, which are left to the recentring of the range.
+
+## The searches on the RC netlist
+
+On the first layout's RC netlist at ss_hot_rc_high, the bench printed `q` 15.25 and `f0_high_mhz` 901.4 and no `f0_low_mhz`.
+The bench now prints a line for each search that gives no figure, and on the same netlist it printed `high-capacitance end: no f0_low_mhz, Q 12.7513 outside 15 to 15.5, at VTUNE 0.8 V, IQ 284.516 uA, f0 827.125 MHz`.
+That IQ is the top of the search's span (four times the hand IQ), so the block fails there: at the high-capacitance end, where the tuner's loss is largest, the Q cell at its largest current cannot make up the loss that resistance adds.
+On the landed layout the same end reads Q 14.82 at 252.9 uA, and `tune_low` at ss_hot_rc_high is the one row of the six corners that the RC netlist still misses.
+
+With VSS shorted on the first layout, the bench printed `f0_high_mhz` 901.2 and `q = 0`.
+There the bench fails, not the block: the mid search ends at VTUNE 0.4 V with f0 901.16 MHz, outside its 1 MHz tolerance, although the low-capacitance end lies above 900 MHz, because the tuning curve is flat below about 0.45 V and the Newton steps in VTUNE shrink there.
+The bench's mid search now falls back on regula falsi once f0 is bracketed (`tuned-16-knee` in `tests/tuned.test`), but on this copy it still ended at VTUNE 0.4 V with f0 901.158 MHz after its ten sweeps, so this search stays a known weakness.
+It turns a reachable setting into `q = 0`, a miss, and never a pass.
