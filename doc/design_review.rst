@@ -631,11 +631,11 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
      - the report's probe of the tank capacitor tile
      - open, ``unbuilt:bandpass:layout``
    * - X12
-     - Where the tuning curve is flat near the low-capacitance end and 900 MHz lies just over 1 MHz inside it, the mid search ends at VTUNE 0.4 V with f0 901.16 MHz and prints ``q = 0`` (first layout's RC netlist with VSS shorted, at ss_hot_rc_high).
+     - f0 moves with IQ, and a sweep with Q far from its aim that lands just below 900 MHz at the low-capacitance edge bounded VTUNE there, so the mid search stayed between 0.4 and 0.403 V and printed ``q = 0`` although the setting lay at 0.425 V (first layout's RC netlist with VSS shorted, at ss_hot_rc_high).
      - fails a good layout
-     - The mid search falls back on Illinois regula falsi once f0 is bracketed, which mends the stand-in ``tuned-16-knee``, but the same copy still ends at 901.158 MHz after ten sweeps. The weakness turns a reachable setting into a miss, never into a pass.
-     - ``tuned-16-knee``
-     - open; the stand-in passes and the netlist copy does not
+     - Only a sweep with qaim/Q - 1 within 0.3 may bound VTUNE, a bracketed search falls back on Illinois regula falsi, and the search takes 12 sweeps. The same copy then settles at 900.02 MHz. A stand-in whose capacitance moves 1.7 times as much with IQ still misses, because its stray sweep reads Q 19.5, inside the band; the weakness turns a reachable setting into a miss, never into a pass.
+     - ``tuned-16-knee`` and ``tuned-16-stale``
+     - narrowed; the stronger stand-in is not a case yet
    * - X13
      - On the RC netlist at ss_hot_rc_high the high-capacitance end does not reach Q 15 within the IQ search's span (Q 12.75 at 284.5 uA on the first layout, 14.93 on the landed layout with sixteen sweeps), because the tuner's loss is largest there and wire resistance adds to it, so ``tune_low`` has no figure.
      - blocks a binding row

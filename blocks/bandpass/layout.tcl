@@ -299,13 +299,38 @@ set channelx [layout::grid [expr {$t1x0 - 0.7}]]
 lappend routes [list VSS m1 0.6 [list $x [layout::grid [expr {$rty0 + 1}]] $x $y $channelx $y \
     $channelx [layout::grid [expr {$t1y1 - 0.2}]] [layout::grid [expr {$t1x0 + 1}]] [layout::grid [expr {$t1y1 - 0.2}]]]]
 
+# Places of the tank capacitors' VSS trunks (drawn below): beside the
+# cascode where the input row leaves room, else over it between the
+# verticals of CASN
+lassign [layout::port xin1 S] platex0 platey0 - platey1
+lassign [layout::port xin2 S] - - platex1
+lassign [layout::box xgate] gatebox
+set keepout {}
+foreach x $casnx {
+    lappend keepout [expr {$x - 2.9}] [expr {$x + 2.9}]
+}
+lassign [layout::box xtcap2] tc2x0
+lassign [layout::port xtcap2 G] - - tgx1
+lassign [layout::box xin2] in2x0
+lassign [layout::port xin2 G] - - igx1
+lappend keepout [expr {$tc2x0 - 3}] [expr {$tgx1 + 2}] [expr {$in2x0 - 3}] [expr {$igx1 + 2}]
+lassign [layout::box xcas] - - casright castop
+set trunkspan [list [expr {$platex0 + 2}] [expr {min($platex1 - 1.6, $gatebox - 2.5)}]]
+set trunks [layout::spread {*}$trunkspan [concat $keepout [list $core0 [expr {$casright + 2}]]] 3 10]
+set overcascode [expr {[llength $trunks] == 0}]
+if {$overcascode} {
+    set trunks [layout::spread {*}$trunkspan $keepout 3 10]
+}
+
 # TANK: the spine on metal5 from the cascode to the upper edge
 lassign [layout::port xcas D] - cdy0 - cdy1
 set spinebottom [layout::grid [expr {$cdy0 - 0.5}]]
 lappend routes [list TANK m5 $spine [list $spinex $spinebottom $spinex $top]]
+# a drain strap of 1 um where trunks cross the cascode, so that their via
+# stacks on the ring above keep their spacing
 lappend routes [list TANK m3 1.6 [list [layout::grid [expr {$spinex - 1.5}]] [layout::mid $cdy0 $cdy1] \
     [layout::grid [expr {$core0 + 0.5}]] [layout::mid $cdy0 $cdy1]]]
-lappend routes [list TANK m3 1 [list [layout::grid [expr {$core0 - 0.5}]] [layout::mid $cdy0 $cdy1] \
+lappend routes [list TANK m3 [expr {$overcascode ? 1 : 1.6}] [list [layout::grid [expr {$core0 - 0.5}]] [layout::mid $cdy0 $cdy1] \
     [lindex [layout::port xcas D] 2] [layout::mid $cdy0 $cdy1]]]
 set spineleft [layout::grid [expr {$spinex - 1.5}]]
 foreach instance {xtcap1 xqf xbuf1} {
@@ -348,33 +373,19 @@ foreach instance {xtcap1 xtcap2} {
 # capacitors' source straps and metal4 trunks take it down to the input
 # row's plate at the VSS pin. The trunks stop at the source straps, below
 # the landing of IQ, and keep clear of the via stacks of GIN, CASN and
-# TANK that they would cross. Over the cascode the drain's metal3 is 1 um
-# wide, so that a trunk's via stack on the ring above keeps its spacing.
+# TANK that they would cross.
 lassign [layout::to_ring xtcap1 S] - - - strap1
 lassign [layout::to_ring xtcap2 S] - - - strap2
 lassign $strap1 sx0 returny
 lassign $strap2 - - sx1
 set returny [layout::grid [expr {$returny + 0.3}]]
 lappend routes [list VSS m3 0.6 [list $sx0 $returny $sx1 $returny]]
-lassign [layout::port xin1 S] platex0 platey0 - platey1
-lassign [layout::port xin2 S] - - platex1
-lassign [layout::box xgate] gatebox
-set keepout {}
-foreach x $casnx {
-    lappend keepout [expr {$x - 2.9}] [expr {$x + 2.9}]
-}
-lassign [layout::box xtcap2] tc2x0
-lassign [layout::port xtcap2 G] - - tgx1
-lassign [layout::box xin2] in2x0
-lassign [layout::port xin2 G] - - igx1
-lappend keepout [expr {$tc2x0 - 3}] [expr {$tgx1 + 2}] [expr {$in2x0 - 3}] [expr {$igx1 + 2}]
 # Where two rows abut, a trunk takes both rings in one via stack through
 # a metal1 patch over them, since two stacks side by side would leave
 # their cuts too close together.
 lassign [layout::box xin1] - - - inrowtop
-lassign [layout::box xcas] - - casright castop
 set ring $hoya::ring::width
-foreach x [layout::spread [expr {$platex0 + 2}] [expr {min($platex1 - 1.6, $gatebox - 2.5)}] $keepout 3 10] {
+foreach x $trunks {
     lappend routes [list VSS m4 3 [list $x [layout::mid $platey0 $platey1] $x [layout::grid [expr {$returny + 0.6}]]]]
     foreach edge [list $inrowtop $castop] {
         if {$edge == $castop && $x > $casright} {

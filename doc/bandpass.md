@@ -199,7 +199,7 @@ f0 is where the susceptance rises through zero, found on the parabola through th
 A sweep whose susceptance changes sign anywhere else, or nowhere, gives no f0.
 
 At mid tuning the bench solves for f0 of 900 MHz and Q of 15.25 in VTUNE and IQ together.
-It starts from the point that the sizing script writes into `hand.spice` (the hand IQ, and the VTUNE at which the hand model of the tuner gives 900 MHz on the schematic), takes the first Jacobian from one step in each, and then makes Newton steps with the Jacobian updated by Broyden's rule, for at most 10 sweeps in all.
+It starts from the point that the sizing script writes into `hand.spice` (the hand IQ, and the VTUNE at which the hand model of the tuner gives 900 MHz on the schematic), takes the first Jacobian from one step in each, and then makes Newton steps with the Jacobian updated by Broyden's rule, for at most 12 sweeps in all.
 It stops sooner once f0 lies within 18 kHz of 900 MHz and 1/Q within 0.2 % of 1/15.25.
 VTUNE stays inside the tuning range.
 Once f0 has been seen on both sides of 900 MHz, the search keeps the last VTUNE on each side with its f0 error.

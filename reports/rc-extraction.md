@@ -161,5 +161,7 @@ On the landed layout the same end reads Q 14.82 at 252.9 uA, and `tune_low` at s
 
 With VSS shorted on the first layout, the bench printed `f0_high_mhz` 901.2 and `q = 0`.
 There the bench fails, not the block: the mid search ends at VTUNE 0.4 V with f0 901.16 MHz, outside its 1 MHz tolerance, although the low-capacitance end lies above 900 MHz, because the tuning curve is flat below about 0.45 V and the Newton steps in VTUNE shrink there.
-The bench's mid search now falls back on regula falsi once f0 is bracketed (`tuned-16-knee` in `tests/tuned.test`), but on this copy it still ended at VTUNE 0.4 V with f0 901.158 MHz after its ten sweeps, so this search stays a known weakness.
-It turns a reachable setting into `q = 0`, a miss, and never a pass.
+A trace of each sweep showed why: f0 moves with IQ, and the fourth sweep reached VTUNE 0.4 V with IQ far too high (Q 48, f0 899.5 MHz), which bounded VTUNE from that side, so every later step was held between 0.4 and 0.403 V while the setting lay near 0.425 V.
+The mid search now falls back on Illinois regula falsi once f0 is bracketed (`tuned-16-knee` in `tests/tuned.test`), lets only a sweep with qaim/Q - 1 within 0.3 bound VTUNE (`tuned-16-stale`), and takes at most 12 sweeps.
+On the same copy it then settled at VTUNE 0.425 V with `q` 15.26 and f0 900.02 MHz.
+A stand-in whose capacitance moves 1.7 times as much with IQ still fences the search off from its setting, because its stray sweep reads Q 19.5, inside that band, so the weakness is narrowed and not gone; it turns a reachable setting into `q = 0`, a miss, and never a pass.
