@@ -196,8 +196,8 @@ These cases were found by reviewing the amplifier's budget against the specifica
      - A half-width input device halves its mirrored current and costs 6 dB, while the noise-driven design keeps 21 to 23 dB at ss_hot, so the gain row still passes with the fault planted.
      - hides a fault
      - The design is not weakened. The gain entry stays, and two more entries of the same patch must fail ``nf`` (the input's share of F - 1 doubles) and ``hand_gain`` (the hand gain is then twice the simulated one).
-     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught by their rows. ``cascode_half_width`` is caught because the layout built with the narrower device leaves the VTUNE search at ff_cold outside its window, so that run prints ``q = 0`` and no gain, and not by a gain under 14 dB
-     - covered for ``nf`` and ``hand_gain``; the gain entry is caught through the ``q = 0`` run at ff_cold only
+     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught by their rows. ``cascode_half_width`` was caught on the first layout only because the VTUNE search at ff_cold ended outside its window on the layout built with the narrower device, so that run printed ``q = 0`` and no gain. With the mid search's bracket mended (X12) that search settles, and the entry survives with 19.0 dB at ss_hot
+     - covered for ``nf`` and ``hand_gain``; the gain entry stands in ``signoff/pending`` as ``bandpass:faults:cascode_half_width``
    * - R18
      - A Q cell of 1.0 to 1.5 mA cannot cancel the 3.66 mS that Q 15 needs at ss_hot once the tuner's loss is added, so the IQ search ends outside its window at the high-capacitance end.
      - blocks a binding row

@@ -496,7 +496,7 @@ The mismatch samples and the faults after RC extraction are not in CI yet, and `
 Its `tuned` bench (`benches/tuned.spice`) is described in `doc/bandpass.md`, and `make schematic` runs it on the schematic, gated, at every corner and over its 30 samples.
 Three fault entries use one patch, `tests/faults/cascode_half_width.patch`, which halves the input device's finger count in what the sizing script writes, so that the layout is built with the narrower device too.
 `cascode_half_width_nf` must fail `spec:nf` and `cascode_half_width_hand` must fail `spec:hand_gain`.
-`cascode_half_width` must fail `spec:gain`. The half-width device still gives more than 14 dB where the bench measures it, as the design review's R17 expects, but on the layout built with it the VTUNE search at ff_cold ends outside its window, so that run prints no gain and the entry is caught there rather than by the gain itself.
+`cascode_half_width` must fail `spec:gain`, and it survives, as the design review's R17 expects: the half-width device still gives 19.0 dB at ss_hot, above the 14 dB row, so `signoff/pending` lists it with that figure.
 Three more faults guard the layout: `tank_short` straps TANK to TANKR on metal5 beside the pins and must fail `lvs` naming both, `buffer_via_open` erases the via2 array where B1 lands on the first buffer's source and must fail `lvs`, and `ring_deleted_block` gives `xin1` a copy of its tile without its ring, and `make ringcheck` must fail naming `xin1`.
 
 Three planted faults test the tile checks, each a patch under `tests/faults/` that `signoff` applies to a copy of the project.

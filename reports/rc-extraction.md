@@ -108,7 +108,7 @@ Every variant has the VDD and VSS changes described below, and they differ in TA
 | Vb | 4 um | 4 um | metal3 2 um and metal4 2.6 um | 393.5 fF | 904.5 | 897.2 | 898.5, `q = 0` |
 | Vc | 7.6 um, clear of the tiles | 2 um | metal3 2 um and metal4 2.6 um | 399.4 fF | 902.9 | 896.5 | not run |
 | Vd | 7.6 um, clear of the tiles | 2 um | metal3, 1 um | 394.5 fF | 904.3 | 897.8 | not run |
-| landed | 4 um | 2 um | metal3, 1 um | 386.7 fF | 906.3 | 898.9 | 900.3, `q` 15.25 |
+| landed | 4 um | 2 um | metal3, 1 um | 386.7 fF | 906.3 | 898.9 | 900.3, `q` 15.24 |
 
 Every wider route took back part of the resistance's cost but added more capacitance on TANK than it gave back.
 L1's spine cut the pin's resistance to the tank capacitors to 1.0 and 1.5 ohm and to the Q follower's gate to 0.26 ohm, and the range lost to resistance fell from 8.9 to 6.2 MHz, yet the spine lay over the tuner MIM's bottom plate and the tiles' rings and added 21 fF, so the range's high end fell 5 MHz before any resistance.
@@ -117,20 +117,20 @@ The landed layout therefore keeps the first layout's TANK routes and changes onl
 
 - VDD runs on a 5 um metal4 rail with metal5 over it in three pieces between the metal5 of IQ and OUT, and leaves the block on a 5 um metal5 strap, in place of a 2 um rail and a 1.6 um strap.
 - The cascode's gate is fed along its whole pad by a 2.6 um metal3 strap from the rail.
-- The tank capacitors' sources are joined by a metal3 strap, and three 3 um metal4 trunks take that return straight down to the input row's VSS plate at the pin, beside the cascode.
+- The tank capacitors' sources are joined by a metal3 strap, and 3 um metal4 trunks take that return straight down to the input row's VSS plate at the pin, beside the cascode (three in this sizing). Where the input row leaves no room beside the cascode, as with the half-width input device of the `cascode_half_width` faults, the trunks cross the cascode instead, over a drain strap narrowed to 1 um.
 
 The landed layout gave these figures, from the same kind of runs.
 
 | Netlist | tt_rc_high `f0_high_mhz` | `q` | ss_hot `f0_low_mhz` | `f0_high_mhz` | `iq_ua` | `idd_ma` |
 |---|---|---|---|---|---|---|
 | capacitance only | 906.3 | 15.23 | 840.8 | 917.0 | 75.6 | 4.75 |
-| RC | 900.3 | 15.25 | 841.8 | 910.9 | 86.8 | 5.07 |
+| RC | 900.3 | 15.24 | 841.7 | 910.8 | 86.8 | 5.07 |
 | RC, VSS shorted | 898.9 | 0 | 834.1 | 909.7 | 81.9 | 4.87 |
 | RC, VSS and TANK shorted | 904.1 | 15.25 | 840.0 | 914.8 | 75.7 | 4.76 |
 | RC, VSS and VDD shorted | 901.3 | 15.24 | 837.3 | 912.0 | 84.0 | 4.93 |
 | RC, VSS, TANK and VDD shorted | 906.3 | 15.24 | 842.9 | 917.0 | 77.6 | 4.81 |
 
-The RC row comes from `signoff sim signoff/bandpass_rc.toml tuned --samples 0` at all six corners on the landed layout (303 s on six cores), with the bench as it stood before its last change to the mid search, and the other rows from the diagnosis runs.
+The RC row comes from `signoff sim signoff/bandpass_rc.toml tuned --samples 0` at all six corners on the layout of commit 61ba733 (380 s on six cores, on a netlist of 91,967 resistors, 80,008 of them on VSS), and the other rows from the diagnosis runs of the same layout.
 Of the 8.9 MHz that resistance cost at tt_rc_high, 1.5 MHz came back, all of it on VDD (3.9 to 2.4 MHz), while TANK still costs 5.2 MHz, and 0.6 MHz went to the 2.6 fF that the VSS strap adds.
 The aim of 5 MHz was not reached.
 The VSS return now costs 0.20 mA of supply and 5 uA of IQ at ss_hot, against 0.43 mA and 10 uA before.
@@ -157,7 +157,7 @@ Splitting the tank capacitance into fingers of 1 or 2 um needs two to four times
 On the first layout's RC netlist at ss_hot_rc_high, the bench printed `q` 15.25 and `f0_high_mhz` 901.4 and no `f0_low_mhz`.
 The bench now prints a line for each search that gives no figure, and on the same netlist it printed `high-capacitance end: no f0_low_mhz, Q 12.7513 outside 15 to 15.5, at VTUNE 0.8 V, IQ 284.516 uA, f0 827.125 MHz`.
 That IQ is the top of the search's span (four times the hand IQ), so the block fails there: at the high-capacitance end, where the tuner's loss is largest, the Q cell at its largest current cannot make up the loss that resistance adds.
-On the landed layout the same end reads Q 14.82 at 252.9 uA, and `tune_low` at ss_hot_rc_high is the one row of the six corners that the RC netlist still misses.
+On the landed layout the same end stops after its seven sweeps at Q 14.84 and 251.6 uA, and a run with sixteen sweeps, on the same layout before its trunks were spread (whose RC figures lie within 0.1 MHz and 0.01 mA of these), ends at Q 14.93 at the top of the span, so `tune_low` at ss_hot_rc_high is the one row of the six corners that the RC netlist still misses.
 
 With VSS shorted on the first layout, the bench printed `f0_high_mhz` 901.2 and `q = 0`.
 There the bench fails, not the block: the mid search ends at VTUNE 0.4 V with f0 901.16 MHz, outside its 1 MHz tolerance, although the low-capacitance end lies above 900 MHz, because the tuning curve is flat below about 0.45 V and the Newton steps in VTUNE shrink there.
