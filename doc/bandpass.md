@@ -45,7 +45,7 @@ Drive IBIAS with 182 uA and set VTUNE for the centre frequency, then raise IQ un
 Q rises steeply with IQ near 15, and past the point where the cell cancels the whole tank loss the amplifier oscillates, so a Q loop must approach its setting from below.
 The IQ that gives Q 15 moves with process, temperature and mismatch (see the tables below), and it changes with VTUNE because the tuner's loss grows towards its high-capacitance end.
 Below a VTUNE of about 0.45 V the tuner's common-source device is nearly off, so the tuning curve is flat there and steep above it, and above about 0.8 V its load runs out of headroom and the tuner's capacitance falls again.
-Expect 900 MHz near 0.7 V on the schematic and near 0.45 V once the layout's parasitics are on TANK.
+Expect 900 MHz near 0.7 V on the schematic and near 0.5 V once the layout's parasitics are on TANK.
 
 ## Inductance and tuning range
 
@@ -89,7 +89,7 @@ The view's IQ for Q 15 lands close to the hand figure only because the view sits
 
 ## Performance on the schematic
 
-The figures below come from the `signoff run signoff/bandpass.toml` of the clean-clone `.ci/run` recorded in `reports/ci-budget.md`, on the schematic, which met every `ROW/schematic` item.
+The figures below come from `make schematic` (`signoff sim signoff/bandpass.toml tuned --schematic`) in the clean-clone run of commit 61ba733 recorded in `reports/ci-budget.md`, which met every row on the schematic; they equal those of the earlier run on the schematic to the digits shown, but for `q` at ss_hot_rc_high (15.239).
 The crossings ff_hot_low (ff, 85 C, 1.14 V), tt_rc_high and ss_hot_rc_high (the kit's resistors and capacitors high) are corners of that configuration.
 The last column gives the least and greatest of 30 fixed-seed mismatch samples at tt, where the bench searches VTUNE and IQ again for each sample, each from the same start.
 
@@ -153,24 +153,33 @@ IN and GIN stay in the left and lower part of the block, below the cascode row, 
 
 ## After extraction
 
-`signoff/bandpass.toml` names the layout, and `signoff run` checks it with the kit's full DRC (KLayout and Magic) and with LVS against the schematic, then judges every row on the extracted netlist at every corner and over 30 samples.
-The block is extracted with capacitance only (`parasitics = "c"`) in this release, and `signoff/pending` keeps the RC sign-off open under `unbuilt:bandpass:layout`.
-Magic's RC extraction of the block gives a netlist of about 100,000 resistors, 88,139 of them on VSS, and a `tuned` run of 3.5 to 4.7 minutes at ss_hot against the 40 s that CI allows, while the capacitance-only netlist runs in 13 s.
-"RC extraction of the amplifier" records three attempts at the bar: the layout as drawn, a layout with short via groups and a lighter filler (4 min 08 s), and the same netlist with an ideal ground (41.0 s). An ideal ground alone misses it, so the RC sign-off is out of reach for this bench.
+`signoff/bandpass.toml` names the layout, and `signoff run` checks it with the kit's full DRC (KLayout and Magic) and with LVS against the schematic, then judges every row on the netlist extracted with capacitance only (`parasitics = "c"`), at every corner and over 30 samples.
+`make rc` holds the netlist extracted with wire resistance as well (`signoff/bandpass_rc.toml`, `parasitics = "rc"`) at the same six corners with `signoff sim`.
+That netlist holds about 92,000 resistors, 80,000 of them on VSS, and a `tuned` run on it takes 2 to 5 minutes of one core, so its mismatch samples and the faults are not in CI yet.
+The `tuned` bench is printed there and not gated, because `tune_low` misses at ss_hot_rc_high, and `signoff/pending` holds the RC sign-off open under `unbuilt:bandpass:layout`.
 
-| Figure at ss_hot | extracted, capacitance only | extracted with RC (one run) |
-|---|---|---|
-| `f0_low_mhz` | 841.3 | 842.3 |
-| `f0_high_mhz` | 917.6 | 909.1 |
-| `iq_ua` | 75.9 | 89.8 |
-| `gain_db` | 24.69 | 24.96 |
-| `nf_db` | 7.01 | 7.04 |
-| `idd_ma` | 4.76 | 5.25 |
+| Corner | `f0_low_mhz` C / RC | `f0_high_mhz` C / RC | `iq_ua` C / RC | `idd_ma` C / RC | `gain_db` C / RC | `nf_db` C / RC |
+|---|---|---|---|---|---|---|
+| tt | 817.2 / 820.9 | 914.5 / 908.5 | 64.7 / 74.7 | 4.54 / 4.87 | 26.58 / 26.73 | 5.64 / 5.83 |
+| ss_hot | 840.8 / 841.7 | 917.0 / 910.8 | 75.6 / 86.8 | 4.75 / 5.07 | 24.68 / 24.82 | 7.02 / 7.18 |
+| ff_cold | 788.2 / 796.1 | 913.2 / 907.6 | 57.2 / 67.8 | 4.40 / 4.76 | 28.73 / 28.91 | 4.06 / 4.30 |
+| ff_hot_low | 838.1 / 836.7 | 913.2 / 907.3 | 72.1 / 82.9 | 4.77 / 5.09 | 25.21 / 25.36 | 6.78 / 6.96 |
+| tt_rc_high | 798.2 / 800.8 | 906.3 / 900.3 | 66.2 / 75.9 | 4.55 / 4.88 | 26.67 / 26.80 | 5.63 / 5.83 |
+| ss_hot_rc_high | 825.4 / none | 909.4 / 903.2 | 77.8 / 88.6 | 4.77 / 5.08 | 24.78 / 24.90 | 7.01 / 7.18 |
 
-The extracted columns are `signoff sim signoff/bandpass.toml tuned --corner ss_hot --samples 0` on the layout of this release, once with the configuration's `parasitics = "c"` and once with `"rc"`, each on one core.
-Wire resistance lowers the high end of the tuning range by 8.5 MHz and costs 14 uA of IQ at ss_hot (0.49 mA of supply with the tail ratio), because the resistance in series with the tank capacitance adds loss that the Q search pays for.
-Every binding row still holds with it at ss_hot, with 0.75 mA left on `current`, and the noise figure lies 0.26 dB below the 7.30 dB of the tiles' view with its wiring allowance.
-Against the schematic, the tuning range moves down by about 40 MHz, because the layout adds the tiles' junctions and the wiring on TANK, and 900 MHz now lies near VTUNE 0.55 V at ss_hot.
+The C columns come from `signoff run signoff/bandpass.toml` in the clean-clone run of commit 61ba733 recorded in `reports/ci-budget.md`, and the RC columns from `signoff sim signoff/bandpass_rc.toml tuned --samples 0` on the layout of the same commit, each ngspice run on one core.
+On the capacitance-only netlist the 30 samples at tt read `f0_low_mhz` 816.6 to 818.1, `f0_high_mhz` 913.9 to 915.0, `gain_db` 26.25 to 26.90, `nf_db` 5.53 to 5.76 and `idd_ma` 4.44 to 4.74, and `q` and `ring_decay` stay within 15.250 to 15.259 and 0.149.
+
+Wire resistance lowers the high end of the tuning range by about 6 MHz at every corner and costs about 11 uA of IQ (about 0.33 mA of supply with the tail ratio), because resistance in series with the tank capacitance adds loss that the Q search pays for, and the Q cell's capacitance grows with its current.
+At ss_hot_rc_high that loss leaves the Q cell short at the high-capacitance end, where the tuner's loss is largest: the end stops at Q 14.84 and 251.6 uA, and reaches only 14.93 at the top of the IQ search's span, so no `f0_low_mhz` is printed there.
+The range's high end at tt_rc_high lies 0.3 MHz above 900 MHz on the RC netlist, the smallest margin of any row.
+
+"RC extraction of the amplifier" locates the loss with copies of the RC netlist in which the resistors of chosen nets are removed (`reports/short_nets.tcl`).
+On the first layout, TANK's resistance cost 5.3 MHz of the range's high end at tt_rc_high and VDD's 3.9 MHz, and the VSS return of the tank capacitors 0.43 mA of supply at ss_hot.
+The present layout widens VDD and the capacitors' VSS return, which brings VDD's cost down to 2.4 MHz and the VSS return's to 0.20 mA, while TANK's stays at 5.2 MHz.
+Most of TANK's cost lies inside the tiles: each tank capacitor tile, extracted alone, reads a Q of 34 at 900 MHz from about 360 ohm of poly contacts and gate bus in each finger, and a wider TANK route in the block gave back only 1.2 MHz while its capacitance cost more.
+
+Against the schematic, the tuning range moves down by about 75 MHz at its high end, because the layout adds the tiles' junctions and the wiring on TANK, and 900 MHz lies near VTUNE 0.5 V at tt on both extracted netlists.
 
 ## Crossings
 

@@ -65,7 +65,7 @@ A `tuned` run on the RC netlist takes 2 to 5 minutes of one core, which fits six
 
 ## Where the RC netlist loses the tuning range
 
-The diagnosis runs below were made on 2026-12-23 on signoff's RC netlist of the block (`signoff run signoff/bandpass_rc.toml --only pex`) and on copies of it written by `reports/short_nets.tcl`.
+The diagnosis runs below were made on 2026-12-23 and 2026-12-24 on signoff's RC netlist of the block (`signoff run signoff/bandpass_rc.toml --only pex`) and on copies of it written by `reports/short_nets.tcl`.
 That script removes every resistor of the named nets and merges each net's nodes into one, or with `-scale` multiplies those resistors instead.
 Its copies serve diagnosis only and are never signed off.
 Each copy was run with `signoff sim signoff/bandpass_crossings.toml tuned --schematic --samples 0 --corner CORNER -D netlist=COPY`, one ngspice thread each, and the capacitance-only netlist of `signoff run signoff/bandpass.toml --only pex` in the same way.
@@ -97,8 +97,8 @@ Inside the tiles, each gate finger lies 190 to 205 ohm from its pin, through the
 
 ## Layout routed for the tank
 
-Six layouts were built and extracted in turn, each run as above at tt_rc_high (capacitance only, RC with VSS shorted, and RC), and each passed drc and lvs (`signoff run signoff/bandpass.toml --only drc,lvs,pex`).
-Every variant has the VDD and VSS changes described below, and they differ in TANK's spine, its strap over the tank capacitors, and the VDD route of the Q pair.
+Six more layouts were built and extracted in turn, each run as above at tt_rc_high (capacitance only, RC with VSS shorted, and RC), and each passed drc and lvs (`signoff run signoff/bandpass.toml --only drc,lvs,pex`).
+Each has the VDD rail and the VSS return described below, and they differ in TANK's spine, its strap over the tank capacitors, and the VDD route of the Q pair.
 
 | Layout | Spine of TANK | Capacitors' strap | Q pair's VDD | TANK capacitance | capacitance only | RC, VSS shorted | RC |
 |---|---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The landed layout gave these figures, from the same kind of runs.
 
 | Netlist | tt_rc_high `f0_high_mhz` | `q` | ss_hot `f0_low_mhz` | `f0_high_mhz` | `iq_ua` | `idd_ma` |
 |---|---|---|---|---|---|---|
-| capacitance only | 906.3 | 15.23 | 840.8 | 917.0 | 75.6 | 4.75 |
+| capacitance only | 906.3 | 15.25 | 840.8 | 917.0 | 75.6 | 4.75 |
 | RC | 900.3 | 15.24 | 841.7 | 910.8 | 86.8 | 5.07 |
 | RC, VSS shorted | 898.9 | 0 | 834.1 | 909.7 | 81.9 | 4.87 |
 | RC, VSS and TANK shorted | 904.1 | 15.25 | 840.0 | 914.8 | 75.7 | 4.76 |
@@ -160,7 +160,7 @@ That IQ is the top of the search's span (four times the hand IQ), so the block f
 On the landed layout the same end stops after its seven sweeps at Q 14.84 and 251.6 uA, and a run with sixteen sweeps, on the same layout before its trunks were spread (whose RC figures lie within 0.1 MHz and 0.01 mA of these), ends at Q 14.93 at the top of the span, so `tune_low` at ss_hot_rc_high is the one row of the six corners that the RC netlist still misses.
 
 With VSS shorted on the first layout, the bench printed `f0_high_mhz` 901.2 and `q = 0`.
-There the bench fails, not the block: the mid search ends at VTUNE 0.4 V with f0 901.16 MHz, outside its 1 MHz tolerance, although the low-capacitance end lies above 900 MHz, because the tuning curve is flat below about 0.45 V and the Newton steps in VTUNE shrink there.
+There the bench fails, not the block: the mid search ends at VTUNE 0.4 V with f0 901.16 MHz, outside its 1 MHz tolerance, although the low-capacitance end lies above 900 MHz and the tuning curve is flat below about 0.45 V.
 A trace of each sweep showed why: f0 moves with IQ, and the fourth sweep reached VTUNE 0.4 V with IQ far too high (Q 48, f0 899.5 MHz), which bounded VTUNE from that side, so every later step was held between 0.4 and 0.403 V while the setting lay near 0.425 V.
 The mid search now falls back on Illinois regula falsi once f0 is bracketed (`tuned-16-knee` in `tests/tuned.test`), lets only a sweep with qaim/Q - 1 within 0.3 bound VTUNE (`tuned-16-stale`), and takes at most 12 sweeps.
 On the same copy it then settled at VTUNE 0.425 V with `q` 15.26 and f0 900.02 MHz.
