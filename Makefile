@@ -106,21 +106,9 @@ schematic: tiles bandpass
 		signoff sim signoff/$$config.toml $$bench --schematic $$option || exit 1; \
 	done
 
-# Each run must end on a line that names extracted netlists, since a run
-# on the schematic would not judge the layout at all.
 rc: bandpass-layout
 	tclsh bin/samecorners signoff/bandpass.toml signoff/bandpass_rc.toml
-	@for bench in $(RC_BENCHES) $(RC_PRINTED); do \
-		echo "make: signoff sim signoff/bandpass_rc.toml $$bench --samples 0"; \
-		signoff sim signoff/bandpass_rc.toml $$bench --samples 0 > build/rc-$$bench.out 2>&1; status=$$?; \
-		cat build/rc-$$bench.out; \
-		tail -n 1 build/rc-$$bench.out | grep -qi 'extracted' || { echo "make: the RC run of $$bench did not judge extracted netlists"; exit 1; }; \
-		case " $(RC_BENCHES) " in \
-		*" $$bench "*) [ $$status -eq 0 ] || { echo "make: $$bench misses on the RC netlist"; exit 1; } ;; \
-		*) [ $$status -le 1 ] || { echo "make: the RC run of $$bench failed with status $$status"; exit 1; }; \
-		   [ $$status -eq 0 ] || echo "make: $$bench misses on the RC netlist, printed and not gated" ;; \
-		esac; \
-	done
+	tclsh bin/rcruns signoff/bandpass_rc.toml $(if $(RC_BENCHES),-gated $(RC_BENCHES)) $(if $(RC_PRINTED),-printed $(RC_PRINTED))
 
 test: suites ringcheck signoff schematic datasheet-check bandpass-tiles rc
 

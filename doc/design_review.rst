@@ -591,7 +591,7 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
    * - R31
      - The capacitance-only sign-off met every row while the RC netlist printed ``q = 0`` at tt_rc_high, with the range's high end at 898.0 MHz, because wire resistance on TANK and VDD costs 8.9 MHz of it there.
      - blocks a binding row
-     - ``make rc`` runs ``signoff sim signoff/bandpass_rc.toml tuned --samples 0`` at all six kept corners in CI, and VDD was rerouted (R37). The landed layout prints ``q`` 15.25 and ``f0_high_mhz`` 900.3 at tt_rc_high on the RC netlist.
+     - ``make rc`` runs ``signoff sim signoff/bandpass_rc.toml tuned --samples 0`` at all six kept corners in CI, and VDD was rerouted (R37). On the RC netlist of the landed layout, ``make rc`` in the clean-clone run of d49591e printed ``q`` 15.24 and ``f0_high_mhz`` 900.3 at tt_rc_high.
      - ``make rc`` in CI, and the diagnosis tables of the report
      - partly covered; the bench is printed and not gated while ``tune_low`` misses at ss_hot_rc_high (X13)
    * - R33
@@ -609,14 +609,14 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
    * - R35
      - The MOS tank capacitor's drain, source and body reach the tank's AC ground through VSS, in series with the tank, and on the first layout that return cost 10 uA of IQ and 0.43 mA of supply at ss_hot.
      - blocks a binding row
-     - A metal3 strap joins both capacitors' source straps and three 3 um metal4 trunks take the return to the input row's VSS plate at the pin. The VSS network now costs 5 uA and 0.20 mA there.
+     - A metal3 strap joins both capacitors' source straps and three 3 um metal4 trunks take the return to the input row's VSS plate at the pin. On the RC netlist of the landed layout the VSS network now costs 5 uA and 0.20 mA there (the report's diagnosis runs).
      - ``current`` on the RC netlist in ``make rc``, and the report's diagnosis
      - covered
    * - R36
      - ``signoff sim`` exits 1 on any missed row and does not read the open-items list, so a bench with a miss on the RC netlist cannot stand open in a gated list, and a run with ``--schematic`` would not judge the layout.
      - hides a fault
      - ``make rc`` has its own list: a gated bench fails on any miss, a printed bench only on a failed run, and every run must end on a line that names extracted netlists. ``bin/samecorners`` checks that the RC configuration keeps the corners of ``signoff/bandpass.toml``.
-     - ``make rc``, ``corners.test``
+     - ``make rc``, ``corners.test`` and ``rcruns.test``
      - covered
    * - X10
      - A spine of TANK twice as wide and a wider VDD route over the common-gate device's drains cut the pins' resistance to the tiles to a third, yet added 21 fF on TANK and lowered the range's high end by 5 MHz before any resistance (layout L1 of the report).

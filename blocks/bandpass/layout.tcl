@@ -209,10 +209,7 @@ hoya::block::place [list row $left 10 $core]
 # channel and rails
 lassign [layout::box xblock] - - channel0
 lassign [layout::box xin1] core0
-lassign [layout::box xftankr] - - fx1
-set tankrx [layout::grid [expr {$fx1 + 2.5}]]
-set spine $layout::spine
-set spinex [layout::grid [expr {$core0 - 2 - $spine / 2.0}]]
+set spinex [layout::grid [expr {$core0 - 2 - $layout::spine / 2.0}]]
 set stackright 0
 foreach instance {xcas xtcap2 xqfilt xqg xbtail2 xbuf2} {
     set stackright [expr {max($stackright, [lindex [layout::box $instance] 2])}]
@@ -325,7 +322,7 @@ if {$overcascode} {
 # TANK: the spine on metal5 from the cascode to the upper edge
 lassign [layout::port xcas D] - cdy0 - cdy1
 set spinebottom [layout::grid [expr {$cdy0 - 0.5}]]
-lappend routes [list TANK m5 $spine [list $spinex $spinebottom $spinex $top]]
+lappend routes [list TANK m5 $layout::spine [list $spinex $spinebottom $spinex $top]]
 # a drain strap of 1 um where trunks cross the cascode, so that their via
 # stacks on the ring above keep their spacing
 lappend routes [list TANK m3 1.6 [list [layout::grid [expr {$spinex - 1.5}]] [layout::mid $cdy0 $cdy1] \
@@ -352,11 +349,13 @@ foreach instance {xtcf xtcouple} {
         lappend routes [list TANK m5 2 [list $x [layout::grid [expr {$strapy - 1}]] $x [layout::mid $my0 $my1]]]
     }
 }
-set tankpin [list TANK m5 [layout::grid [expr {$spinex - $spine / 2.0}]] [layout::grid [expr {$top - 2}]] \
-    [layout::grid [expr {$spinex + $spine / 2.0}]] $top]
+set tankpin [list TANK m5 [layout::grid [expr {$spinex - $layout::spine / 2.0}]] [layout::grid [expr {$top - 2}]] \
+    [layout::grid [expr {$spinex + $layout::spine / 2.0}]] $top]
 
 # TANKR: the filler's plate, through a pad below it, up to the upper edge
 lassign [layout::port xftankr VP] px0 py0 px1 py1
+lassign [layout::box xftankr] - - fx1
+set tankrx [layout::grid [expr {$fx1 + 2.5}]]
 lappend routes [list TANKR m3 2.4 [list $px0 [layout::grid [expr {$py1 - 1.2}]] [layout::grid [expr {$tankrx + 1.5}]] [layout::grid [expr {$py1 - 1.2}]]]]
 lappend routes [list TANKR m5 3 [list $tankrx [layout::grid [expr {$py1 - 2.4}]] $tankrx $top]]
 set tankrpin [list TANKR m5 [layout::grid [expr {$tankrx - 1.5}]] [layout::grid [expr {$top - 2}]] [layout::grid [expr {$tankrx + 1.5}]] $top]

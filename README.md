@@ -491,7 +491,7 @@ The mirror cases use L = 0.5 um unless their name says otherwise (`_l4` is L = 4
 
 `signoff/bandpass.toml` lists `bandpass_amp` with its layout from `make bandpass-layout` (`build/bandpass/bandpass_amp.mag`) and its schematic from `build/bandpass/`, so `signoff run` runs drc, lvs and pex on the block and judges every row on the extracted netlist, at the three corners, at three crossings that it adds as corners (ff at 85 C and 1.14 V, and tt and ss_hot with the passives high), and over 30 fixed-seed mismatch samples at tt.
 `signoff run` judges the block after extraction of capacitance only in this release.
-`make rc` holds it after Magic's RC extraction as well: it checks with `bin/samecorners` that `signoff/bandpass_rc.toml` keeps the corners of `signoff/bandpass.toml`, then runs `signoff sim signoff/bandpass_rc.toml tuned --samples 0` on the built layout at all six corners, and fails when a bench of its gated list (`RC_BENCHES` in the Makefile) misses a row or when a run does not end on a line that names extracted netlists.
+`make rc` holds it after Magic's RC extraction as well: it checks with `bin/samecorners` that `signoff/bandpass_rc.toml` keeps the corners of `signoff/bandpass.toml`, then `bin/rcruns` runs `signoff sim signoff/bandpass_rc.toml BENCH --samples 0` on the built layout at all six corners, and fails when a bench of its gated list (`RC_BENCHES` in the Makefile) misses a row, when any run fails, or when a run does not end on the line that names extracted netlists.
 The mismatch samples and the faults after RC extraction are not in CI yet, and `signoff/pending` holds them under `unbuilt:bandpass:layout` (`doc/bandpass.md` gives the figures).
 Its `tuned` bench (`benches/tuned.spice`) is described in `doc/bandpass.md`, and `make schematic` runs it on the schematic, gated, at every corner and over its 30 samples.
 Three fault entries use one patch, `tests/faults/cascode_half_width.patch`, which halves the input device's finger count in what the sizing script writes, so that the layout is built with the narrower device too.
@@ -538,6 +538,7 @@ In the run that added the cases, it read 24.84 kOhm for `res_s4`, 93.08 kOhm for
 | `noise_split.test` | the noise split report on a stand-in whose only noise is a 100 ohm shunt at IN inside an instance named as the input device (excess within 0.5 % of 300.15 / 290 x 50 / 100, all of it the input's), the same noise in an instance that no group holds, a garbled argument, a missing netlist or hand file, a failed run, a wrong argument count, parts that do not add up to the whole and a garbled part |
 | `view.test` | the tiles' extracted view on stand-in netlists: each tile taken extracted or, for the resistor tiles, as drawn, the wiring allowance between the TANK pin and the tiles, a tile missing, ports in another order or missing, a netlist without its subcircuit, with two, with one left open or nested, a tile that the configuration lacks or that `signoff extract` refuses, a missing `signoff` command and a missing parameter file, and that a failed run leaves no view |
 | `corners.test` | `bin/samecorners` on configurations whose corners agree (with an included file), differ in one key with the larger value in either file, lose a key, or hold a corner in one file only, a missing configuration or included file, a garbled line, a corner without a name or given twice, a file with no corner, and the amplifier's two configurations |
+| `rcruns.test` | `bin/rcruns` against a stand-in `signoff`: a gated bench that meets every row, a miss on a gated and on a printed bench, a failed run of either, a run that ends on the schematic or on no line, a gated miss before and after a printed bench, no `signoff` on the path, a missing configuration, no bench and a stray word |
 | `short_nets.test` | `reports/short_nets.tcl` on a stand-in netlist in signoff's form: resistors removed and pieces merged for a shorted net, a capacitor within it dropped, resistors scaled with `-scale`, one DC run of the copy and the original against a hand figure, a net that the netlist does not hold, a net with no resistor, a missing, bare or garbled netlist, a continuation line, and bad arguments, each with no copy written |
 | `rf.test` | the `rf` bench on an ideal device of known gm and Cgg (fT within 2 %), a bias just inside and just past reach, a slope error just inside and just past 3 %, and the bench's case against the largest device case |
 
