@@ -29,10 +29,10 @@ SCHEMATIC_BENCHES := tiles:rf:0 tiles:pair:0 tiles:mirror:0 bandpass:tuned:
 # benches held on signoff's RC netlist of the amplifier at every corner of
 # signoff/bandpass_rc.toml; a bench is gated once all its rows pass there,
 # and until then it is run and printed only
-RC_BENCHES :=
-RC_PRINTED := tuned
+RC_BENCHES := tuned
+RC_PRINTED :=
 
-.PHONY: all tiles bandpass bandpass-layout bandpass-tiles bandpass-parasitics ringcheck signoff datasheet datasheet-check leaves suites schematic rc test clean
+.PHONY: all tiles bandpass bandpass-layout bandpass-tiles bandpass-load ringcheck signoff datasheet datasheet-check leaves suites schematic rc test clean
 
 all: ringcheck signoff
 
@@ -66,10 +66,12 @@ build/bandpass/bandpass_amp_tiles.spice: build/bandpass/bandpass_amp.spice block
 	$(call magic_run,blocks/bandpass/tiles.tcl)
 	tclsh blocks/bandpass/view.tcl
 
-# the capacitance and conductance that the tiles' view adds on TANK, which
-# the sizing reads; run it by hand after a change to the tiles, then size
-# again and commit blocks/bandpass/tank_parasitics.tcl
-bandpass-parasitics: build/bandpass/bandpass_amp_tiles.spice
+# the capacitance and conductance that the block's layout adds on TANK,
+# from signoff's RC netlist against the schematic, which the sizing reads;
+# run it by hand after a change to the layout or the sizing, then size
+# again, and commit blocks/bandpass/tank_load.tcl once the two agree
+bandpass-load: bandpass-layout
+	signoff run signoff/bandpass_rc.toml --only pex
 	tclsh blocks/bandpass/parasitics.tcl
 
 ringcheck: tiles bandpass-layout

@@ -87,11 +87,11 @@ test size-3-range {the range's margins take the worst corner at each end, in eit
     set kept $size::centre_shift
     set size::centre_shift 0
 } -body {
-    # ends at 700 to 1100 fF at the worst corners, 140 fF of parasitics and
-    # 100 fF of allowance: centre (1100 + 700 + 240) / 2 = 1020 fF and
-    # (1100 - 700 - 240) / 2 = 80 fF to spare; with the MIM at its corners,
-    # 1100 - 0.127 x 550 - 1020 = 10.15 fF and 1020 - 240 - 700 - 0.136 x
-    # 350 = 32.4 fF, so 10.15 fF
+    # ends at 700 to 1100 fF at the worst corners and 140 fF of the
+    # layout's load at the low-capacitance end: centre (1100 + 700 + 140) / 2
+    # = 970 fF and (1100 - 700 - 140) / 2 = 130 fF to spare; with the MIM at
+    # its corners, 1100 - 0.127 x 550 - 970 = 60.15 fF and 970 - 140 - 700 -
+    # 0.136 x 350 = 82.4 fF, so 60.15 fF
     set extra {capacitance {140e-15 120e-15 100e-15}}
     set results {}
     foreach {tt ss ff} {
@@ -100,42 +100,63 @@ test size-3-range {the range's margins take the worst corner at each end, in eit
         {680 1130} {690 1120} {700 1100}
     } {
         set margins [size::range_margins [tuner_points $tt $ss $ff] $extra]
-        lappend results [near [dict get $margins centre] 1020e-15 1e-6] [near [dict get $margins typical] 80e-15 1e-6]
+        lappend results [near [dict get $margins centre] 970e-15 1e-6] [near [dict get $margins typical] 130e-15 1e-6]
     }
     set margins [size::range_margins [tuner_points {700 1100} {700 1100} {700 1100}] $extra]
-    lappend results [near [dict get $margins crossing] 10.15e-15 1e-4]
+    lappend results [near [dict get $margins crossing] 60.15e-15 1e-4]
 
     # a range too short for both puts the schematic at its own end
-    set margins [size::range_margins [tuner_points {900 1100} {900 1100} {900 1100}] $extra]
+    set margins [size::range_margins [tuner_points {1000 1100} {1000 1100} {1000 1100}] $extra]
     lappend results [near [dict get $margins centre] 1100e-15 1e-6] [near [dict get $margins typical] -20e-15 1e-6]
 } -cleanup {
     set size::centre_shift $kept
 } -result {1 1 1 1 1 1 1 1 1}
 
-test size-3-parasitics {the view's parasitics file: read in any order of its settings, and refused when missing or garbled} -setup {
-    set folder [testlib::scratch size-parasitics]
+test size-3-load {the layout's load file: read in any order of its settings, and refused when missing or garbled} -setup {
+    set folder [testlib::scratch size-load]
 } -body {
     set results {}
     foreach {name text} {
-        good "set tank_parasitics {run {a run} capacitance {0.8 3e-13 0.4 1e-13 0.6 2e-13} conductance {0.6 2e-4 0.8 3e-4 0.4 1e-4}}"
+        good "set tank_load {run {a run} capacitance {0.8 3e-13 0.4 1e-13 0.6 2e-13} conductance {0.6 2e-4 0.8 3e-4 0.4 1e-4}}"
         none "set other 1"
-        broken "set tank_parasitics \{run \{a run\} capacitance \{0.4 1e-13"
-        short "set tank_parasitics {run {a run} capacitance {0.4 1e-13 0.6 2e-13} conductance {0.4 1 0.6 2 0.8 3}}"
-        word "set tank_parasitics {run {a run} capacitance {0.4 1e-13 0.6 many 0.8 3e-13} conductance {0.4 1 0.6 2 0.8 3}}"
-        norun "set tank_parasitics {capacitance {0.4 1e-13 0.6 2e-13 0.8 3e-13} conductance {0.4 1 0.6 2 0.8 3}}"
+        broken "set tank_load \{run \{a run\} capacitance \{0.4 1e-13"
+        short "set tank_load {run {a run} capacitance {0.4 1e-13 0.6 2e-13} conductance {0.4 1 0.6 2 0.8 3}}"
+        word "set tank_load {run {a run} capacitance {0.4 1e-13 0.6 many 0.8 3e-13} conductance {0.4 1 0.6 2 0.8 3}}"
+        norun "set tank_load {capacitance {0.4 1e-13 0.6 2e-13 0.8 3e-13} conductance {0.4 1 0.6 2 0.8 3}}"
     } {
         set path [file join $folder $name.tcl]
         set channel [open $path w]
         puts $channel $text
         close $channel
-        if {[catch {size::parasitics $path} message]} {
+        if {[catch {size::load $path} message]} {
             lappend results [string map [list $folder/ {}] $message]
         } else {
-            lappend results [dict get $message capacitance] [dict get $message conductance]
+            lappend results [dict get $message capacitance] [dict get $message conductance] [dict get $message settings]
         }
     }
-    lappend results [catch {size::parasitics [file join $folder absent.tcl]}]
-} -result {{1e-13 2e-13 3e-13} {1e-4 2e-4 3e-4} {size: the file none.tcl does not set tank_parasitics} {size: the file broken.tcl does not set tank_parasitics} {size: the file short.tcl gives capacitance at 2.0 settings, not 3} {size: the file word.tcl gives capacitance "many"} {size: the file norun.tcl gives no run} 1}
+    lappend results [catch {size::load [file join $folder absent.tcl]}]
+} -result {{1e-13 2e-13 3e-13} {1e-4 2e-4 3e-4} {0.4 0.6 0.8} {size: the file none.tcl does not set tank_load} {size: the file broken.tcl does not set tank_load} {size: the file short.tcl gives capacitance at 2.0 settings, not 3} {size: the file word.tcl gives capacitance "many"} {size: the file norun.tcl gives no run} 1}
+
+test size-3-load-plan {the committed load file was measured at the plan's three VTUNE settings} -body {
+    set extra [size::load]
+    set plan $size::plan
+    list [dict get $extra settings] [dict get $plan vtune_cmin] [dict get $plan vtune_mid] [dict get $plan vtune_cmax] \
+        [expr {[dict get $extra settings] == [list [dict get $plan vtune_cmin] [dict get $plan vtune_mid] [dict get $plan vtune_cmax]]}]
+} -match glob -result {* 1}
+
+test size-3-at-q {the predicted end lies where Q first reaches the aim as IQ rises, with the runs in either order} -body {
+    # Q 10 at 100 uA and 20 at 200 uA: 15.25 at 152.5 uA, where the
+    # frequency runs from 850 to 840 MHz, so 844.75 MHz
+    set points {{50e-6 855e6 5} {100e-6 850e6 10} {200e-6 840e6 20} {300e-6 835e6 18}}
+    set results {}
+    foreach order [list $points [lreverse $points]] {
+        lassign [size::at_q $order run] f iq
+        lappend results [near $f 844.75e6 1e-9] [near $iq 152.5e-6 1e-9]
+    }
+    # an aim just past the largest Q, and a garbled run, stop the sizing
+    lappend results [catch {size::at_q {{100e-6 850e6 10} {200e-6 840e6 15.2}} short} message] $message
+    lappend results [catch {size::at_q {{100e-6 850e6 10} {200e-6 nan 20}} garbled} message] $message
+} -result {1 1 1 1 1 {size: the prediction run short reaches no Q of 15.25 between the runs' IQ} 1 {size: the prediction run garbled printed "200e-6 nan 20"}}
 
 test size-3-part {a device run's part of the block takes the named instances with VSS as ground, and refuses an unknown one} -body {
     set params [dict merge $size::plan {in_fingers 44 cf_units 2 block_columns 12}]

@@ -1,4 +1,5 @@
-# Bandpass amplifier parasitics on TANK from the tiles' view
+# Bandpass amplifier: the block's own load on TANK, from signoff's RC
+# netlist of its layout against the schematic
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
@@ -6,10 +7,11 @@ cd $root
 namespace eval parasitics {
     variable pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable schematic build/bandpass/bandpass_amp.spice
-    variable view build/bandpass/bandpass_amp_tiles.spice
+    variable extracted build/signoff/bandpass_rc/netlists/bandpass_amp.spice
+    variable layout build/bandpass/bandpass_amp.mag
     variable hand build/bandpass/hand.spice
     variable scratch build/bandpass/parasitics
-    variable out blocks/bandpass/tank_parasitics.tcl
+    variable out blocks/bandpass/tank_load.tcl
     variable corner {process ss vdd 1.14 temp 85}
     variable f0 900e6
 }
@@ -32,14 +34,13 @@ proc parasitics::hand_param {text name} {
 }
 
 # Admittance at TANK of one netlist of the block, with its spiral and the
-# bench's sources, at each VTUNE setting: {vtune {real imaginary} ...}.
-# The view's wiring allowance is set to nothing, since the sizing adds it.
-proc parasitics::admittance {name netlist settings {extra {}}} {
+# bench's sources, at each setting {vtune iq frequency}, as
+# {vtune {conductance capacitance} ...}
+proc parasitics::admittance {name netlist settings} {
     variable pdk
     variable corner
     variable scratch
     variable hand
-    variable f0
     dict with corner {}
     file mkdir $scratch
     set library [file join $pdk sky130A libs.tech combined sky130.lib.spice]
@@ -53,7 +54,7 @@ proc parasitics::admittance {name netlist settings {extra {}}} {
 .options klu
 Vdd vdd 0 dc $vdd
 Xspiral tank vdd spiral_lumped l={bp_l}
-Xdut in out tank vdd vtune iq ibias vdd 0 bandpass_amp$extra
+Xdut in out tank vdd vtune iq ibias vdd 0 bandpass_amp
 Rs in 0 50
 Cload out 0 200f
 Vtune vtune 0 dc 0.6
@@ -64,12 +65,14 @@ Iprobe 0 tank dc 0 ac 1
 set num_threads=1
 "
     set index 0
-    foreach vtune $settings {
+    foreach setting $settings {
+        lassign $setting vtune iq frequency
         append text "alter vtune dc = $vtune
-ac lin 1 $f0 $f0
+alter iq dc = $iq
+ac lin 1 $frequency $frequency
 let y = 1 / v(tank)
 let yr = real(y)
-let yi = imag(y)
+let yi = imag(y) / (2 * 3.141592653589793 * $frequency)
 echo \"point $index = \$&yr \$&yi\"
 destroy all
 "
@@ -90,57 +93,72 @@ destroy all
     for {set index 0} {$index < [llength $settings]} {incr index} {
         if {![regexp -line "^point $index = (\\S+) (\\S+)\\s*$" $output -> real imaginary] \
                 || ![string is double -strict $real] || ![string is double -strict $imaginary]} {
-            fail "the run of $netlist printed no admittance at VTUNE [lindex $settings $index]"
+            fail "the run of $netlist printed no admittance at VTUNE [lindex $settings $index 0] V"
         }
-        lappend result [lindex $settings $index] [list $real $imaginary]
+        lappend result [lindex $settings $index 0] [list $real $imaginary]
     }
     return $result
 }
 
-# What the view adds to the schematic's admittance, as capacitance and
+# What the layout adds to the schematic's admittance, as capacitance and
 # conductance at each setting
-proc parasitics::added {schematic view} {
-    variable f0
-    set omega [expr {2 * acos(-1) * $f0}]
+proc parasitics::added {schematic layout} {
     set capacitance {}
     set conductance {}
-    foreach {vtune drawn} $schematic {vtune_view extracted} $view {
-        if {$vtune != $vtune_view} {
+    foreach {vtune drawn} $schematic {vtune_layout extracted} $layout {
+        if {$vtune != $vtune_layout} {
             fail "the two runs were taken at different settings"
         }
         lappend conductance $vtune [expr {[lindex $extracted 0] - [lindex $drawn 0]}]
-        lappend capacitance $vtune [expr {([lindex $extracted 1] - [lindex $drawn 1]) / $omega}]
+        lappend capacitance $vtune [expr {[lindex $extracted 1] - [lindex $drawn 1]}]
     }
     return [dict create capacitance $capacitance conductance $conductance]
 }
 
 proc parasitics::main {} {
     variable schematic
-    variable view
+    variable extracted
+    variable layout
     variable hand
     variable out
     variable corner
-    foreach path [list $schematic $view $hand] {
+    foreach {path how} [list $schematic "make bandpass" $hand "make bandpass" $layout "make bandpass-layout" \
+            $extracted "signoff run signoff/bandpass_rc.toml --only pex"] {
         if {![file exists $path]} {
-            fail "no $path; run make bandpass-tiles first"
+            fail "no $path; run $how first"
         }
+    }
+    # the RC netlist must be extracted from the layout as it stands
+    if {[file mtime $extracted] < [file mtime $layout]} {
+        fail "$extracted is older than $layout; run signoff run signoff/bandpass_rc.toml --only pex again"
     }
     set channel [open $hand]
     set text [read $channel]
     close $channel
-    set settings [lmap name {vtune_cmin vtune_mid vtune_cmax} {hand_param $text $name}]
-    set added [added [admittance schematic $schematic $settings] [admittance view $view $settings " wire_r=1e-6 wire_c=0"]]
+    # each end where the sizing predicts the RC netlist's end, at its IQ
+    # and frequency there, and mid tuning at the start IQ and 900 MHz
+    variable f0
+    set settings [list \
+        [lmap name {vtune_cmin pred_iq_high pred_rc_high} {hand_param $text $name}] \
+        [list [hand_param $text vtune_mid] [hand_param $text iq_start] $f0] \
+        [lmap name {vtune_cmax pred_iq_low pred_rc_low} {hand_param $text $name}]]
+    set added [added [admittance schematic $schematic $settings] [admittance extracted $extracted $settings]]
     set commit [exec git rev-parse --short HEAD]
     if {[exec git status --porcelain -- blocks hoya leaf] ne ""} {
         append commit " with uncommitted changes"
     }
     dict with corner {}
     # the date from date(1), since the tests run this inside Magic, whose Tcl has no clock
+    set points [join [lmap setting $settings {
+        lassign $setting vtune iq frequency
+        format "VTUNE %g V at %.1f uA and %.1f MHz" $vtune [expr {$iq * 1e6}] [expr {$frequency / 1e6}]
+    }] {, }]
     set run "[exec date -u +%Y-%m-%d], $process at $temp C and $vdd V,\
-        the view of commit $commit at IQ [hand_param $text iq_start] A"
-    set text "# Capacitance and conductance that the tiles' extracted view adds on TANK,\n"
-    append text "# written by blocks/bandpass/parasitics.tcl (make bandpass-parasitics)\n"
-    append text "set tank_parasitics {\n"
+        signoff's RC netlist of the layout of commit $commit; $points"
+    set text "# Capacitance and conductance that the block's layout adds on TANK against its\n"
+    append text "# schematic, from signoff's RC netlist; written by blocks/bandpass/parasitics.tcl\n"
+    append text "# (make bandpass-load)\n"
+    append text "set tank_load {\n"
     append text "    run {$run}\n"
     foreach key {capacitance conductance} {
         append text "    $key {[join [lmap value [dict get $added $key] {format %.4g $value}]]}\n"

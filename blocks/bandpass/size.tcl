@@ -34,18 +34,23 @@ namespace eval size {
     # the top of the bench's IQ search against the hand IQ
     variable iq_top 4
 
-    # allowance on TANK for the wiring between tiles, the capacitance to
-    # spare at each end of the tuning range, and the view's parasitics
-    variable wire_c 100e-15
-    variable wire_r 1.0
+    # the capacitance to spare at each end of the tuning range
     variable range_spare 15e-15
 
-    # The tuned bench reads the schematic's high-capacitance end at ss_hot
-    # about 45 fF beyond this hand model, and the view's low-capacitance end
-    # at ff_cold about 35 fF short of it, so the centre moves toward the
-    # view's side by this much (runs of 2026-12-23, in the crossings report).
+    # The block's own load on TANK: what signoff's RC netlist of the layout
+    # adds to the schematic's admittance at TANK, written by
+    # blocks/bandpass/parasitics.tcl (make bandpass-load)
+    variable load_file blocks/bandpass/tank_load.tcl
+
+    # Shift of the centre toward the RC netlist's side, from the runs that
+    # doc/bandpass.md names: the hand model's range is narrower than the
+    # bench's at both ends, and the binding ends are the schematic's
+    # high-capacitance end at ss_hot and the RC netlist's low-capacitance
+    # end at tt_rc_high, where the MIM is high.
     variable centre_shift 32e-15
-    variable parasitic_file blocks/bandpass/tank_parasitics.tcl
+
+    # the locked spiral's lumped model, for the predicted range
+    variable spiral benches/spiral_lumped.spice
 
     # planned bias and the tiles that do not follow from an equation
     variable plan {
@@ -56,7 +61,7 @@ namespace eval size {
         tune_fingers 10 couple_units 6 tbias_units 16 load_units 20
         tsf_fingers 16 ttail_copies 2 cf_most 4 tuner_loss_most 2.0e-3
         buf1_fingers 16 buf2_fingers 16 fill_columns 4
-        vtune_cmin 0.4 vtune_mid 0.6 vtune_cmax 0.8
+        vtune_cmin 0.2 vtune_mid 0.6 vtune_cmax 0.8
     }
 }
 
@@ -423,22 +428,20 @@ let c = imag(-i(vtank)) / (2 * 3.141592653589793 * $f0)"
 
 # The tuner's capacitance at the three corners, with the Q cell's at the IQ
 # that sets Q at each end and the MOS capacitance's move against tt, must
-# hold 900 MHz on the schematic and
-# on the view with the wiring allowance, whose parasitics put it lower in
-# the range. The centre is the tuner capacitance that the schematic takes,
-# leaving both the same margin at the typical capacitors, or its own
-# high-capacitance end where the range cannot hold both, since the
-# schematic is the netlist that CI holds to the rows. With the MIM at
-# the kit's corners, the binding ends are the schematic's high-capacitance
-# end with the MIM low and the view's low-capacitance end with the MIM high.
+# hold 900 MHz on the schematic and on the RC netlist of the layout, whose
+# own load on TANK puts it lower in the range. The centre is the tuner
+# capacitance that the schematic takes, leaving both the same margin at
+# the typical capacitors, or its own high-capacitance end where the range
+# cannot hold both. With the MIM at the kit's corners, the binding ends are
+# the schematic's high-capacitance end with the MIM low and the RC
+# netlist's low-capacitance end with the MIM high.
 proc size::range_margins {tuner extra} {
     variable mim_low
     variable mim_high
-    variable wire_c
     variable centre_shift
     set high [tcl::mathfunc::min {*}[lmap name {tt ss ff} {dict get $tuner $name cmax v}]]
     set low [tcl::mathfunc::max {*}[lmap name {tt ss ff} {dict get $tuner $name cmin v}]]
-    set added [expr {[lindex [dict get $extra capacitance] 0] + $wire_c}]
+    set added [lindex [dict get $extra capacitance] 0]
     set centre [expr {min(($high + $low + $added) / 2, $high) + $centre_shift}]
     set top [expr {$high - $mim_low * [dict get $tuner ss cmax c] - $centre}]
     set bottom [expr {$centre - $added - $low - $mim_high * [dict get $tuner ss cmin c]}]
@@ -569,24 +572,24 @@ proc size::channel_q {figures} {
     return [expr {12 * [dict get $figures gds] / (2 * $pi * $f0 * [dict get $figures cgg])}]
 }
 
-# Capacitance and conductance that the tiles' extracted view adds on TANK
-# at the bench's three VTUNE settings, from the committed file that
-# blocks/bandpass/parasitics.tcl writes
-proc size::parasitics {{path {}}} {
-    variable parasitic_file
+# Capacitance and conductance that the block's layout adds on TANK at the
+# bench's three VTUNE settings, from the committed file that
+# blocks/bandpass/parasitics.tcl writes from signoff's RC netlist
+proc size::load {{path {}}} {
+    variable load_file
     if {$path eq ""} {
-        set path $parasitic_file
+        set path $load_file
     }
     if {![file exists $path]} {
-        fail "no file $path of the view's parasitics; run make bandpass-parasitics"
+        fail "no file $path of the block's load on TANK; run make bandpass-load"
     }
     set reader [interp create -safe]
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {[catch {$reader eval $text} message] || [catch {$reader eval {set tank_parasitics}} extra]} {
+    if {[catch {$reader eval $text} message] || [catch {$reader eval {set tank_load}} extra]} {
         interp delete $reader
-        fail "the file $path does not set tank_parasitics"
+        fail "the file $path does not set tank_load"
     }
     interp delete $reader
     foreach key {run capacitance conductance} {
@@ -605,10 +608,13 @@ proc size::parasitics {{path {}}} {
             }
         }
         set values {}
+        set settings {}
         foreach {vtune value} [lsort -real -stride 2 -index 0 $points] {
+            lappend settings $vtune
             lappend values $value
         }
         dict set extra $key $values
+        dict set extra settings $settings
     }
     return $extra
 }
@@ -632,8 +638,6 @@ proc size::main {} {
     variable slow_corner
     variable cold_corner
     variable coil_q
-    variable wire_c
-    variable wire_r
     variable range_spare
     variable mim_high
     variable iq_top
@@ -711,15 +715,23 @@ proc size::main {} {
         say "on TANK: $name [format %.0f [expr {[lindex $value 1] / $omega * 1e15}]] fF, [format %.3f [expr {[lindex $value 0] * 1e3}]] mS"
     }
 
-    # what the tiles' extracted view adds on TANK, and the allowance for
-    # the wiring between tiles, in series with the whole tank
-    set extra [parasitics]
-    say "on TANK from the tiles' view ([dict get $extra run]):\
-        [join [lmap c [dict get $extra capacitance] {format "%.0f fF" [expr {$c * 1e15}]}] {, }] from the low- to the high-capacitance end"
+    # what the block's layout adds on TANK, from its RC netlist
+    set extra [load]
+    set settings [list $vtune_cmin $vtune_mid $vtune_cmax]
+    if {[dict get $extra settings] ne $settings} {
+        say "note: the load was measured at VTUNE [join [dict get $extra settings] {, }] V, taken on straight lines at [join $settings {, }] V"
+        foreach key {capacitance conductance} {
+            set line [join [lmap v [dict get $extra settings] x [dict get $extra $key] {list $v $x}]]
+            dict set extra $key [lmap v $settings {between $line $v}]
+        }
+    }
+    say "on TANK from the layout ([dict get $extra run]):\
+        [join [lmap c [dict get $extra capacitance] {format "%.0f fF" [expr {$c * 1e15}]}] {, }],\
+        [join [lmap g [dict get $extra conductance] {format "%.3f mS" [expr {$g * 1e3}]}] {, }] from the low- to the high-capacitance end"
 
     # tuner at both ends and mid tuning, from AC runs of its tiles at tt
     # and ss_hot; the feedback MIM takes the fewest units whose range holds
-    # the schematic and the view with the wiring allowance at ss_hot, with
+    # the schematic and the RC netlist of the layout at ss_hot, with
     # every MIM unit on TANK at both of the kit's corners
     set coil [coil $coil_start]
     set needed [expr {1 / ($omega * $omega * [dict get $coil parallel])}]
@@ -794,7 +806,7 @@ proc size::main {} {
     dict set params cf_units $cf_units
     if {[dict get $range typical] < $range_spare} {
         say "shortfall: the tuner leaves [format %.0f [expr {[dict get $range typical] * 1e15}]] fF at each end\
-            for the schematic and the view, short of [format %.0f [expr {$range_spare * 1e15}]] fF"
+            for the schematic and the RC netlist, short of [format %.0f [expr {$range_spare * 1e15}]] fF"
     }
     if {[dict get $range crossing] < $range_spare} {
         say "shortfall: with the MIM at its corners the tuner leaves [format %.0f [expr {[dict get $range crossing] * 1e15}]] fF,\
@@ -853,8 +865,8 @@ proc size::main {} {
 
     # The Q cell at ss_hot, at the top of the IQ search, must still cover
     # the tank's loss at the tuner's high-capacitance end with the MIM at
-    # its low corner and the view's parasitics and wiring allowance on TANK,
-    # where Q 15 leaves the least net conductance.
+    # its low corner and the layout's load on TANK, where Q 15 leaves the
+    # least net conductance.
     set iq_max [expr {$iq_top * $iq}]
     set kept $corner
     set corner $slow_corner
@@ -863,10 +875,9 @@ proc size::main {} {
     set corner $kept
     set end [dict get $tuner ss cmax]
     set lowcap [expr {$total - [dict get $point c] + [dict get $end c] * (1 - $mim_low) \
-        + [lindex [dict get $extra capacitance] end] + $wire_c}]
-    set wire [expr {$wire_r * ($omega * $lowcap) ** 2}]
+        + [lindex [dict get $extra capacitance] end]}]
     set needed [expr {[dict get $coil conductance] + [lindex $fixed 0] + [dict get $end g] + [lindex [dict get $extra conductance] end] \
-        + $wire - $omega * $lowcap / $q}]
+        - $omega * $lowcap / $q}]
     set given [expr {-[lindex [dict get $slow admittance] 0]}]
     say "Q cell at ss_hot: [format %.2f [expr {$given * 1e3}]] mS from IQ of [format %.0f [expr {$iq_max * 1e6}]] uA,\
         [format %.2f [expr {$needed * 1e3}]] mS needed at the high-capacitance end with the MIM [expr {100 * $mim_low}] % low"
@@ -899,17 +910,149 @@ proc size::main {} {
         + [dict get $point current]}]
     say "current: [format %.2f [expr {$current * 1e3}]] mA"
 
-    # the view with the wiring allowance sits lower in the tuner's range
-    set view [tuner_at [dict get $tuner tt] [expr {$centre - [lindex [dict get $cell admittance] 1] / $omega \
-        - [lindex [dict get $extra capacitance] 1] - $wire_c}]]
+    # the RC netlist sits lower in the tuner's range
+    set onrc [tuner_at [dict get $tuner tt] [expr {$centre - [lindex [dict get $cell admittance] 1] / $omega \
+        - [lindex [dict get $extra capacitance] 1]}]]
     say "start: VTUNE [format %.3f [dict get $point vtune]] V on the schematic\
-        ([format %.3f [dict get $view vtune]] V expected on the view with the wiring allowance), IQ [format %.1f [expr {$iq * 1e6}]] uA"
+        ([format %.3f [dict get $onrc vtune]] V expected on the RC netlist), IQ [format %.1f [expr {$iq * 1e6}]] uA"
+
+    # predicted range at ss_hot, on the schematic and on the RC netlist
+    set hand [dict create l $inductance ibias $ibias vtune_cmin $vtune_cmin vtune_cmax $vtune_cmax]
+    set range [predict $params $hand $extra]
+    foreach view {schematic rc} label {"the schematic" "the RC netlist"} {
+        lassign [dict get $range $view] low iq_low high iq_high
+        say "predicted range at ss_hot on $label: [format %.1f [expr {$low / 1e6}]] MHz at IQ [format %.0f [expr {$iq_low * 1e6}]] uA\
+            to [format %.1f [expr {$high / 1e6}]] MHz at IQ [format %.0f [expr {$iq_high * 1e6}]] uA"
+    }
 
     targets $gain $factor $current
     write $params [dict create l $inductance ibias $ibias iq_max $iq_max \
         vtune_mid $vtune_mid vtune_cmax $vtune_cmax vtune_cmin $vtune_cmin \
         hand_f0 $hand_f0 hand_iq $iq hand_gain $gain hand_f $factor \
-        vtune_start [dict get $point vtune] iq_start $iq]
+        vtune_start [dict get $point vtune] iq_start $iq \
+        pred_sch_low [lindex [dict get $range schematic] 0] pred_sch_high [lindex [dict get $range schematic] 2] \
+        pred_rc_low [lindex [dict get $range rc] 0] pred_rc_high [lindex [dict get $range rc] 2] \
+        pred_iq_low [lindex [dict get $range rc] 1] pred_iq_high [lindex [dict get $range rc] 3]]
+}
+
+# Range of the block at the slow corner, predicted from AC runs of the
+# schematic that the sizing writes, with the spiral and the bench's
+# sources: at each end of the tuner, the frequency where the susceptance
+# at TANK crosses zero, at the IQ where Q reaches the bench's aim there.
+# For the RC netlist the layout's load on TANK (capacitance and
+# conductance at that end, from the load file) is added. Returns
+# {schematic {low iq high iq} rc {low iq high iq}}, each end's frequency in
+# Hz and its IQ in A.
+proc size::predict {params hand extra} {
+    variable slow_corner
+    variable corner
+    variable scratch
+    variable spiral
+    variable f0
+    file mkdir $scratch
+    set netlist [file join $scratch predict_netlist.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [bandpass::netlist $params]
+    close $channel
+    set kept $corner
+    set corner $slow_corner
+    set header [header]
+    set corner $kept
+    set vdd [dict get $slow_corner vdd]
+    set iqs {40e-6 55e-6 70e-6 90e-6 115e-6 145e-6 185e-6 235e-6 300e-6 380e-6}
+    set result {}
+    foreach view {schematic rc} {
+        set ends {}
+        foreach {end index setting} [list cmax end [dict get $hand vtune_cmax] cmin 0 [dict get $hand vtune_cmin]] {
+            set added ""
+            if {$view eq "rc"} {
+                set c [lindex [dict get $extra capacitance] $index]
+                set g [lindex [dict get $extra conductance] $index]
+                append added "Cload_tank tank 0 $c\n"
+                # the conductance through a large capacitor, so that it
+                # leaves the operating point alone
+                if {$g > 0} {
+                    append added "Rload_tank tank load_tank [expr {1 / $g}]\nCload_block load_tank 0 1\n"
+                }
+            }
+            set name predict_${view}_$end
+            set deck [file join $scratch $name.spice]
+            set text "* $name\n$header.include [file normalize $netlist]\n.include [file normalize $spiral]\n"
+            append text "Vdd vdd 0 dc $vdd
+Xspiral tank vdd spiral_lumped l=[dict get $hand l]
+Xdut in out tank vdd vtune iq ibias vdd 0 bandpass_amp
+Rs in 0 50
+Cload out 0 200f
+Vtune vtune 0 dc $setting
+Iq 0 iq dc 60e-6
+Ibias 0 ibias dc [dict get $hand ibias]
+Iprobe 0 tank dc 0 ac 1
+$added.control
+set num_threads=1
+foreach iq $iqs
+  alter iq dc = \$iq
+  ac lin 121 [expr {0.7 * $f0}] [expr {1.3 * $f0}]
+  let y = 1 / v(tank)
+  let b = imag(y)
+  let g = real(y)
+  let n = length(b)
+  let k = 0
+  let found = 0
+  while k lt n - 1
+    if (found = 0) & (b\[k\] lt 0) & (b\[k+1\] ge 0)
+      let found = 1
+      let fr = frequency\[k\] - b\[k\] * (frequency\[k+1\] - frequency\[k\]) / (b\[k+1\] - b\[k\])
+      let slope = (b\[k+1\] - b\[k\]) / (frequency\[k+1\] - frequency\[k\])
+      let qr = fr * slope / (2 * g\[k\])
+      echo \"point \$iq \$&fr \$&qr\"
+    end
+    let k = k + 1
+  end
+  destroy all
+end
+.endc
+.end
+"
+            set channel [open $deck w]
+            puts -nonewline $channel $text
+            close $channel
+            if {[catch {exec ngspice -b $deck 2>@1} output] && ![string match "*Simulation executed*" $output]} {
+                fail "the prediction run $name failed: [string range $output end-300 end]"
+            }
+            set points {}
+            foreach line [split $output \n] {
+                if {[regexp {^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> iq fr qr]} {
+                    lappend points [list $iq $fr $qr]
+                }
+            }
+            lappend ends {*}[at_q $points $name]
+        }
+        dict set result $view $ends
+    }
+    return $result
+}
+
+# Frequency and IQ where Q first reaches the bench's aim as IQ rises, on
+# straight lines between the runs {iq frequency q ...}; a run whose Q never
+# reaches it stops the sizing
+proc size::at_q {points name} {
+    variable q
+    set previous {}
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point iq fr qr
+        if {![string is double -strict $fr] || ![string is double -strict $qr] || [string match -nocase *n* "$fr$qr"]} {
+            fail "the prediction run $name printed \"$point\""
+        }
+        if {$previous ne "" && $qr > 0} {
+            lassign $previous iq0 f0 q0
+            if {$q0 > 0 && $q0 < $q && $qr >= $q} {
+                set share [expr {($q - $q0) / ($qr - $q0)}]
+                return [list [expr {$f0 + ($fr - $f0) * $share}] [expr {$iq0 + ($iq - $iq0) * $share}]]
+            }
+        }
+        set previous $point
+    }
+    fail "the prediction run $name reaches no Q of $q between the runs' IQ"
 }
 
 # VTUNE at which the tuner gives a capacitance, on straight lines between
