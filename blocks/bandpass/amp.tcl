@@ -6,7 +6,7 @@ namespace eval bandpass {}
 # {name writer plan-arguments}. The layout script places the same tiles.
 proc bandpass::tiles {params} {
     dict with params {}
-    set tiles [list \
+    return [list \
         [list bp_in device [list -type nlvt -width 4 -fingers $in_fingers]] \
         [list bp_cas device [list -type nlvt -width 4 -fingers $cas_fingers]] \
         [list bp_bias mirror [list -type nlvt -width 4 -length 0.35 -fingers 2 -ratio $bias_ratio]] \
@@ -28,12 +28,6 @@ proc bandpass::tiles {params} {
         [list bp_buf2 device [list -type nnvt -width 4 -fingers $buf2_fingers]] \
         [list bp_fill filler [list -columns $fill_columns -rows 2]] \
     ]
-    # the MOS part of the tuner's feedback capacitance: native fingers,
-    # whose capacitance moves far less over the corners than the MIM's
-    if {[dict exists $params cfm_fingers] && $cfm_fingers > 0} {
-        lappend tiles [list bp_tcfm device [list -type nnvt -width 4 -fingers $cfm_fingers]]
-    }
-    return $tiles
 }
 
 # Instances of the block, one line each, as {instance nets tile}.
@@ -71,9 +65,6 @@ proc bandpass::instances {params} {
         {xfvdd {VDD VSS} bp_fill} \
         {xftankr {TANKR VSS} bp_fill} \
         {xfbias {IBIAS VSS} bp_fill}
-    if {[dict exists $params cfm_fingers] && [dict get $params cfm_fingers] > 0} {
-        lappend lines {xtcfm {TS TANK TS VSS} bp_tcfm}
-    }
     return $lines
 }
 
