@@ -196,8 +196,8 @@ These cases were found by reviewing the amplifier's budget against the specifica
      - A half-width input device halves its mirrored current and costs 6 dB, while the noise-driven design keeps 21 to 23 dB at ss_hot, so the gain row still passes with the fault planted.
      - hides a fault
      - The design is not weakened. The gain entry stays, and two more entries of the same patch must fail ``nf`` (the input's share of F - 1 doubles) and ``hand_gain`` (the hand gain is then twice the simulated one).
-     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught by their rows. ``cascode_half_width`` was caught on the first layout only because the VTUNE search at ff_cold ended outside its window on the layout built with the narrower device, so that run printed ``q = 0`` and no gain. With the mid search's bracket mended (X12) that search settles, and the entry survives with 19.0 dB at ss_hot
-     - covered for ``nf`` and ``hand_gain``; the gain entry stands in ``signoff/pending`` as ``bandpass:faults:cascode_half_width``
+     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught by their rows. ``cascode_half_width`` was caught on the first layout only because the VTUNE search at ff_cold ended outside its window on the layout built with the narrower device, so that run printed ``q = 0`` and no gain. With the mid search's bracket mended (X12) that search settled, and the entry survived with 19.0 dB at ss_hot. On the recentred layout (R37) it is caught again for the same kind of reason: at tt_rc_high the mid search on the layout built with the narrower device ends after its 12 sweeps at Q 15.53 and 900.53 MHz, just outside its band of 15 to 15.5, so that run prints ``q = 0`` and no gain, while every other corner gives 19.0 to 23.0 dB (19.04 dB at ss_hot), all above 14 dB
+     - covered for ``nf`` and ``hand_gain``; the gain entry is caught only through the search's miss at tt_rc_high, not by the gain row, so signoff's faults check no longer lets it stand open and ``signoff/pending`` drops its row
    * - R18
      - A Q cell of 1.0 to 1.5 mA cannot cancel the 3.66 mS that Q 15 needs at ss_hot once the tuner's loss is added, so the IQ search ends outside its window at the high-capacitance end.
      - blocks a binding row
@@ -593,7 +593,7 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
      - blocks a binding row
      - ``make rc`` runs ``signoff sim signoff/bandpass_rc.toml tuned --samples 0`` at all six kept corners in CI, and VDD was rerouted (R37). On the RC netlist of the landed layout, ``make rc`` in the clean-clone run of d49591e printed ``q`` 15.24 and ``f0_high_mhz`` 900.3 at tt_rc_high.
      - ``make rc`` in CI, and the diagnosis tables of the report
-     - partly covered; the bench is printed and not gated while ``tune_low`` misses at ss_hot_rc_high (X13)
+     - covered at the six kept corners since the recentring (R37): ``make rc`` gates the ``tuned`` bench there
    * - R33
      - signoff's RC netlist holds about 100,000 resistors and a ``tuned`` run on it takes 2 to 5 minutes of one core, so 36 runs and the faults do not fit CI on two cores.
      - overruns a budget
@@ -627,9 +627,9 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
    * - X11
      - After the rerouting, the resistance of TANK still costs 5.2 MHz of the range's high end at tt_rc_high, and a layout that cut the wiring's share of it to about a third gave back only 1.2 MHz (layout L1 of the report). Extracted alone, each tank capacitor tile (45 fingers of 4 um, 564 fF) reads Q 34 at 900 MHz, a series resistance of 9.2 ohm from about 360 ohm of poly contacts and gate bus a finger, so the two add about 190 uS of loss on TANK that the schematic (Q 1926) and the capacitance-only netlist do not show.
      - blocks a binding row
-     - None in this change. The series resistance follows the finger count, not the width, so the same capacitance in fingers of 2 or 1 um reads Q 75 or 146; that needs more fingers than one device tile holds, and so a new floorplan and sizing, which the recentring takes up. The sizing's hand figure of channel Q (324) leaves this resistance out.
-     - the report's probe of the tank capacitor tile
-     - open, ``unbuilt:bandpass:layout``
+     - The recentring (R37) feeds the first tank capacitor of each row at both ends of its gate bus, which takes 39 uS off the layout's conductance on TANK at mid tuning at ss_hot (0.609 against 0.648 mS); feeding the second tile's far end as well took 48 uS off but its via stack and strap cost 1.2 MHz of the range's high end at tt_rc_high. Splitting the capacitance into four tiles of fingers of 2 um in two rows took off about 0.13 mS but added about 60 fF on TANK, and was not kept (the report "RC extraction of the amplifier"). The sizing's hand figure of channel Q (324) leaves this resistance out, and the layout's load file counts it.
+     - the report's probe of the tank capacitor tile, and the load file's conductance
+     - covered as far as the range needs it; the tiles still read Q 34 each
    * - X12
      - f0 moves with IQ, and a sweep with Q far from its aim that lands just below 900 MHz at the low-capacitance edge bounded VTUNE there, so the mid search stayed between 0.4 and 0.403 V and printed ``q = 0`` although the setting lay at 0.425 V (first layout's RC netlist with VSS shorted, at ss_hot_rc_high).
      - fails a good layout
@@ -639,6 +639,24 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
    * - X13
      - On the RC netlist at ss_hot_rc_high the high-capacitance end does not reach Q 15 within the IQ search's span (Q 12.75 at 284.5 uA on the first layout, 14.93 on the landed layout with sixteen sweeps), because the tuner's loss is largest there and wire resistance adds to it, so ``tune_low`` has no figure.
      - blocks a binding row
-     - None in this change; less resistance on TANK (X11) or less tuner loss is needed, and the recentring takes it up.
-     - ``make rc``, printed
-     - open, ``unbuilt:bandpass:layout``
+     - The loss on TANK was cut by feeding the first tank capacitor of each row at both ends (X11); on the recentred layout the end reaches Q 15.24 at ss_hot_rc_high, with ``f0_low_mhz`` 824.8 MHz.
+     - ``make rc``, gated
+     - covered
+   * - R32
+     - The sizing counted the tiles' view and an allowance of 100 fF and 1 ohm on TANK, not the block's own load, so its range at ss_hot lay 10 to 14 MHz below the block's.
+     - blocks a binding row
+     - ``make bandpass-load`` runs the schematic and signoff's RC netlist of the layout at ss_hot, with the spiral and the bench's sources, at the sizing's three VTUNE settings, each end at the IQ and frequency where the sizing predicts the RC netlist's end, and writes the difference of their admittance at TANK into ``blocks/bandpass/tank_load.tcl``, naming the run. The sizing reads it in place of the view and the allowance, and predicts the range at ss_hot from AC runs of its own schematic with that load added through a large capacitor, so that the operating point stays. The load grows with IQ (at VTUNE 0.8 V, 248 fF and 0.80 mS at 71 uA against 271 fF and 1.10 mS at 250 uA), so a load read at the start IQ put the predicted low end 5 MHz high. Predicted at ss_hot: 897.5 to 997.7 MHz on the schematic, 841.2 to 914.0 MHz on the RC netlist; the runs of 22e5fd5 read 897.4 to 997.7 MHz and 841.2 to 913.5 MHz.
+     - ``size-3-load``, ``size-3-load-plan``, ``size-3-at-q``, ``parasitics-1`` to ``parasitics-3``, and the RC run at ss_hot in ``make rc``
+     - covered
+   * - R37
+     - At ss_hot the schematic's high-capacitance end lay 2.2 MHz below 900 MHz and the RC netlist's low-capacitance end at tt_rc_high only 0.3 MHz above it, so no recentring could leave 2 MHz inside both.
+     - blocks a binding row
+     - The tuner's low-capacitance end moves from VTUNE 0.4 V to 0.2 V, where its loss is least: the common-source device is nearly off there and the capacitance still falls, which raised the RC netlist's high end at tt_rc_high by about 2.6 MHz. Feeding the first tank capacitor of each row at both ends cut the loss on TANK (X11), and the sizing centres on the layout's own load (R32). Three other levers were tried and not kept (the report "RC extraction of the amplifier"): a wider VTUNE top (0.85 V, where the tuner's capacitance falls again), a Q cell of 52 fingers (its capacitance cost 2.6 MHz of the RC netlist's high end at tt_rc_high), and eight coupling units. On the runs of 22e5fd5, the schematic's ``f0_low_mhz`` is at most 897.4 MHz and the RC netlist's ``f0_high_mhz`` at least 903.0 MHz over the six kept corners.
+     - ``make schematic`` and ``make rc`` in CI, both gated
+     - covered
+   * - X14
+     - The VTUNE search of the faulted layout of ``cascode_half_width`` at tt_rc_high ends after 12 sweeps at Q 15.53, 0.03 past its band, and prints ``q = 0``, so the fault is caught through the search and not through the gain row (R17).
+     - hides a fault
+     - None in this change; the entry's catch is named in R17, and ``cascode_half_width_nf`` and ``cascode_half_width_hand`` catch the fault by their own rows.
+     - the faults check
+     - open weakness of the bench, recorded here

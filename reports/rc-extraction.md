@@ -165,3 +165,45 @@ A trace of each sweep showed why: f0 moves with IQ, and the fourth sweep reached
 The mid search now falls back on Illinois regula falsi once f0 is bracketed (`tuned-16-knee` in `tests/tuned.test`), lets only a sweep with qaim/Q - 1 within 0.3 bound VTUNE (`tuned-16-stale`), and takes at most 12 sweeps.
 On the same copy it then settled at VTUNE 0.425 V with `q` 15.26 and f0 900.02 MHz.
 A stand-in whose capacitance moves 1.7 times as much with IQ still fences the search off from its setting, because its stray sweep reads Q 19.5, inside that band, so the weakness is narrowed and not gone; it turns a reachable setting into `q = 0`, a miss, and never a pass.
+
+## Recentring on the block's own load
+
+These runs were made on 2026-12-24, each ngspice run on one thread, with `signoff sim` on signoff's RC netlist of each layout (`signoff/bandpass_rc.toml`) and on the schematic (`signoff/bandpass.toml --schematic`).
+The aim was 900 MHz at least 2 MHz inside both ends of the range on both netlists: `f0_low_mhz` at most 898 on the schematic, binding at ss_hot, and `f0_high_mhz` at least 902 on the RC netlist, binding at tt_rc_high, where the MIM is high.
+On the landed layout of f132364 the two read 897.8 and 900.3 MHz, 2.5 MHz apart where 4 MHz are needed, and at ss_hot_rc_high the RC netlist's high-capacitance end stopped at Q 14.84.
+
+### The Q cell at its top
+
+An AC sweep of the RC netlist at ss_hot_rc_high, VTUNE 0.8 V, found the zero of susceptance at TANK and Q there at each IQ: Q 8.6 at 150 uA, 13.0 at 200, 14.80 at 250, 14.82 at 300, 14.24 at 350 and 13.45 at 400 uA.
+The cell's negative conductance stops growing near 280 uA (a tail of 6.7 mA), so more IQ span cannot reach Q 15 there; the loss has to fall.
+At the same corner the end's Q against VTUNE was 16.3 at 0.74 V, 14.1 at 0.77 V, 14.84 at 0.80 V and 22.6 at 0.83 V, the tuner's loss peaking just below its capacitance peak.
+
+### Levers tried
+
+Each row changes the landed design as said and was sized with the sizing of its day; the figures are `f0_low_mhz` on the schematic at ss_hot and, on the RC netlist, `f0_high_mhz` at tt_rc_high and the end at ss_hot_rc_high.
+
+| Layout and sizing | Schematic, ss_hot low end | RC, tt_rc_high high end | RC, ss_hot_rc_high low end |
+|---|---|---|---|
+| landed (f132364), VTUNE 0.4 to 0.8 V | 897.8 | 900.3 | none, Q 14.84 |
+| tank capacitance in four tiles of 46 fingers of 2 um, two rows | 897.8 | 887.3 | none, Q 14.99 at 221 uA |
+| VTUNE 0.35 to 0.85 V | 909.6 | 901.6 | 838.4 |
+| both tank capacitors fed at both ends, VTUNE 0.25 V | 897.8 | 901.7 | 824.3 |
+| as above, Q cell of 52 fingers | 897.3 | 899.2 | 822.2 |
+| as above, and 8 coupling units | 895.9 | below 900 (`q = 0` at 897.9 MHz) | 818.1 |
+| first tank capacitor of each row fed at both ends, VTUNE 0.25 V | 897.8 | 902.9 | 825.2 |
+
+- Fingers of 2 um split the tank capacitance into more, shorter fingers of the same series resistance each; on the same layout's RC netlist at ss_hot the layout's conductance on TANK fell by about 0.13 mS at every VTUNE, but its capacitance rose by about 60 fF (378 against 318 fF at VTUNE 0.4 V), from the gate buses of twice the fingers and the second row's routes, and the range fell far below 900 MHz before any recentring.
+- Above 0.8 V the tuner's common-source load runs out of headroom and its capacitance falls, so a higher top raised the schematic's high-capacitance end (909.6 MHz at 0.85 V).
+- Below 0.4 V the common-source device is nearly off, yet the tuner's capacitance still falls: on the landed layout's RC netlist at tt_rc_high, the zero of susceptance at 85 uA lay at 899.3 MHz at 0.4 V, 900.6 at 0.35, 901.3 at 0.3, 901.9 at 0.25 and 902.3 at 0.2 V.
+- A tank capacitor tile's gate buses, fed at one end, put about a third of their resistance in series with every finger. Feeding both tiles at both ends took 48 uS off the layout's conductance on TANK at VTUNE 0.4 V (0.479 against 0.527 mS) and let the ss_hot_rc_high end reach Q 15.25, but the far end of the second tile needs a via stack up to the metal5 strap, which cost 1.2 MHz at tt_rc_high; the first tile's far end takes a via from the pad between the two tiles, which adds almost nothing.
+- A larger Q cell reaches a higher top but adds its capacitance to both netlists, and the RC netlist lost more of its high end than the schematic of its low end.
+- More coupling units raise the tuner's gain, but the array's own capacitance on TANK costs the RC netlist's high end more than the schematic's low end gains.
+
+The landed design takes the last row with VTUNE's low end at 0.2 V, and the sizing centres it on the layout's own load (the next section).
+
+### The layout's load in the sizing
+
+`make bandpass-load` runs the schematic and signoff's RC netlist at ss_hot with the spiral and the bench's sources and writes the difference of their admittance at TANK into `blocks/bandpass/tank_load.tcl`.
+The difference grows with IQ: on the RC netlist with both tank capacitors fed at both ends, at VTUNE 0.8 V and 840 MHz, it read 257 fF and 0.74 mS at 71 uA, 274 fF and 0.87 mS at 150 uA, 278 fF and 0.99 mS at 200 uA and 280 fF and 1.04 mS at 250 uA.
+A load read at the start IQ and 900 MHz therefore put the predicted low end of the RC netlist's range at ss_hot about 5 MHz above the run, so the script reads each end at the IQ and frequency where the sizing predicts the RC netlist's end, and the sizing and the script are run in turn until the sizing's parameters repeat.
+In the sizing's prediction the load's conductance is joined to TANK through a large capacitor, since a resistor to ground there would draw about 1 mA through the spiral and move the operating point; before that was mended, the prediction found no Q 15 at the high-capacitance end.
