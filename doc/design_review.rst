@@ -196,7 +196,7 @@ These cases were found by reviewing the amplifier's budget against the specifica
      - A half-width input device halves its mirrored current and costs 6 dB, while the noise-driven design keeps 21 to 23 dB at ss_hot, so the gain row still passes with the fault planted.
      - hides a fault
      - The design is not weakened. The gain entry stays, and two more entries of the same patch must fail ``nf`` (the input's share of F - 1 doubles) and ``hand_gain`` (the hand gain is then twice the simulated one).
-     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught by their rows. ``cascode_half_width`` was caught on the first layout only because the VTUNE search at ff_cold ended outside its window on the layout built with the narrower device, so that run printed ``q = 0`` and no gain. With the mid search's bracket mended (X12) that search settled, and the entry survived with 19.0 dB at ss_hot. On the recentred layout (R37) it is caught again for the same kind of reason: at tt_rc_high the mid search on the layout built with the narrower device ends after its 12 sweeps at Q 15.53 and 900.53 MHz, just outside its band of 15 to 15.5, so that run prints ``q = 0`` and no gain, while every other corner gives 19.0 to 23.0 dB (19.04 dB at ss_hot), all above 14 dB
+     - the faults check: ``cascode_half_width_nf`` and ``cascode_half_width_hand`` are caught by their rows. ``cascode_half_width`` was caught on the first layout only because the VTUNE search at ff_cold ended outside its window on the layout built with the narrower device, so that run printed ``q = 0`` and no gain. With the mid search's bracket mended (X12) that search settled, and the entry survived with 19.0 dB at ss_hot. On the recentred layout (R37) it is caught again for the same kind of reason: at tt_rc_high the mid search on the layout built with the narrower device ends after its 12 sweeps at Q 15.53 and 900.53 MHz, just outside its band of 15 to 15.5, so that run prints ``q = 0`` and no gain, while every other corner gives 19.0 to 23.0 dB (19.04 dB at ss_hot), all above 14 dB (the faults check of the clean-clone run of c5c0953)
      - covered for ``nf`` and ``hand_gain``; the gain entry is caught only through the search's miss at tt_rc_high, not by the gain row, so signoff's faults check no longer lets it stand open and ``signoff/pending`` drops its row
    * - R18
      - A Q cell of 1.0 to 1.5 mA cannot cancel the 3.66 mS that Q 15 needs at ss_hot once the tuner's loss is added, so the IQ search ends outside its window at the high-capacitance end.
@@ -639,19 +639,19 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
    * - X13
      - On the RC netlist at ss_hot_rc_high the high-capacitance end does not reach Q 15 within the IQ search's span (Q 12.75 at 284.5 uA on the first layout, 14.93 on the landed layout with sixteen sweeps), because the tuner's loss is largest there and wire resistance adds to it, so ``tune_low`` has no figure.
      - blocks a binding row
-     - The loss on TANK was cut by feeding the first tank capacitor of each row at both ends (X11); on the recentred layout the end reaches Q 15.24 at ss_hot_rc_high, with ``f0_low_mhz`` 824.8 MHz.
+     - The loss on TANK was cut by feeding the first tank capacitor of each row at both ends (X11); on the recentred layout the end reaches Q 15 at ss_hot_rc_high and prints ``f0_low_mhz`` 824.8 MHz (``make rc`` in the clean-clone run of c5c0953).
      - ``make rc``, gated
      - covered
    * - R32
      - The sizing counted the tiles' view and an allowance of 100 fF and 1 ohm on TANK, not the block's own load, so its range at ss_hot lay 10 to 14 MHz below the block's.
      - blocks a binding row
-     - ``make bandpass-load`` runs the schematic and signoff's RC netlist of the layout at ss_hot, with the spiral and the bench's sources, at the sizing's three VTUNE settings, each end at the IQ and frequency where the sizing predicts the RC netlist's end, and writes the difference of their admittance at TANK into ``blocks/bandpass/tank_load.tcl``, naming the run. The sizing reads it in place of the view and the allowance, and predicts the range at ss_hot from AC runs of its own schematic with that load added through a large capacitor, so that the operating point stays. The load grows with IQ (at VTUNE 0.8 V, 248 fF and 0.80 mS at 71 uA against 271 fF and 1.10 mS at 250 uA), so a load read at the start IQ put the predicted low end 5 MHz high. Predicted at ss_hot: 897.5 to 997.7 MHz on the schematic, 841.2 to 914.0 MHz on the RC netlist; the runs of 22e5fd5 read 897.4 to 997.7 MHz and 841.2 to 913.5 MHz.
+     - ``make bandpass-load`` runs the schematic and signoff's RC netlist of the layout at ss_hot, with the spiral and the bench's sources, at the sizing's three VTUNE settings, each end at the IQ and frequency where the sizing predicts the RC netlist's end, and writes the difference of their admittance at TANK into ``blocks/bandpass/tank_load.tcl``, naming the run. The sizing reads it in place of the view and the allowance, and predicts the range at ss_hot from AC runs of its own schematic with that load added through a large capacitor, so that the operating point stays. The load grows with IQ (at VTUNE 0.8 V, 248 fF and 0.80 mS at 71 uA against 271 fF and 1.10 mS at 250 uA), so a load read at the start IQ put the predicted low end 5 MHz high. Predicted at ss_hot: 897.5 to 997.7 MHz on the schematic, 841.2 to 914.0 MHz on the RC netlist; ``make schematic`` and ``make rc`` in the clean-clone run of c5c0953 read 897.4 to 997.7 MHz and 841.2 to 913.5 MHz.
      - ``size-3-load``, ``size-3-load-plan``, ``size-3-at-q``, ``parasitics-1`` to ``parasitics-3``, and the RC run at ss_hot in ``make rc``
      - covered
    * - R37
      - At ss_hot the schematic's high-capacitance end lay 2.2 MHz below 900 MHz and the RC netlist's low-capacitance end at tt_rc_high only 0.3 MHz above it, so no recentring could leave 2 MHz inside both.
      - blocks a binding row
-     - The tuner's low-capacitance end moves from VTUNE 0.4 V to 0.2 V, where its loss is least: the common-source device is nearly off there and the capacitance still falls, which raised the RC netlist's high end at tt_rc_high by about 2.6 MHz. Feeding the first tank capacitor of each row at both ends cut the loss on TANK (X11), and the sizing centres on the layout's own load (R32). Three other levers were tried and not kept (the report "RC extraction of the amplifier"): a wider VTUNE top (0.85 V, where the tuner's capacitance falls again), a Q cell of 52 fingers (its capacitance cost 2.6 MHz of the RC netlist's high end at tt_rc_high), and eight coupling units. On the runs of 22e5fd5, the schematic's ``f0_low_mhz`` is at most 897.4 MHz and the RC netlist's ``f0_high_mhz`` at least 903.0 MHz over the six kept corners.
+     - The tuner's low-capacitance end moves from VTUNE 0.4 V to 0.2 V, where its loss is least: the common-source device is nearly off there and the capacitance still falls, which raised the RC netlist's high end at tt_rc_high by about 2.6 MHz. Feeding the first tank capacitor of each row at both ends cut the loss on TANK (X11), and the sizing centres on the layout's own load (R32). Three other levers were tried and not kept (the report "RC extraction of the amplifier"): a wider VTUNE top (0.85 V, where the tuner's capacitance falls again), a Q cell of 52 fingers (its capacitance cost 2.6 MHz of the RC netlist's high end at tt_rc_high), and eight coupling units. In the clean-clone run of c5c0953, the schematic's ``f0_low_mhz`` is at most 897.4 MHz (ss_hot) and the RC netlist's ``f0_high_mhz`` at least 902.9 MHz (tt_rc_high) over the six kept corners, and the RC netlist's 30 samples at tt, a recorded run, meet every row.
      - ``make schematic`` and ``make rc`` in CI, both gated
      - covered
    * - X14

@@ -383,12 +383,13 @@ Metal4 covers the whole pitch, so the top plates of abutted units join.
 |---|---|
 | `bandpass_amp.spice` | the schematic, every tile's subcircuit as its own netlist writer gives it, then `bandpass_amp` |
 | `params.tcl` | the tile parameters, which the layout script reads |
-| `hand.spice` | the hand figures, the inductance, IBIAS, the top of the IQ search, the tuning range and the point where the bench's searches start, as `.param` lines that the `tuned` bench reads |
+| `hand.spice` | the hand figures, the inductance, IBIAS, the top of the IQ search, the tuning range, the point where the bench's searches start, and the predicted range at ss_hot with the IQ of each end, as `.param` lines that the `tuned` bench and `make bandpass-load` read |
 
 The script reads its device figures from ngspice runs of the kit's models, with each run's header taken from the process's section of the kit's combined library `sky130.lib.spice`, and prints each step as it goes.
 The tuner and the Q cell are read from AC runs of their own tiles, at tt, ss_hot and ff_cold for the tuner.
-It also reads `blocks/bandpass/tank_parasitics.tcl`, the capacitance and conductance that the tiles' extracted view adds on TANK, and sizes the tuning range so that both the schematic and that view with a wiring allowance of 100 fF and 1 Ohm reach 900 MHz.
-It stops with an error that names the cause, and writes none of the three files, when a device run fails or prints no number, when the parasitics file is missing or garbled, when a buffer follower lacks drain headroom at ff, 85 C and 1.14 V, when the inductance falls outside 11 to 13 nH, when the Q cell cannot cover the tank's loss at the high-capacitance end at ss_hot, or when a hand figure misses its target (gain below 14 dB, noise figure above 8 dB, current above 6 mA).
+It also reads `blocks/bandpass/tank_load.tcl`, the capacitance and conductance that the block's layout adds on TANK, read from signoff's RC netlist, and sizes the tuning range so that both the schematic and the RC netlist reach 900 MHz.
+It then predicts the range at ss_hot on both netlists from AC runs of the schematic it has written, with the spiral and the bench's sources, at each end of the tuner and at the IQ where Q reaches the bench's aim there, adding the layout's load for the RC netlist, and prints both.
+It stops with an error that names the cause, and writes none of the three files, when a device run or a prediction run fails or prints no number, when a prediction run reaches no Q 15.25, when the load file is missing or garbled, when a buffer follower lacks drain headroom at ff, 85 C and 1.14 V, when the inductance falls outside 11 to 13 nH, when the Q cell cannot cover the tank's loss at the high-capacitance end at ss_hot, or when a hand figure misses its target (gain below 14 dB, noise figure above 8 dB, current above 6 mA).
 A tuning range too short for the capacitor crossings does not stop it: it prints the shortfall and writes its best sizing.
 The searches start from the hand IQ and from the VTUNE at which the hand model of the tuner puts f0 at 900 MHz on the schematic.
 `doc/bandpass.md` describes the circuit, its pins and how to drive it.
@@ -419,9 +420,15 @@ A tile that the configuration lacks, that `signoff extract` refuses or that come
 The same configuration lists `bandpass_amp` with the view as its schematic and the `tuned` bench, so that `signoff sim signoff/bandpass_tiles.toml tuned --schematic --samples 0` runs the bench on the view.
 The configuration signs off nothing, and it is not one of the configurations that `make` runs `signoff run` on.
 
-After a change to the tiles, run `make bandpass-parasitics`.
-It runs the schematic and the view without its allowance at ss_hot, at the bench's three VTUNE settings, and writes what the view adds on TANK into `blocks/bandpass/tank_parasitics.tcl`, naming the commit of the view.
-Then run `make bandpass` again and commit both.
+The sizing no longer reads this view; it reads the layout's own load (below).
+
+### The layout's load on TANK
+
+After a change to the layout or the sizing, run `make bandpass-load`.
+It builds the layout, extracts it with `signoff run signoff/bandpass_rc.toml --only pex`, and runs the schematic and signoff's RC netlist at ss_hot with the spiral and the bench's sources (`blocks/bandpass/parasitics.tcl`).
+At the low-capacitance end and at the high-capacitance end it takes the VTUNE, IQ and frequency of the sizing's predicted end of the RC netlist's range, and at mid tuning the start IQ and 900 MHz, and it writes the difference of the two netlists' admittance at TANK into `blocks/bandpass/tank_load.tcl`, naming the commit and the three points.
+It stops, writing nothing, when the RC netlist is older than the layout, or when the hand figures lack a setting or a predicted end.
+Then run `make bandpass` again, and repeat until the sizing's parameters no longer change, since the predicted ends move the points where the load is read; commit the file.
 
 ### Crossings
 
@@ -492,7 +499,8 @@ The mirror cases use L = 0.5 um unless their name says otherwise (`_l4` is L = 4
 `signoff/bandpass.toml` lists `bandpass_amp` with its layout from `make bandpass-layout` (`build/bandpass/bandpass_amp.mag`) and its schematic from `build/bandpass/`, so `signoff run` runs drc, lvs and pex on the block and judges every row on the extracted netlist, at the three corners, at three crossings that it adds as corners (ff at 85 C and 1.14 V, and tt and ss_hot with the passives high), and over 30 fixed-seed mismatch samples at tt.
 `signoff run` judges the block after extraction of capacitance only in this release.
 `make rc` holds it after Magic's RC extraction as well: it checks with `bin/samecorners` that `signoff/bandpass_rc.toml` keeps the corners of `signoff/bandpass.toml`, then `bin/rcruns` runs `signoff sim signoff/bandpass_rc.toml BENCH --samples 0` on the built layout at all six corners, and fails when a bench of its gated list (`RC_BENCHES` in the Makefile) misses a row, when any run fails, or when a run does not end on the line that names extracted netlists.
-The mismatch samples and the faults after RC extraction are not in CI yet, and `signoff/pending` holds them under `unbuilt:bandpass:layout` (`doc/bandpass.md` gives the figures).
+The `tuned` bench is in that gated list, since it meets every row there at all six corners.
+The mismatch samples and the faults after RC extraction are not in CI yet, and `signoff/pending` holds them under `unbuilt:bandpass:layout`; `doc/bandpass.md` gives a recorded run of the 30 samples after RC extraction.
 Its `tuned` bench (`benches/tuned.spice`) is described in `doc/bandpass.md`, and `make schematic` runs it on the schematic, gated, at every corner and over its 30 samples.
 Three fault entries use one patch, `tests/faults/cascode_half_width.patch`, which halves the input device's finger count in what the sizing script writes, so that the layout is built with the narrower device too.
 `cascode_half_width_nf` must fail `spec:nf` and `cascode_half_width_hand` must fail `spec:hand_gain`.
@@ -531,10 +539,10 @@ In the run that added the cases, it read 24.84 kOhm for `res_s4`, 93.08 kOhm for
 | `matchbench.test` | the `pair` bench on an ideal pair with a planted offset of either sign (read within 1 uV), an offset just inside and just past the 25 mV span on either side, and a dead side; the `mirror` bench on ideal 1:1 and 1:4 mirrors with planted errors of either sign, an output resistance that shows where DOUT is held, a wrong ratio and an input outside the supply; and both benches against their reference case files |
 | `resistor.test` | every parameter check of `hoya::resistor` just past its limits on both sides, missing and garbled values, that a refused call leaves no file, the port order with and without the substrate port, the series and parallel netlists, the resistance in units between A and B of the netlist of every accepted size, and the same from Magic's extraction of seven tiles built in the test, which cover every kind of end (one to six units, both connections, no dummy to two) |
 | `rescheck.test` | each resistor case, extracted by `signoff extract` and measured between A and B in one ngspice DC run, against a hand figure from the drawn size and the kit's sheet and head resistance, failing past 10 %, and the judging procedure alone on values just inside and just past 10 % on both sides, garbled values, missing and garbled netlists and garbled ngspice output |
-| `size.test` | the sizing script's spiral figures, complex arithmetic and follower gain against hand values, straight-line readings of the tuner's points and the Q cell's runs in either order and past both ends, the hand channel Q of a MOS capacitor finger, a finger's diffusion, a device run's part of the block and an unknown instance in it, the tuning range's margins with the worst corner at each end in every order of the corners, the view's parasitics file in any order and missing, garbled, short or without its run, the searches' starting VTUNE, device runs that crash, report an ngspice error, print nothing or print a garbled figure, one that prints a known current, a missing model library and one without the process's section or with a missing include, a drain spare just inside and just past each follower's headroom, hand figures just inside and just past each target, and whole sizings that cannot meet a target, whose tuner loses too much or whose Q cell falls short, which write nothing, and one that writes its three files |
+| `size.test` | the sizing script's spiral figures, complex arithmetic and follower gain against hand values, straight-line readings of the tuner's points and the Q cell's runs in either order and past both ends, the hand channel Q of a MOS capacitor finger, a finger's diffusion, a device run's part of the block and an unknown instance in it, the tuning range's margins with the worst corner at each end in every order of the corners, the layout's load file in any order and missing, garbled, short or without its run, the committed load file taken at the plan's three VTUNE settings, the predicted end where Q first reaches the aim with the runs in either order, and an aim past the largest Q and a garbled run, which stop the sizing, the searches' starting VTUNE, device runs that crash, report an ngspice error, print nothing or print a garbled figure, one that prints a known current, a missing model library and one without the process's section or with a missing include, a drain spare just inside and just past each follower's headroom, hand figures just inside and just past each target, and whole sizings that cannot meet a target, whose tuner loses too much or whose Q cell falls short, which write nothing, and one that writes its three files |
 | `tuned.test` | the `tuned` bench on stand-in tanks whose answers are known by calculation: the IQ and VTUNE searches from starts above and below the known setting, f0 read from the sweeps within 0.1 MHz of the known zero, a sweep with no zero crossing and one with two, a VTUNE span that stops short of the setting and one that just holds it, a span whose edge leaves f0 just inside and just past 1 MHz from 900 MHz, the tuning ends and one end that oscillates in the transient only, a Q that cannot reach 15, the Q window's edges just inside and just past, the noise figure of a resistive stand-in, decaying and growing rings, the ring-down at the bench's step against 20 ps, an end ring just decaying and just growing at the ends' coarse step, the hand-figure percentages above and below, a missing, garbled and mistyped hand file and one without the searches' start, the supply current, a range wholly above 900 MHz and a mid search that never finds a zero (each prints `q = 0` and only its ends' f0), and a strongly damped mode near 3 GHz that the kick also excites, whose `ring_decay` must stay within 2 % of the plain tank's, which a copy of the bench without its two-cycle lead-in fails |
 | `block.test` | `hoya::block` on small blocks built in the test: each error of the instance lines, the placement, `port`, the routes and the pins just past its limit, with nothing written; placement against hand figures, mirrored ports, routes given in both directions, and a two-tile block whose route joins the two ports it names on different metals, checked with Magic's extraction. Six cases marked `knownBug` are listed misses that tcltest skips (the header of the file names them) |
-| `parasitics.test` | the script that writes the view's parasitics on TANK, on a stand-in whose view adds a known 100 fF and 0.1 mS (read within 0.5 % at each setting, with the run named in the file), a hand file without a setting, a missing view and a failed run, which write no file, and two runs at different settings |
+| `parasitics.test` | the script that writes the layout's load on TANK, on a stand-in whose RC netlist adds a known 100 fF and 0.1 mS (read within 0.5 % at each of three points of VTUNE, IQ and frequency, with the run and the points named in the file), a hand file without a setting or a predicted end, a missing RC netlist, one older than the layout and a failed run, which write no file, and two runs at different settings |
 | `noise_split.test` | the noise split report on a stand-in whose only noise is a 100 ohm shunt at IN inside an instance named as the input device (excess within 0.5 % of 300.15 / 290 x 50 / 100, all of it the input's), the same noise in an instance that no group holds, a garbled argument, a missing netlist or hand file, a failed run, a wrong argument count, parts that do not add up to the whole and a garbled part |
 | `view.test` | the tiles' extracted view on stand-in netlists: each tile taken extracted or, for the resistor tiles, as drawn, the wiring allowance between the TANK pin and the tiles, a tile missing, ports in another order or missing, a netlist without its subcircuit, with two, with one left open or nested, a tile that the configuration lacks or that `signoff extract` refuses, a missing `signoff` command and a missing parameter file, and that a failed run leaves no view |
 | `corners.test` | `bin/samecorners` on configurations whose corners agree (with an included file), differ in one key with the larger value in either file, lose a key, or hold a corner in one file only, a missing configuration or included file, a garbled line, a corner without a name or given twice, a file with no corner, and the amplifier's two configurations |

@@ -12,7 +12,7 @@ The block is laid out from its tiles by `blocks/bandpass/layout.tcl`, and the sp
 | Input device | `bp_in`, two instances | nfet_01v8_lvt, 44 fingers of 4 um each (352 um) | about 2.0 mA, gm 28 mS at tt |
 | Cascode | `bp_cas` | nfet_01v8_lvt, 40 fingers of 4 um, gate on VDD | drives TANK |
 | DC block and gate bias | `bp_block`, `bp_gate` | 8 by 12 MIM units (16.1 pF) with the top plates on GIN and the bottom plates on IN, 16 resistor units in series (99 kOhm) from IBIAS | the block is 20 times the input gate's 781 fF, and the input device mirrors the bias diodes through the resistor, so its current follows its width |
-| Tank capacitance | `bp_tcap`, two instances | nfet_01v8_lvt, 45 fingers of 4 um each, gate on TANK, drain, source and body on VSS (1.06 pF) | with the spiral, sets f0 |
+| Tank capacitance | `bp_tcap`, two instances | nfet_01v8_lvt, 45 fingers of 4 um each, gate on TANK, drain, source and body on VSS (1.06 pF); the first fed at both ends of its gate buses | with the spiral, sets f0 |
 | Q-enhancement cell | `bp_qf` (two instances), `bp_qtail`, `bp_qref`, `bp_qfilt` | follower and common-gate device of 44 fingers of 4 um each, a tail of 24 fingers fed from a one-finger diode on IQ through 4 resistor units and a filler | adds negative conductance, set by IQ (tail 24 times IQ) |
 | Miller tuner | `bp_tcs`, `bp_tcouple`, `bp_tbias`, `bp_tload`, `bp_tsf`, `bp_tcf` | common-source device of 10 fingers, AC-coupled from TANK (6 MIM units) and biased from VTUNE (16 units), 310 Ohm load (20 units in parallel), follower of 16 fingers, two feedback MIM units (333 fF) | adds a Miller capacitance to TANK, set by VTUNE |
 | Output buffer | `bp_buf1`, `bp_buf2` | nfet_01v8_lvt of 16 fingers of 4 um, then nfet_03v3_nvt of 16 fingers of 4 um at L = 0.5 um | two followers into the 200 fF load |
@@ -33,8 +33,8 @@ The first buffer follower is an nfet_01v8_lvt, whose threshold puts its source (
 | OUT | output | buffered output into the mixer's 200 fF, about 0.55 V DC |
 | TANK | inout | tank node, one end of the spiral |
 | TANKR | inout | tank return, the other end of the spiral; tie it to the supply that feeds VDD |
-| VTUNE | input | centre-frequency control voltage, 0.4 V (low-capacitance end) to 0.8 V (high-capacitance end) |
-| IQ | input | Q control current into the Q cell's diode, about 64 to 102 uA for Q 15 |
+| VTUNE | input | centre-frequency control voltage, 0.2 V (low-capacitance end) to 0.8 V (high-capacitance end) |
+| IQ | input | Q control current into the Q cell's diode, about 57 to 102 uA for Q 15 |
 | IBIAS | input | 182 uA reference current into the bias diodes |
 | VDD | supply | 1.2 V rail from the LDO |
 | VSS | ground | ground and guard rings |
@@ -44,20 +44,30 @@ The first buffer follower is an nfet_01v8_lvt, whose threshold puts its source (
 Drive IBIAS with 182 uA and set VTUNE for the centre frequency, then raise IQ until Q reaches its target.
 Q rises steeply with IQ near 15, and past the point where the cell cancels the whole tank loss the amplifier oscillates, so a Q loop must approach its setting from below.
 The IQ that gives Q 15 moves with process, temperature and mismatch (see the tables below), and it changes with VTUNE because the tuner's loss grows towards its high-capacitance end.
-Below a VTUNE of about 0.45 V the tuner's common-source device is nearly off, so the tuning curve is flat there and steep above it, and above about 0.8 V its load runs out of headroom and the tuner's capacitance falls again.
-Expect 900 MHz near 0.7 V on the schematic and near 0.5 V once the layout's parasitics are on TANK.
+Below a VTUNE of about 0.45 V the tuner's common-source device is nearly off, so the tuning curve is flat there and steep above it, though its capacitance still falls down to 0.2 V, the range's low-capacitance end; above about 0.8 V its load runs out of headroom and the tuner's capacitance falls again.
+Expect 900 MHz near 0.7 V on the schematic and near 0.4 to 0.5 V once the layout's parasitics are on TANK.
 
 ## Inductance and tuning range
 
-The sizing script sets the spiral to 12.01 nH.
+The sizing script sets the spiral to 12.02 nH.
 A larger inductance raises the tank's parallel resistance and the gain per milliampere, and leaves less capacitance for the tuner and the devices, so the 6 mA budget closes only near 11 to 13 nH, as the design review's R14 found.
-The tuning range must hold 900 MHz for two netlists: the schematic, and the tiles' extracted view with an allowance of 100 fF and 1 Ohm on TANK for the wiring between the tiles.
-The view adds 234 fF on TANK at the low-capacitance end (`blocks/bandpass/tank_parasitics.tcl`), so the two reach 900 MHz about 330 fF of tank capacitance apart, against a tuner range of about 310 fF at ss_hot in the hand model.
-The script therefore puts the schematic near the tuner's high-capacitance end and the view near its low-capacitance end, sets the MOS fingers for that point at 12 nH, and then sets the inductance that centres it exactly.
+The tuning range must hold 900 MHz for two netlists: the schematic, and signoff's RC netlist of the layout.
+`blocks/bandpass/tank_load.tcl` gives what the layout adds on TANK against the schematic at ss_hot, read by `make bandpass-load` from the two netlists' admittance at TANK with the spiral and the bench's sources: 322 fF and 0.496 mS at the low-capacitance end, 292 fF and 0.609 mS at mid tuning and 268 fF and 0.864 mS at the high-capacitance end, each end read at the IQ and frequency where the sizing predicts it.
+Part of that capacitance goes to nodes that follow TANK, so it is an effective load and not a sum of couplings (the design review's R32).
+The two netlists thus reach 900 MHz about 320 fF of tank capacitance apart, against a tuner range of about 330 fF at ss_hot in the hand model and more in the bench.
+The script puts the schematic near the tuner's high-capacitance end and the RC netlist near its low-capacitance end, sets the MOS fingers for that point at 12 nH, and then sets the inductance that centres it exactly.
 It stops with an error when the result falls outside 11 to 13 nH.
 
+The sizing then predicts the range at ss_hot on both netlists from AC runs of the schematic it has written, at each end at the IQ where Q reaches 15.25, with the layout's load added for the RC netlist; the load's conductance goes through a large capacitor, so that the operating point stays.
+The table compares the prediction with the `tuned` bench on the schematic and on signoff's RC netlist at ss_hot, both from the clean-clone run of c5c0953.
+
+| Netlist at ss_hot | Predicted low end | Bench | Predicted high end | Bench |
+|---|---|---|---|---|
+| schematic | 897.5 | 897.4 | 997.7 | 997.7 |
+| RC netlist | 841.2 | 841.2 | 914.0 | 913.5 |
+
 The range cannot also hold the kit's capacitor corners, which move the tuner's MIM by about 50 fF at its low-capacitance end and 90 fF at its high one.
-The script prints that shortfall and writes its sizing, and the crossings with the passives low (on the schematic) or high (on the view) stay open (see Crossings below).
+The script prints that shortfall and writes its sizing, and two crossings with the passives low stay open on the schematic (see Crossings below).
 
 ## Sizing and hand figures
 
@@ -69,48 +79,47 @@ It then applies the reference paper's design equations (Section IV-A): f0 from t
 - The DC block has the fewest columns of 8 units that give 20 times the input gate's capacitance.
 - The tuner is read at both ends and mid tuning at tt, ss_hot and ff_cold, from AC runs of its tiles with their tail mirrors, and each end of the range is taken at its worst corner, with the Q cell's capacitance at the IQ that sets Q there and the MOS capacitance's move at that corner.
 - The feedback MIM has the fewest units whose range also holds the MIM corners, or else the most range whose loss at the high-capacitance end stays under 2 mS at ss_hot, which is two units.
-- The hand model reads the range about 45 fF short of the bench at the schematic's high-capacitance end and about 35 fF long at the view's low-capacitance end, so the centre moves 32 fF toward the view's side, a figure read from the runs of the crossings report.
+- The hand model reads the range shorter than the bench at both ends, so the centre moves 32 fF toward the RC netlist's side; with the layout's load that leaves the schematic's high-capacitance end at ss_hot and the RC netlist's low-capacitance end at tt_rc_high, the two binding ends, each more than 2 MHz inside 900 MHz.
 - The Q cell is read with its tail mirror at its real drain voltage, so the hand IQ counts the mirror's error, and IQ is found by secant steps on the tank's net conductance with the tuner's loss from its AC run.
-- The script checks that the Q cell at ss_hot, at the top of the IQ search (four times the hand IQ), covers the tank's loss at the tuner's high-capacitance end with the MIM 12.7 % low and the view's parasitics and wiring allowance on TANK (9.08 mS against 5.85 mS needed), and stops when it does not.
+- The script checks that the Q cell at ss_hot, at the top of the IQ search (four times the hand IQ), covers the tank's loss at the tuner's high-capacitance end with the MIM 12.7 % low and the layout's load on TANK (9.08 mS against 6.02 mS needed), and stops when it does not. The bench finds the cell's negative conductance levelling off near 280 uA on the RC netlist, so this hand check is looser than the bench (the report "RC extraction of the amplifier").
 - It checks both buffer followers at ff, 85 C and 1.14 V (0.674 V across the first against 0.106 V of saturation voltage, 0.499 V across the second against 0.076 V), and stops naming the follower whose drain-source voltage is under its saturation voltage plus 50 mV.
 
 The `tuned` bench compares each hand figure with its simulated value at tt.
-The simulated figures come from the `signoff run signoff/bandpass.toml` of the clean-clone `.ci/run` recorded in `reports/ci-budget.md`, on the schematic, and the view's from the crossing run of `reports/bandpass-crossings.md`.
+The schematic's figures come from `make schematic` and the RC netlist's from `make rc`, both in the clean-clone run of c5c0953; the hand figures are those of the sizing of that commit.
 
-| Figure | Hand | Schematic at tt | Difference | View at tt | Difference | Limit |
+| Figure | Hand | Schematic at tt | Difference | RC netlist at tt | Difference | Limit |
 |---|---|---|---|---|---|---|
-| f0 at mid tuning (VTUNE 0.6 V) | 937.6 MHz | 942.3 MHz | 0.50 % | 867.9 MHz | 8.0 % | 30 % |
-| IQ for Q 15 | 71.1 uA | 78.3 uA | 9.2 % | 71.7 uA | 0.7 % | 30 % |
-| voltage gain at Q 15 | 21.99 (26.8 dB) | 22.82 (27.17 dB) | 3.7 % | 20.84 (26.38 dB) | 5.5 % | 30 % |
-| noise factor at Q 15 | 3.24 (5.10 dB) | 3.61 (5.57 dB) | 10.2 % | 3.94 (5.95 dB) | 17.8 % | 30 % |
+| f0 at mid tuning (VTUNE 0.6 V) | 937.2 MHz | 941.8 MHz | 0.49 % | 875.4 MHz | 7.1 % | 30 % |
+| IQ for Q 15 | 71.0 uA | 78.2 uA | 9.2 % | 73.6 uA | 3.5 % | 30 % |
+| voltage gain at Q 15 | 22.01 (26.85 dB) | 22.84 (27.17 dB) | 3.6 % | 21.69 (26.73 dB) | 1.5 % | 30 % |
+| noise factor at Q 15 | 3.24 (5.10 dB) | 3.61 (5.57 dB) | 10.2 % | 3.83 (5.83 dB) | 15.4 % | 30 % |
 
-The hand figures describe the schematic, so the view's f0 at mid tuning lies 8 % lower, by its parasitics and the allowance.
-The view's IQ for Q 15 lands close to the hand figure only because the view sits at a lower VTUNE, where the tuner loses less, which makes up for the loss that its parasitics add.
+The hand figures describe the schematic, so the RC netlist's f0 at mid tuning lies 7 % lower, by the layout's load on TANK.
+The RC netlist's IQ for Q 15 lands close to the hand figure only because it sits at a lower VTUNE, where the tuner loses less, which makes up for the loss that the layout adds.
 
 ## Performance on the schematic
 
-The figures below come from `make schematic` (`signoff sim signoff/bandpass.toml tuned --schematic`) in the clean-clone run of commit 61ba733 recorded in `reports/ci-budget.md`, which met every row on the schematic; they equal those of the earlier run on the schematic to the digits shown, but for `q` at ss_hot_rc_high (15.239).
+The figures below come from `make schematic` (`signoff sim signoff/bandpass.toml tuned --schematic`) in the clean-clone run of commit c5c0953, which met every row on the schematic.
 The crossings ff_hot_low (ff, 85 C, 1.14 V), tt_rc_high and ss_hot_rc_high (the kit's resistors and capacitors high) are corners of that configuration.
 The last column gives the least and greatest of 30 fixed-seed mismatch samples at tt, where the bench searches VTUNE and IQ again for each sample, each from the same start.
 
 | Row | Limit | tt | ss_hot | ff_cold | ff_hot_low | tt_rc_high | ss_hot_rc_high | 30 samples at tt |
 |---|---|---|---|---|---|---|---|---|
-| `tune_low` (`f0_low_mhz`) | at most 900 MHz | 870.5 | 897.8 | 837.6 | 896.3 | 845.8 | 877.5 | 870.1 to 871.3 |
-| `tune_high` (`f0_high_mhz`) | at least 900 MHz | 990.6 | 993.5 | 989.0 | 988.7 | 979.8 | 983.4 | 990.1 to 991.1 |
-| `q` | at least 15 | 15.250 | 15.271 | 15.250 | 15.249 | 15.247 | 15.240 | 15.248 to 15.250 |
-| `ringdown` (`ring_decay`) | at most 0.5 | 0.143 | 0.143 | 0.145 | 0.143 | 0.141 | 0.141 | 0.142 to 0.143 |
-| `gain` (`gain_db`) | at least 14 dB | 27.17 | 25.53 | 29.13 | 25.93 | 27.28 | 25.61 | 26.95 to 27.47 |
-| `nf` (`nf_db`) | at most 8 dB | 5.57 | 6.92 | 4.01 | 6.70 | 5.60 | 6.97 | 5.43 to 5.67 |
-| `current` (`idd_ma`) | at most 6 mA | 5.25 | 5.83 | 4.91 | 5.64 | 5.16 | 5.60 | 5.14 to 5.41 |
+| `tune_low` (`f0_low_mhz`) | at most 900 MHz | 870.1 | 897.4 | 837.2 | 895.9 | 845.3 | 877.0 | 869.7 to 870.9 |
+| `tune_high` (`f0_high_mhz`) | at least 900 MHz | 994.8 | 997.7 | 992.8 | 995.9 | 983.9 | 987.7 | 994.3 to 995.3 |
+| `q` | at least 15 | 15.249 | 15.250 | 15.250 | 15.236 | 15.246 | 15.220 | 15.247 to 15.250 |
+| `ringdown` (`ring_decay`) | at most 0.5 | 0.143 | 0.142 | 0.145 | 0.142 | 0.141 | 0.140 | 0.143 to 0.143 |
+| `gain` (`gain_db`) | at least 14 dB | 27.17 | 25.52 | 29.14 | 25.93 | 27.29 | 25.60 | 26.95 to 27.48 |
+| `nf` (`nf_db`) | at most 8 dB | 5.57 | 6.92 | 4.01 | 6.70 | 5.59 | 6.97 | 5.43 to 5.67 |
+| `current` (`idd_ma`) | at most 6 mA | 5.24 | 5.81 | 4.90 | 5.63 | 5.16 | 5.59 | 5.13 to 5.41 |
 
 IQ for Q 15 read 78 uA at tt, 95 uA at ss_hot and 68 uA at ff_cold, and 68 to 87 uA over the samples.
-The tightest rows are `tune_low` at ss_hot, 2.2 MHz inside its limit, and `current` at ss_hot, 0.17 mA inside, because the schematic reaches 900 MHz near the tuner's high-capacitance end, where the layout's parasitics will not be.
+The tightest rows are `tune_low` at ss_hot, 2.6 MHz inside its limit, and `current` at ss_hot, 0.19 mA inside, because the schematic reaches 900 MHz near the tuner's high-capacitance end, where the layout's load on TANK is not.
 
 ## On the tiles' extracted view
 
-On the tiles' extracted view with the wiring allowance, every binding row is met at tt, ss_hot and ff_cold (`reports/bandpass-crossings.md`).
-900 MHz lies near VTUNE 0.45 V there, and the tightest rows are `tune_high` at ff_cold (901.1 MHz) and tt (902.0 MHz), and `nf` at ss_hot (7.30 dB).
-At ss_hot the input device gives 57 % of the noise factor's excess and the Q cell 28 %, with the split in the same report.
+`make bandpass-tiles` still builds the view with each tile extracted alone, but the sizing now reads the layout's own load instead (see Inductance and tuning range).
+The view's figures of the earlier sizing are in the earlier run of `reports/bandpass-crossings.md`.
 
 ## Layout
 
@@ -138,7 +147,9 @@ The input devices' sources run to VSS on a metal4 plate, 1.5 um tall and as wide
 The tank capacitors return the tank's current through VSS, in series with the tank, so a metal3 strap joins their source straps and three metal4 trunks, 3 um wide, take it down to that plate beside the cascode.
 VDD runs up the right of the stack on a metal4 rail 5 um wide with metal5 over it, in three pieces between the metal5 of IQ and OUT, and leaves the block on a metal5 strap 5 um wide.
 The cascode's gate is fed along its whole pad by a metal3 strap 2.6 um wide from that rail.
-The spine of TANK stays 4 um wide, because a wider spine added more capacitance on TANK than its resistance cost (see After extraction).
+The spine of TANK stays 4 um wide, because a wider spine added more capacitance on TANK than its resistance cost (the report "RC extraction of the amplifier").
+Each tank capacitor's gate strip at the far end of its tile is unlabelled; the first tile of each row takes a metal1 strip over it, joined by via1 cuts to the metal2 pad between the two tiles, so its gate buses are fed from both ends. The second tile's far end is left alone, because a via stack up to the metal5 strap there added more capacitance on TANK than its loss was worth.
+IQ, OUT, VDD and VTUNE leave the block at the right edge of its widest row.
 
 | Pin | Edge | Metal |
 |---|---|---|
@@ -154,51 +165,83 @@ IN and GIN stay in the left and lower part of the block, below the cascode row, 
 ## After extraction
 
 `signoff/bandpass.toml` names the layout, and `signoff run` checks it with the kit's full DRC (KLayout and Magic) and with LVS against the schematic, then judges every row on the netlist extracted with capacitance only (`parasitics = "c"`), at every corner and over 30 samples.
-`make rc` holds the netlist extracted with wire resistance as well (`signoff/bandpass_rc.toml`, `parasitics = "rc"`) at the same six corners with `signoff sim`.
-That netlist holds about 92,000 resistors, 80,000 of them on VSS, and a `tuned` run on it takes 2 to 5 minutes of one core, so its mismatch samples and the faults are not in CI yet.
-The `tuned` bench is printed there and not gated, because `tune_low` misses at ss_hot_rc_high, and `signoff/pending` holds the RC sign-off open under `unbuilt:bandpass:layout`.
+`make rc` holds the netlist extracted with wire resistance as well (`signoff/bandpass_rc.toml`, `parasitics = "rc"`) at the same six corners with `signoff sim`, and the `tuned` bench is gated there: CI fails when it misses a row at any of the six.
+That netlist holds about 92,000 resistors, 80,000 of them on VSS, and a `tuned` run on it takes 2 to 5 minutes of one core, so its mismatch samples and the faults are not in CI yet; `signoff/pending` holds them open under `unbuilt:bandpass:layout`, and the 30 samples are a recorded run (below).
 
 | Corner | `f0_low_mhz` C / RC | `f0_high_mhz` C / RC | `iq_ua` C / RC | `idd_ma` C / RC | `gain_db` C / RC | `nf_db` C / RC |
 |---|---|---|---|---|---|---|
-| tt | 817.2 / 820.9 | 914.5 / 908.5 | 64.7 / 74.7 | 4.54 / 4.87 | 26.58 / 26.73 | 5.64 / 5.83 |
-| ss_hot | 840.8 / 841.7 | 917.0 / 910.8 | 75.6 / 86.8 | 4.75 / 5.07 | 24.68 / 24.82 | 7.02 / 7.18 |
-| ff_cold | 788.2 / 796.1 | 913.2 / 907.6 | 57.2 / 67.8 | 4.40 / 4.76 | 28.73 / 28.91 | 4.06 / 4.30 |
-| ff_hot_low | 838.1 / 836.7 | 913.2 / 907.3 | 72.1 / 82.9 | 4.77 / 5.09 | 25.21 / 25.36 | 6.78 / 6.96 |
-| tt_rc_high | 798.2 / 800.8 | 906.3 / 900.3 | 66.2 / 75.9 | 4.55 / 4.88 | 26.67 / 26.80 | 5.63 / 5.83 |
-| ss_hot_rc_high | 825.4 / none | 909.4 / 903.2 | 77.8 / 88.6 | 4.77 / 5.08 | 24.78 / 24.90 | 7.01 / 7.18 |
+| tt | 816.8 / 820.3 | 917.4 / 911.2 | 64.5 / 73.6 | 4.54 / 4.84 | 26.58 / 26.73 | 5.64 / 5.83 |
+| ss_hot | 840.4 / 841.2 | 919.9 / 913.5 | 75.4 / 85.3 | 4.74 / 5.04 | 24.69 / 24.82 | 7.01 / 7.17 |
+| ff_cold | 787.8 / 795.5 | 915.8 / 909.9 | 57.1 / 66.7 | 4.39 / 4.74 | 28.75 / 28.91 | 4.06 / 4.29 |
+| ff_hot_low | 837.6 / 836.2 | 918.5 / 912.1 | 72.0 / 81.5 | 4.76 / 5.06 | 25.21 / 25.22 | 6.78 / 6.95 |
+| tt_rc_high | 797.8 / 800.3 | 909.2 / 902.9 | 66.0 / 74.8 | 4.55 / 4.85 | 26.67 / 26.79 | 5.63 / 5.82 |
+| ss_hot_rc_high | 825.0 / 824.8 | 912.3 / 906.0 | 77.5 / 87.1 | 4.76 / 5.05 | 24.76 / 24.89 | 7.01 / 7.17 |
 
-The C columns come from `signoff run signoff/bandpass.toml` in the clean-clone run of commit 61ba733 recorded in `reports/ci-budget.md`, and the RC columns from `signoff sim signoff/bandpass_rc.toml tuned --samples 0` on the layout of the same commit, each ngspice run on one core.
-On the capacitance-only netlist the 30 samples at tt read `f0_low_mhz` 816.6 to 818.1, `f0_high_mhz` 913.9 to 915.0, `gain_db` 26.25 to 26.90, `nf_db` 5.53 to 5.76 and `idd_ma` 4.44 to 4.74, and `q` and `ring_decay` stay within 15.250 to 15.259 and 0.149.
+The C columns come from `signoff run signoff/bandpass.toml` and the RC columns from `make rc`, both in the clean-clone run of c5c0953 recorded in `reports/ci-budget.md`, each ngspice run on one core.
+On the capacitance-only netlist the 30 samples at tt read `f0_low_mhz` 816.2 to 817.7, `f0_high_mhz` 916.8 to 917.9, `gain_db` 26.25 to 26.91, `nf_db` 5.52 to 5.76 and `idd_ma` 4.43 to 4.73, and `q` and `ring_decay` stay within 15.250 to 15.255 and 0.149 to 0.149.
+On the RC netlist, the lowest `q` is 15.005 at ff_hot_low, where the mid search settled at f0 899.53 MHz inside its 1 MHz and Q band.
 
-Wire resistance lowers the high end of the tuning range by about 6 MHz at every corner and costs about 11 uA of IQ (about 0.33 mA of supply with the tail ratio), because resistance in series with the tank capacitance adds loss that the Q search pays for, and the Q cell's capacitance grows with its current.
-At ss_hot_rc_high that loss leaves the Q cell short at the high-capacitance end, where the tuner's loss is largest: the end stops at Q 14.84 and 251.6 uA, and reaches only 14.93 at the top of the IQ search's span, so no `f0_low_mhz` is printed there.
-The range's high end at tt_rc_high lies 0.3 MHz above 900 MHz on the RC netlist, the smallest margin of any row.
+### Margins at both ends
 
+900 MHz must lie at least 2 MHz inside both ends of the range on the schematic and on the RC netlist at every kept corner: `f0_low_mhz` at most 898 and `f0_high_mhz` at least 902.
+The table gives each end's distance from 900 MHz, from the same run (schematic figures from `make schematic`).
+
+| Corner | Schematic: 900 - `f0_low_mhz` | Schematic: `f0_high_mhz` - 900 | RC: 900 - `f0_low_mhz` | RC: `f0_high_mhz` - 900 |
+|---|---|---|---|---|
+| tt | 29.9 | 94.8 | 79.7 | 11.2 |
+| ss_hot | 2.6 | 97.7 | 58.8 | 13.5 |
+| ff_cold | 62.8 | 92.8 | 104.5 | 9.9 |
+| ff_hot_low | 4.1 | 95.9 | 63.8 | 12.1 |
+| tt_rc_high | 54.7 | 83.9 | 99.7 | 2.9 |
+| ss_hot_rc_high | 23.0 | 87.7 | 75.2 | 6.0 |
+
+The binding ends are the schematic's high-capacitance end at ss_hot and the RC netlist's low-capacitance end at tt_rc_high, where the MIM is high.
+
+### 30 samples after RC extraction
+
+`signoff sim signoff/bandpass_rc.toml tuned --samples 30 --corner tt`, run outside CI on the layout of 22e5fd5 (whose design the later commits keep) on 2026-12-24, each ngspice run on one core, searched VTUNE and IQ again for each of 30 fixed-seed mismatch samples on signoff's RC netlist, and met every row.
+
+| Row | Limit | Nominal tt | Least of 30 | Greatest of 30 |
+|---|---|---|---|---|
+| `tune_low` (`f0_low_mhz`) | at most 900 MHz | 820.33 | 819.59 | 821.21 |
+| `tune_high` (`f0_high_mhz`) | at least 900 MHz | 911.20 | 910.65 | 911.67 |
+| `q` | at least 15 | 15.254 | 15.249 | 15.258 |
+| `ringdown` (`ring_decay`) | at most 0.5 | 0.146 | 0.146 | 0.147 |
+| `gain` (`gain_db`) | at least 14 dB | 26.73 | 26.42 | 27.03 |
+| `nf` (`nf_db`) | at most 8 dB | 5.83 | 5.72 | 5.94 |
+| `current` (`idd_ma`) | at most 6 mA | 4.84 | 4.73 | 5.05 |
+
+IQ for Q 15 read 68.4 to 78.8 uA over the samples and VTUNE 0.499 to 0.509 V.
+
+### Where the layout costs
+
+Wire resistance lowers the high end of the tuning range by about 6 MHz at every corner against the capacitance-only netlist and costs about 10 uA of IQ, because resistance in series with the tank capacitance adds loss that the Q search pays for, and the Q cell's capacitance grows with its current.
 "RC extraction of the amplifier" locates the loss with copies of the RC netlist in which the resistors of chosen nets are removed (`reports/short_nets.tcl`).
 On the first layout, TANK's resistance cost 5.3 MHz of the range's high end at tt_rc_high and VDD's 3.9 MHz, and the VSS return of the tank capacitors 0.43 mA of supply at ss_hot.
-The present layout widens VDD and the capacitors' VSS return, which brings VDD's cost down to 2.4 MHz and the VSS return's to 0.20 mA, while TANK's stays at 5.2 MHz.
-Most of TANK's cost lies inside the tiles: each tank capacitor tile, extracted alone, reads a Q of 34 at 900 MHz from about 360 ohm of poly contacts and gate bus in each finger, and a wider TANK route in the block gave back only 1.2 MHz while its capacitance cost more.
+The layout of f132364 widened VDD and the capacitors' VSS return, which brought VDD's cost down to 2.4 MHz and the VSS return's to 0.20 mA, while TANK's stayed at 5.2 MHz.
+Most of TANK's cost lies inside the tiles: each tank capacitor tile, extracted alone, reads a Q of 34 at 900 MHz from about 360 ohm of poly contacts and gate bus in each finger.
+The present layout feeds the first tank capacitor of each row at both ends of its gate buses, which takes 39 uS off the layout's conductance on TANK at mid tuning at ss_hot.
+The recentring's attempts, and why the tank capacitance stays in fingers of 4 um, are in the same report.
 
-Against the schematic, the tuning range moves down by about 75 MHz at its high end, because the layout adds the tiles' junctions and the wiring on TANK, and 900 MHz lies near VTUNE 0.5 V at tt on both extracted netlists.
+Against the schematic, the tuning range moves down by about 80 MHz at its high end, because the layout adds the tiles' junctions and the wiring on TANK.
 
 ## Crossings
 
 `signoff/bandpass_crossings.toml` runs the `tuned` bench at the crossings that the specification's ranges allow.
-The table gives where each crossing stands in the run of `reports/bandpass-crossings.md`, which has every figure.
+The table gives where each crossing stands in the run of the recentred design in `reports/bandpass-crossings.md`, which has every figure; on the RC netlist the three kept crossings are those of `make rc` above.
 
-| Crossing | Schematic | View with the allowance |
+| Crossing | Schematic | signoff's RC netlist |
 |---|---|---|
 | ss, -40 C, 1.14 V (`ss_cold_low`) | met | met |
-| ff, 85 C, 1.14 V (`ff_hot_low`) | met, kept as a corner | met (`tune_high` 900.5 MHz) |
-| tt, passives high (`tt_rc_high`) | met, kept as a corner | `tune_high` 893.4 MHz |
-| tt, passives low (`tt_rc_low`) | `tune_low` 900.6 MHz | met |
-| ss_hot, passives high (`ss_hot_rc_high`) | met, kept as a corner | `q = 0`, 896.0 MHz at the low-capacitance end, where neither end's search settled |
-| ss_hot, passives low (`ss_hot_rc_low`) | `q = 0`, `tune_low` 922.6 MHz | met |
-| ff_cold, passives high (`ff_cold_rc_high`) | met | `tune_high` 891.9 MHz |
+| ff, 85 C, 1.14 V (`ff_hot_low`) | met, kept as a corner | met, kept as a corner |
+| tt, passives high (`tt_rc_high`) | met, kept as a corner | met, kept as a corner |
+| tt, passives low (`tt_rc_low`) | `tune_low` 900.2 MHz | met |
+| ss_hot, passives high (`ss_hot_rc_high`) | met, kept as a corner | met, kept as a corner |
+| ss_hot, passives low (`ss_hot_rc_low`) | `q = 0`, `tune_low` 922.2 MHz | met |
+| ff_cold, passives high (`ff_cold_rc_high`) | met | met (`tune_high` 900.9 MHz) |
 | ff_cold, passives low (`ff_cold_rc_low`) | met | met |
 
-The schematic and the view miss on opposite sides, because the tuning range is just wide enough to hold both at the typical passives and the capacitor corners then push one of them out.
-The two crossings that the schematic misses stand in `signoff/pending` under `unbuilt:bandpass:crossings`, and the report records the three attempts to widen the range.
+With the passives low, the kit's capacitor corners take about 90 fF of MIM off the tuner's high-capacitance end, and the schematic's end rises above 900 MHz; `signoff/pending` holds the two crossings under `unbuilt:bandpass:crossings`.
 
 ## The tuned bench
 

@@ -1,6 +1,47 @@
 # Bandpass amplifier at the crossings
 
-This report gives the `tuned` bench's figures for the amplifier at the three CI corners and at every crossing of `signoff/bandpass_crossings.toml`, on the schematic and on the tiles' extracted view with its wiring allowance (1 Ohm in series with the whole tank and 100 fF on the tiles' side).
+This report gives the `tuned` bench's figures for the amplifier at the three CI corners and at every crossing of `signoff/bandpass_crossings.toml`.
+The first section is the run of the recentred design (commit 22e5fd5, whose layout and sizing the later commits keep), on the schematic and on signoff's RC netlist of the layout; the sections after it keep the earlier run on the schematic and on the tiles' extracted view with its wiring allowance, which the sizing then read.
+
+## The recentred design
+
+The runs were made on 2026-12-24, each ngspice run on one thread:
+
+    signoff sim signoff/bandpass_crossings.toml tuned --schematic --samples 0 --out build/signoff/xsch
+    signoff run signoff/bandpass_rc.toml --only pex
+    signoff sim signoff/bandpass_crossings.toml tuned --schematic --samples 0 \
+        --corner ss_cold_low,tt_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_cold_rc_low \
+        -D netlist=build/signoff/bandpass_rc/netlists/bandpass_amp.spice --out build/signoff/xrc
+
+On the RC netlist the three CI corners and the three kept crossings (ff_hot_low, tt_rc_high, ss_hot_rc_high) are those of `make rc`, whose figures `doc/bandpass.md` gives, so the second run takes only the other five crossings.
+Figures past a limit are in bold.
+
+| Corner | Netlist | q | f0_low_mhz | f0_high_mhz | gain_db | nf_db | idd_ma | IQ (uA) | VTUNE (V) | ring_decay |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 15.25 | 870.1 | 994.8 | 27.17 | 5.57 | 5.24 | 78.2 | 0.685 | 0.143 |
+| ss_hot | schematic | 15.25 | 897.4 | 997.7 | 25.52 | 6.92 | 5.81 | 94.8 | 0.761 | 0.142 |
+| ff_cold | schematic | 15.25 | 837.2 | 992.8 | 29.14 | 4.01 | 4.90 | 67.6 | 0.649 | 0.145 |
+| ss_cold_low | schematic | 15.25 | 865.7 | 994.0 | 28.23 | 4.28 | 4.78 | 70.8 | 0.718 | 0.143 |
+| ff_hot_low | schematic | 15.24 | 895.9 | 995.9 | 25.93 | 6.70 | 5.63 | 88.1 | 0.668 | 0.142 |
+| tt_rc_high | schematic | 15.25 | 845.3 | 983.9 | 27.29 | 5.59 | 5.16 | 83.1 | 0.635 | 0.141 |
+| tt_rc_low | schematic | 15.25 | **900.2** | 1005.8 | 27.11 | 5.55 | 5.83 | 74.3 | 0.800 | 0.144 |
+| ss_hot_rc_high | schematic | 15.22 | 877.0 | 987.7 | 25.61 | 6.97 | 5.59 | 101.6 | 0.676 | 0.140 |
+| ss_hot_rc_low | schematic | **0** | **922.2** | 1008.1 | - | - | - | - | - | - |
+| ff_cold_rc_high | schematic | 15.25 | 809.3 | 981.1 | 29.23 | 4.01 | 4.86 | 71.3 | 0.614 | 0.142 |
+| ff_cold_rc_low | schematic | 15.25 | 872.3 | 1004.4 | 29.05 | 4.01 | 5.14 | 64.4 | 0.706 | 0.146 |
+| ss_cold_low | RC netlist | 15.25 | 817.6 | 910.7 | 27.90 | 4.54 | 4.52 | 67.9 | 0.563 | 0.146 |
+| tt_rc_low | RC netlist | 15.25 | 843.1 | 919.7 | 26.65 | 5.84 | 4.86 | 72.4 | 0.559 | 0.147 |
+| ss_hot_rc_low | RC netlist | 15.25 | 859.7 | 921.4 | 24.74 | 7.19 | 5.05 | 83.6 | 0.582 | 0.147 |
+| ff_cold_rc_high | RC netlist | 15.25 | 770.7 | 900.9 | 28.98 | 4.28 | 4.75 | 67.7 | 0.303 | 0.147 |
+| ff_cold_rc_low | RC netlist | 15.25 | 822.9 | 919.0 | 28.85 | 4.31 | 4.75 | 65.9 | 0.553 | 0.148 |
+
+On signoff's RC netlist every crossing is met; the tightest is `tune_high` at ff_cold_rc_high, 0.9 MHz above 900 MHz.
+On the schematic nine of the eleven corners are met, and the two with the passives low at tt and ss_hot miss `tune_low`, at 900.2 and 922.2 MHz.
+The tuner's low-capacitance end at VTUNE 0.2 V and the centring on the layout's own load moved the range's low-capacitance end up on both netlists and left the high-capacitance end where it was, so the passive-low crossings on the schematic, which bind at the high-capacitance end, stand as before (900.6 and 922.6 MHz in the earlier run).
+
+## The earlier run on the schematic and the view
+
+These figures are of the sizing before the recentring, on the schematic and on the tiles' extracted view with its wiring allowance (1 Ohm in series with the whole tank and 100 fF on the tiles' side).
 All runs were made on 2026-12-23 with the sizing of the change that adds this report, one run per corner on one core:
 
     make bandpass-tiles
@@ -11,7 +52,7 @@ All runs were made on 2026-12-23 with the sizing of the change that adds this re
 
 The crossings configuration includes the locked limits, so each run also covers tt, ss_hot and ff_cold.
 
-## Figures
+### Figures
 
 A row that reads `q = 0` had no VTUNE and IQ at mid tuning that give 900 MHz and Q 15 to 15.5, and then prints only the f0 of each end whose IQ search reached Q and whose ring-down decays.
 Figures past a limit are in bold.
@@ -52,7 +93,7 @@ That second miss is a weakness of the bench's end search, which takes its first 
 Before this change, the schematic missed at five of the six crossings tried (the design review's R20 and R25): the four with the passives high or low lost the tuning range, and ff_hot_low lost gain (13.86 dB) to the first follower in triode.
 The crossings that were missed then and are met now on the schematic (ff_hot_low, tt_rc_high and ss_hot_rc_high) are kept as corners of `signoff/bandpass.toml`.
 
-## Why the passive crossings cannot all be met
+### Why the passive crossings cannot all be met
 
 The view adds 234 fF on TANK at the low-capacitance end (`blocks/bandpass/tank_parasitics.tcl`), and the wiring allowance adds 100 fF more, so the schematic and the view reach 900 MHz about 330 fF apart in tank capacitance.
 The tuner spans about 310 fF at ss_hot in the hand model, and a little more in the bench, which is just enough to hold both netlists at the typical passives.
@@ -67,9 +108,10 @@ Three attempts were made and recorded by the sizing script and by AC runs of the
 3. VTUNE to 0.85 V. At ss_hot the tuner's capacitance peaks near 0.8 V, and at 0.85 V it read 675 fF against 717 fF at 0.8 V, so the range shrinks.
 
 The two crossings that the schematic misses (tt_rc_low and ss_hot_rc_low) stay listed under `unbuilt:bandpass:crossings` with these figures.
+The recentring took the range's low-capacitance end down to VTUNE 0.2 V, which helps only the crossings with the passives high; the passive-low crossings bind at the high-capacitance end, and on the recentred design the schematic still reads 900.2 and 922.2 MHz there (the first section).
 A wider range needs a tuner with less phase lag in its loop, because its loss grows by about 3 uS for each femtofarad of range (a loop phase lag near 27 degrees), or less capacitance on TANK from the layout.
 
-## Noise at ss_hot on the view
+### Noise at ss_hot on the view
 
 `reports/noise_split.tcl` runs one `.noise` at 900 MHz at the setting that a `tuned` run found and splits the noise factor's excess by instance, referred to the 50 ohm source at 290 K.
 Each total matches the bench's `nf_db` at the same setting.

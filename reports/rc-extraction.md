@@ -4,7 +4,7 @@ The specification holds `bandpass_amp` to every binding row after Magic's RC ext
 The first part of this study timed a `tuned` run on that netlist against a plan budget of 40 s of one core at ss_hot, so that the sign-off's 36 runs and its fault runs would fit CI.
 Three attempts missed that budget, which is a budget of the plan and not a limit of the specification, so the RC netlist is now held in CI by `make rc` at every corner of `signoff/bandpass.toml` (see the last sections), while the samples and the faults after RC extraction stay open under `unbuilt:bandpass:layout`.
 
-All runs were made on 2026-12-23 on this machine, each ngspice run on one thread.
+The runs of the sections before "Recentring on the block's own load" were made on 2026-12-23 on this machine, each ngspice run on one thread.
 Attempts 1 and 2 ran with `signoff/bandpass.toml` with `parasitics = "rc"` in place of `"c"`, which `signoff/bandpass_rc.toml` now holds.
 A `tuned` time is the wall time of `signoff sim signoff/bandpass_rc.toml tuned --corner ss_hot --samples 0`, and includes about 25 s of extraction.
 Resistor counts are given twice: as Magic writes them (`flat.spice` of the pex step) and as signoff hands them to ngspice (`cells.spice` of the run).
