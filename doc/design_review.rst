@@ -627,7 +627,7 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
    * - X11
      - After the rerouting, the resistance of TANK still costs 5.2 MHz of the range's high end at tt_rc_high, and a layout that cut the wiring's share of it to about a third gave back only 1.2 MHz (layout L1 of the report). Extracted alone, each tank capacitor tile (45 fingers of 4 um, 564 fF) reads Q 34 at 900 MHz, a series resistance of 9.2 ohm from about 360 ohm of poly contacts and gate bus a finger, so the two add about 190 uS of loss on TANK that the schematic (Q 1926) and the capacitance-only netlist do not show.
      - blocks a binding row
-     - The recentring (R37) feeds the first tank capacitor of each row at both ends of its gate bus, which takes 39 uS off the layout's conductance on TANK at mid tuning at ss_hot (0.609 against 0.648 mS); feeding the second tile's far end as well took 48 uS off but its via stack and strap cost 1.2 MHz of the range's high end at tt_rc_high. Splitting the capacitance into four tiles of fingers of 2 um in two rows took off about 0.13 mS but added about 60 fF on TANK, and was not kept (the report "RC extraction of the amplifier"). The sizing's hand figure of channel Q (324) leaves this resistance out, and the layout's load file counts it.
+     - The recentring (R37) feeds the first tank capacitor at both ends of its gate bus, which takes 39 uS off the layout's conductance on TANK at mid tuning at ss_hot (0.609 mS in the load file, read from signoff's RC netlist of 0333be0, against 0.648 mS read the same way from that of f132364); feeding the second tile's far end as well took 48 uS off but its via stack and strap cost 1.2 MHz of the range's high end at tt_rc_high. Splitting the capacitance into four tiles of fingers of 2 um in two rows took off about 0.13 mS but added about 60 fF on TANK, and was not kept (the report "RC extraction of the amplifier"). The sizing's hand figure of channel Q (324) leaves this resistance out, and the layout's load file counts it.
      - the report's probe of the tank capacitor tile, and the load file's conductance
      - covered as far as the range needs it; the tiles still read Q 34 each
    * - X12
@@ -639,19 +639,19 @@ These cases were found by running the ``tuned`` bench on signoff's RC netlist of
    * - X13
      - On the RC netlist at ss_hot_rc_high the high-capacitance end does not reach Q 15 within the IQ search's span (Q 12.75 at 284.5 uA on the first layout, 14.93 on the landed layout with sixteen sweeps), because the tuner's loss is largest there and wire resistance adds to it, so ``tune_low`` has no figure.
      - blocks a binding row
-     - The loss on TANK was cut by feeding the first tank capacitor of each row at both ends (X11); on the recentred layout the end reaches Q 15 at ss_hot_rc_high and prints ``f0_low_mhz`` 824.8 MHz (``make rc`` in the clean-clone run of c5c0953).
+     - The loss on TANK was cut by feeding the first tank capacitor at both ends (X11); on the recentred layout the end reaches Q 15 at ss_hot_rc_high and prints ``f0_low_mhz`` 824.8 MHz (``make rc`` in the clean-clone run of c5c0953).
      - ``make rc``, gated
      - covered
    * - R32
      - The sizing counted the tiles' view and an allowance of 100 fF and 1 ohm on TANK, not the block's own load, so its range at ss_hot lay 10 to 14 MHz below the block's.
      - blocks a binding row
-     - ``make bandpass-load`` runs the schematic and signoff's RC netlist of the layout at ss_hot, with the spiral and the bench's sources, at the sizing's three VTUNE settings, each end at the IQ and frequency where the sizing predicts the RC netlist's end, and writes the difference of their admittance at TANK into ``blocks/bandpass/tank_load.tcl``, naming the run. The sizing reads it in place of the view and the allowance, and predicts the range at ss_hot from AC runs of its own schematic with that load added through a large capacitor, so that the operating point stays. The load grows with IQ (at VTUNE 0.8 V, 248 fF and 0.80 mS at 71 uA against 271 fF and 1.10 mS at 250 uA), so a load read at the start IQ put the predicted low end 5 MHz high. Predicted at ss_hot: 897.5 to 997.7 MHz on the schematic, 841.2 to 914.0 MHz on the RC netlist; ``make schematic`` and ``make rc`` in the clean-clone run of c5c0953 read 897.4 to 997.7 MHz and 841.2 to 913.5 MHz.
-     - ``size-3-load``, ``size-3-load-plan``, ``size-3-at-q``, ``parasitics-1`` to ``parasitics-3``, and the RC run at ss_hot in ``make rc``
+     - ``make bandpass-load`` runs the schematic and signoff's RC netlist of the layout at ss_hot, with the spiral and the bench's sources, at the sizing's three VTUNE settings, each end at the IQ and frequency where the sizing predicts the RC netlist's end, and writes the difference of their admittance at TANK into ``blocks/bandpass/tank_load.tcl``, naming the run. The sizing reads it in place of the view and the allowance, and predicts the range at ss_hot from AC runs of its own schematic with that load added through a large capacitor, so that the operating point stays. The load grows with IQ (at VTUNE 0.8 V, 248 fF and 0.80 mS at 71 uA against 271 fF and 1.10 mS at 250 uA), so a load read at the start IQ put the predicted low end 5 MHz high. The sizing reads each end on straight lines in 1/Q, which follows the tank's net conductance through zero; read in Q, an end whose conductance passed zero between two IQ steps was missed, and the low-capacitance end's IQ came out 4.5 uA low. The load's high-pass is 1 nF and 100 MOhm, since one of a farad moved the predicted frequency by 0.8 MHz through the matrix's conditioning. Predicted at ss_hot: 897.4 to 997.7 MHz on the schematic, 841.1 to 913.8 MHz on the RC netlist; ``make schematic`` and ``make rc`` in the clean-clone run of c5c0953 read 897.4 to 997.7 MHz and 841.2 to 913.5 MHz.
+     - ``size-3-load``, ``size-3-load-plan``, ``size-3-load-at``, ``size-3-at-q``, ``size-3-predict`` (a stand-in tank against a hand figure, with a load of either sign), ``size-3-predict-short``, ``parasitics-1`` to ``parasitics-3``, and the RC run at ss_hot in ``make rc``
      - covered
    * - R37
      - At ss_hot the schematic's high-capacitance end lay 2.2 MHz below 900 MHz and the RC netlist's low-capacitance end at tt_rc_high only 0.3 MHz above it, so no recentring could leave 2 MHz inside both.
      - blocks a binding row
-     - The tuner's low-capacitance end moves from VTUNE 0.4 V to 0.2 V, where its loss is least: the common-source device is nearly off there and the capacitance still falls, which raised the RC netlist's high end at tt_rc_high by about 2.6 MHz. Feeding the first tank capacitor of each row at both ends cut the loss on TANK (X11), and the sizing centres on the layout's own load (R32). Three other levers were tried and not kept (the report "RC extraction of the amplifier"): a wider VTUNE top (0.85 V, where the tuner's capacitance falls again), a Q cell of 52 fingers (its capacitance cost 2.6 MHz of the RC netlist's high end at tt_rc_high), and eight coupling units. In the clean-clone run of c5c0953, the schematic's ``f0_low_mhz`` is at most 897.4 MHz (ss_hot) and the RC netlist's ``f0_high_mhz`` at least 902.9 MHz (tt_rc_high) over the six kept corners, and the RC netlist's 30 samples at tt, a recorded run, meet every row.
+     - The tuner's low-capacitance end moves from VTUNE 0.4 V to 0.2 V, where its loss is least: the common-source device is nearly off there and the capacitance still falls, which raised the RC netlist's high end at tt_rc_high by about 2.6 MHz. Feeding the first tank capacitor at both ends cut the loss on TANK (X11), and the sizing centres on the layout's own load (R32). Three other levers were tried and not kept (the report "RC extraction of the amplifier"): a wider VTUNE top (0.85 V, where the tuner's capacitance falls again), a Q cell of 52 fingers (its capacitance cost 2.6 MHz of the RC netlist's high end at tt_rc_high), and eight coupling units. In the clean-clone run of c5c0953, the schematic's ``f0_low_mhz`` is at most 897.4 MHz (ss_hot) and the RC netlist's ``f0_high_mhz`` at least 902.9 MHz (tt_rc_high) over the six kept corners, and the RC netlist's 30 samples at tt, a recorded run, meet every row.
      - ``make schematic`` and ``make rc`` in CI, both gated
      - covered
    * - X14

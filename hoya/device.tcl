@@ -10,6 +10,22 @@ namespace eval hoya::device {
         plvt {length 0.35 pitch 0.66 bus 0.6 channel 1.13 tap {0.18 0.47} body B}
         nnvt {length 0.5 pitch 0.8 bus 0 channel 0.53 tap {} body VSS}
     }
+
+    # The gate strips on metal1 that join the top and bottom gate buses, one
+    # beyond each end of the row of fingers, as their inner and outer edge's
+    # distance from that end. Only the strip before the first finger is the
+    # port G.
+    variable strip {0.29 0.55}
+}
+
+# Distance in x from the labelled gate strip to the unlabelled one at the
+# far end of a tile of this type and finger count, for a block that feeds
+# the gate buses from both ends.
+proc hoya::device::far_gate {type fingers} {
+    variable metrics
+    variable strip
+    lassign $strip inner outer
+    return [expr {$fingers * [dict get $metrics $type pitch] + $inner + $outer}]
 }
 
 # Finger widths that have a leaf, for one device type.
@@ -110,13 +126,14 @@ proc hoya::device {name args} {
     hoya::draw::rect m2 {*}$drainbus
 
     # gate buses joined at both ends
-    foreach {x0 x1} [list -0.55 0 $end [expr {$end + 0.55}]] {
+    lassign $hoya::device::strip inner outer
+    foreach {x0 x1} [list -$outer 0 $end [expr {$end + $outer}]] {
         hoya::draw::rect m1 $x0 [expr {$bus + 0.05}] $x1 [expr {$bus + 0.28}]
         hoya::draw::rect m1 $x0 [expr {$height - 0.28}] $x1 [expr {$height - 0.05}]
     }
-    set gate [list -0.55 [expr {$bus + 0.05}] -0.29 [expr {$height - 0.05}]]
+    set gate [list -$outer [expr {$bus + 0.05}] -$inner [expr {$height - 0.05}]]
     hoya::draw::rect m1 {*}$gate
-    hoya::draw::rect m1 [expr {$end + 0.29}] [expr {$bus + 0.05}] [expr {$end + 0.55}] [expr {$height - 0.05}]
+    hoya::draw::rect m1 [expr {$end + $inner}] [expr {$bus + 0.05}] [expr {$end + $outer}] [expr {$height - 0.05}]
 
     # n-tap strip of a pfet, continuous across the fingers
     if {[llength $tap]} {
@@ -125,8 +142,8 @@ proc hoya::device {name args} {
     }
 
     # ring, then ports in netlist order
-    lassign [hoya::ring::around [expr {-0.55 - $spacing}] [expr {-0.8 - $spacing}] \
-        [expr {$end + 0.55 + $spacing}] [expr {$height + 0.8 + $spacing}] $strips] outer labelbox
+    lassign [hoya::ring::around [expr {-$outer - $spacing}] [expr {-0.8 - $spacing}] \
+        [expr {$end + $outer + $spacing}] [expr {$height + 0.8 + $spacing}] $strips] outer labelbox
     hoya::draw::port D m2 {*}$drainbus
     hoya::draw::port G m1 {*}$gate
     hoya::draw::port S m2 {*}$sourcebus

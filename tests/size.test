@@ -144,20 +144,101 @@ test size-3-load-plan {the committed load file was measured at the plan's three 
         [expr {[dict get $extra settings] == [list [dict get $plan vtune_cmin] [dict get $plan vtune_mid] [dict get $plan vtune_cmax]]}]
 } -match glob -result {* 1}
 
-test size-3-at-q {the predicted end lies where Q first reaches the aim as IQ rises, with the runs in either order} -body {
-    # Q 10 at 100 uA and 20 at 200 uA: 15.25 at 152.5 uA, where the
-    # frequency runs from 850 to 840 MHz, so 844.75 MHz
+test size-3-load-at {the load at the plan's settings: kept when the file's settings are the plan's, else on straight lines and held at the file's ends} -body {
+    set extra {run {a run} settings {0.4 0.6 0.8} capacitance {3e-13 2e-13 1e-13} conductance {4e-4 6e-4 8e-4}}
+    set results {}
+    set same [size::load_at $extra {0.40 0.6 0.8}]
+    lappend results [dict get $same capacitance]
+    # 0.2 V lies past the file's low end and takes its value; 0.7 V lies
+    # halfway between its two upper points
+    set moved [size::load_at $extra {0.2 0.7 0.8}]
+    lappend results [dict get $moved settings] [lmap c [dict get $moved capacitance] {format %.3g $c}] \
+        [lmap g [dict get $moved conductance] {format %.3g $g}]
+} -result {{3e-13 2e-13 1e-13} {0.2 0.7 0.8} {3e-13 1.5e-13 1e-13} {0.0004 0.0007 0.0008}}
+
+# A stand-in block for the prediction: a fixed capacitance on TANK and a
+# conductance of -0.02 S per volt on IQ's 1 kOhm, which leaves the
+# operating point alone (TANK sits at VDD through the spiral).
+proc predict_stand_in {capacitance slope} {
+    return "
+.subckt bandpass_amp IN OUT TANK TANKR VTUNE IQ IBIAS VDD VSS
+Ctank TANK VSS $capacitance
+Riq IQ VSS 1k
+Bq TANK VSS i=-$slope*v(iq)*(v(tank)-v(vdd))
+Rin IN VSS 1k
+Rout OUT VSS 1k
+Rtune VTUNE VSS 1k
+Rbias IBIAS VSS 1k
+.ends bandpass_amp"
+}
+
+# The same end by hand: the spiral's series resistance is fixed at its
+# 900 MHz value, so the susceptance B(w) = wC - wL / (R^2 + w^2 L^2) of
+# the tank crosses zero at w^2 = 1 / LC - R^2 / L^2, and Q = w B'(w) / 2G
+# sets the conductance that IQ must leave.
+proc predict_by_hand {inductance capacitance conductance slope} {
+    set pi 3.141592653589793
+    set r [expr {2 * $pi * 900e6 * $inductance / 2.9}]
+    set w [expr {sqrt(1 / ($inductance * $capacitance) - ($r / $inductance) ** 2)}]
+    set d [expr {$r * $r + $w * $w * $inductance * $inductance}]
+    set spiral [expr {$r / $d}]
+    set slope_b [expr {$capacitance - $inductance * ($r * $r - $w * $w * $inductance * $inductance) / ($d * $d)}]
+    set needed [expr {$w * $slope_b / (2 * $size::q)}]
+    return [list [expr {$w / (2 * $pi)}] [expr {($spiral + $conductance - $needed) / ($slope * 1000)}]]
+}
+
+test size-3-predict {the predicted ends on a stand-in with a known tank: the schematic, and the RC netlist with the layout's load of either sign at each end, against a hand figure} -setup {
+    set kept $size::scratch
+    set size::scratch [testlib::scratch size-predict]
+} -body {
+    set hand {l 12e-9 ibias 100e-6 vtune_cmin 0.2 vtune_cmax 0.8}
+    # low-capacitance end (VTUNE 0.2 V): 100 fF and -0.5 mS; high end: 300 fF and 0.5 mS
+    set extra {capacitance {1e-13 2e-13 3e-13} conductance {-5e-4 0 5e-4}}
+    set range [size::predict [predict_stand_in 2.5p 0.02] $hand $extra]
+    set results {}
+    lassign [predict_by_hand 12e-9 2.5e-12 0 0.02] f iq
+    foreach {value expected tolerance} [list \
+        [lindex [dict get $range schematic] 0] $f 0.002 [lindex [dict get $range schematic] 1] $iq 0.02 \
+        [lindex [dict get $range schematic] 2] $f 0.002 [lindex [dict get $range schematic] 3] $iq 0.02] {
+        lappend results [near $value $expected $tolerance]
+    }
+    lassign [predict_by_hand 12e-9 2.8e-12 5e-4 0.02] f iq
+    lappend results [near [lindex [dict get $range rc] 0] $f 0.002] [near [lindex [dict get $range rc] 1] $iq 0.02]
+    lassign [predict_by_hand 12e-9 2.6e-12 -5e-4 0.02] f iq
+    lappend results [near [lindex [dict get $range rc] 2] $f 0.002] [near [lindex [dict get $range rc] 3] $iq 0.02]
+} -cleanup {
+    set size::scratch $kept
+} -result {1 1 1 1 1 1 1 1}
+
+test size-3-predict-short {a stand-in whose Q never reaches the aim within the IQ steps stops the sizing} -setup {
+    set kept $size::scratch
+    set size::scratch [testlib::scratch size-predict-short]
+} -body {
+    set hand {l 12e-9 ibias 100e-6 vtune_cmin 0.2 vtune_cmax 0.8}
+    set extra {capacitance {0 0 0} conductance {0 0 0}}
+    list [catch {size::predict [predict_stand_in 2.5p 0.001] $hand $extra} message] $message
+} -cleanup {
+    set size::scratch $kept
+} -result {1 {size: the prediction run predict_schematic_cmax reaches no Q of 15.25 between the runs' IQ}}
+
+test size-3-at-q {the predicted end lies where Q first reaches the aim as IQ rises, on straight lines in 1/Q, with the runs in either order} -body {
+    # Q 10 at 100 uA and 20 at 200 uA: 1/Q runs from 0.1 to 0.05 and meets
+    # 1/15.25 = 0.065574 at a share of 0.68852, so 168.852 uA, where the
+    # frequency runs from 850 to 840 MHz, so 843.115 MHz
     set points {{50e-6 855e6 5} {100e-6 850e6 10} {200e-6 840e6 20} {300e-6 835e6 18}}
     set results {}
     foreach order [list $points [lreverse $points]] {
         lassign [size::at_q $order run] f iq
-        lappend results [near $f 844.75e6 1e-9] [near $iq 152.5e-6 1e-9]
+        lappend results [near $f 843.115e6 1e-6] [near $iq 168.852e-6 1e-5]
     }
+    # Q 10 then -30, the conductance passing through zero between the two
+    # runs: 1/Q from 0.1 to -0.0333 meets the aim at a share of 0.25820
+    lassign [size::at_q {{100e-6 850e6 10} {200e-6 840e6 -30}} through] f iq
+    lappend results [near $f 847.418e6 1e-6] [near $iq 125.820e-6 1e-5]
     # an aim just past the largest Q, and a garbled run, stop the sizing
     lappend results [catch {size::at_q {{100e-6 850e6 10} {200e-6 840e6 15.2}} short} message] $message
     lappend results [catch {size::at_q {{100e-6 850e6 10} {200e-6 nan 20}} garbled} message] $message
-} -result {1 1 1 1 1 {size: the prediction run short reaches no Q of 15.25 between the runs' IQ} 1 {size: the prediction run garbled printed "200e-6 nan 20"}}
-
+} -result {1 1 1 1 1 1 1 {size: the prediction run short reaches no Q of 15.25 between the runs' IQ} 1 {size: the prediction run garbled printed "200e-6 nan 20"}}
 test size-3-part {a device run's part of the block takes the named instances with VSS as ground, and refuses an unknown one} -body {
     set params [dict merge $size::plan {in_fingers 44 cf_units 2 block_columns 12}]
     set text [size::part $params {xtcf xtsf} {xtsf.VDD vsf}]

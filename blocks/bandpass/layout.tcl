@@ -184,25 +184,18 @@ hoya::block::begin bandpass_amp $tiles $instances
 # below so that the rings join. Tiles on TANK keep their gates on the
 # spine's side; the others are mirrored to put theirs on the rails' side.
 set copies [dict get $params in_copies]
-set tcaps [dict get $params tcap_copies]
-if {$copies != 2 || $tcaps % 2 || $tcaps < 2 || $tcaps > 6 || [dict get $params ttail_copies] != 2} {
-    error "layout: the floorplan holds two input devices, two, four or six tank capacitors and two tuner tails,\
-        got $copies, $tcaps and [dict get $params ttail_copies]"
+if {$copies != 2 || [dict get $params tcap_copies] != 2 || [dict get $params ttail_copies] != 2} {
+    error "layout: the floorplan holds two input devices, two tank capacitors and two tuner tails,\
+        got $copies, [dict get $params tcap_copies] and [dict get $params ttail_copies]"
 }
-# the tank capacitors in rows of two, the lowest row next to the cascode
-set tcaprows {}
-for {set copy 1} {$copy < $tcaps} {incr copy 2} {
-    lappend tcaprows [list xtcap$copy xtcap[expr {$copy + 1}]]
-}
-set stack [list column {row {xcas h}}]
-foreach pair $tcaprows {
-    lappend stack [list row {*}$pair]
-}
-lappend stack \
-    {row {xqtail h} {xqref h} 1 xqfilt} \
-    {row xqf {xqg h}} \
-    {row xbtail1 xbtail2} \
+set stack {column
+    {row {xcas h}}
+    {row xtcap1 xtcap2}
+    {row {xqtail h} {xqref h} 1 xqfilt}
+    {row xqf {xqg h}}
+    {row xbtail1 xbtail2}
     {row xbuf1 xbuf2}
+}
 set fillers {column xfbias 3 xfqg 3 xfvdd}
 set core [list column \
     {row xin1 xin2 1 xgate} \
@@ -218,7 +211,7 @@ lassign [layout::box xblock] - - channel0
 lassign [layout::box xin1] core0
 set spinex [layout::grid [expr {$core0 - 2 - $layout::spine / 2.0}]]
 set stackright 0
-foreach instance [list xcas {*}[lmap pair $tcaprows {lindex $pair 1}] xqfilt xqg xbtail2 xbuf2] {
+foreach instance {xcas xtcap2 xqfilt xqg xbtail2 xbuf2} {
     set stackright [expr {max($stackright, [lindex [layout::box $instance] 2])}]
 }
 lassign [layout::box xfbias] fillerleft
@@ -295,12 +288,10 @@ foreach {low high} {xfbias xfqg xfqg xfvdd} {
     lappend routes [list VSS m1 2 [list [layout::grid [expr {$lx0 + 6}]] [layout::grid [expr {$ly1 - 0.2}]] \
         [layout::grid [expr {$lx0 + 6}]] [layout::grid [expr {$hy0 + 0.2}]]]]
 }
+lassign [layout::box xtcap2] - c2y0 c2x1 c2y1
 lassign [layout::box xfbias] f0x0
-foreach pair $tcaprows {
-    lassign [layout::box [lindex $pair 1]] - c2y0 c2x1 c2y1
-    set y [layout::mid $c2y0 $c2y1]
-    lappend routes [list VSS m1 1 [list [layout::grid [expr {$c2x1 - 0.2}]] $y [layout::grid [expr {$f0x0 + 0.2}]] $y]]
-}
+set y [layout::mid $c2y0 $c2y1]
+lappend routes [list VSS m1 1 [list [layout::grid [expr {$c2x1 - 0.2}]] $y [layout::grid [expr {$f0x0 + 0.2}]] $y]]
 lassign [layout::box xftankr] - rty0 rtx1
 lassign [layout::box xblock] - - - blocktop
 set x [layout::grid [expr {$rtx1 - 0.2}]]
@@ -319,14 +310,11 @@ set keepout {}
 foreach x $casnx {
     lappend keepout [expr {$x - 2.9}] [expr {$x + 2.9}]
 }
-foreach pair $tcaprows {
-    lassign [layout::box [lindex $pair 1]] tc2x0
-    lassign [layout::port [lindex $pair 1] G] - - tgx1
-    lappend keepout [expr {$tc2x0 - 3}] [expr {$tgx1 + 2}]
-}
+lassign [layout::box xtcap2] tc2x0
+lassign [layout::port xtcap2 G] - - tgx1
 lassign [layout::box xin2] in2x0
 lassign [layout::port xin2 G] - - igx1
-lappend keepout [expr {$in2x0 - 3}] [expr {$igx1 + 2}]
+lappend keepout [expr {$tc2x0 - 3}] [expr {$tgx1 + 2}] [expr {$in2x0 - 3}] [expr {$igx1 + 2}]
 lassign [layout::box xcas] - - casright castop
 set trunkspan [list [expr {$platex0 + 2}] [expr {min($platex1 - 1.6, $gatebox - 2.5)}]]
 set trunks [layout::spread {*}$trunkspan [concat $keepout [list $core0 [expr {$casright + 2}]]] 3 10]
@@ -346,25 +334,22 @@ lappend routes [list TANK m3 1.6 [list [layout::grid [expr {$spinex - 1.5}]] [la
 lappend routes [list TANK m3 [expr {$overcascode ? 1 : 1.6}] [list [layout::grid [expr {$core0 - 0.5}]] [layout::mid $cdy0 $cdy1] \
     [lindex [layout::port xcas D] 2] [layout::mid $cdy0 $cdy1]]]
 set spineleft [layout::grid [expr {$spinex - 1.5}]]
-foreach instance [list {*}[lmap pair $tcaprows {lindex $pair 0}] xqf xbuf1] {
+foreach instance {xtcap1 xqf xbuf1} {
     lappend routes [layout::pad TANK $instance $spineleft]
 }
-# The first tank capacitor of each row has its gate buses fed at both
-# ends: a metal1 strip over the unlabelled gate strip at its far end takes
-# a via from the pad between the two tiles, since a bus fed at one end puts
-# about a third of its resistance in series with every finger. Feeding the
-# second tile's far end as well needs a via stack up to the strap there,
-# whose metal added more capacitance on TANK than the loss it saved was
-# worth (the report "RC extraction of the amplifier").
-set across [expr {[dict get $params tcap_fingers] * [dict get $hoya::device::metrics nlvt pitch] + 0.84}]
-foreach pair $tcaprows {
-    lappend routes [layout::between TANK {*}$pair]
-    lassign [layout::port [lindex $pair 0] G] sx0 sy0 sx1 sy1
-    set x [layout::grid [expr {($sx0 + $sx1) / 2.0 + $across}]]
-    lappend routes [list TANK m1 0.26 [list $x $sy0 $x $sy1]]
-    lassign [layout::port [lindex $pair 1] G] gx0 gy0 gx1 gy1
-    lappend routes [list TANK m5 2 [list $spinex [layout::mid $gy0 $gy1] [layout::grid [expr {$gx1 - 0.4}]] [layout::mid $gy0 $gy1]]]
-}
+# The first tank capacitor has its gate buses fed at both ends: a metal1
+# strip over the unlabelled gate strip at its far end takes a via from the
+# pad between the two tiles, since a bus fed at one end puts about a third
+# of its resistance in series with every finger. Feeding the second tile's
+# far end as well needs a via stack up to the strap there, whose metal
+# added more capacitance on TANK than the loss it saved was worth (the
+# report "RC extraction of the amplifier"). Both tiles are placed unmirrored.
+lappend routes [layout::between TANK xtcap1 xtcap2]
+lassign [layout::port xtcap1 G] sx0 sy0 sx1 sy1
+set x [layout::grid [expr {($sx0 + $sx1) / 2.0 + [hoya::device::far_gate nlvt [dict get $params tcap_fingers]]}]]
+lappend routes [list TANK m1 0.26 [list $x $sy0 $x $sy1]]
+lassign [layout::port xtcap2 G] gx0 gy0 gx1 gy1
+lappend routes [list TANK m5 2 [list $spinex [layout::mid $gy0 $gy1] [layout::grid [expr {$gx1 - 0.4}]] [layout::mid $gy0 $gy1]]]
 lappend routes [layout::along TANK m3 1.6 [layout::port xqg D]]
 lassign [layout::port xqg D] qx0 qy0 qx1 qy1
 lappend routes [list TANK m5 2 [list $spinex [layout::mid $qy0 $qy1] [layout::grid [expr {$qx0 + 3}]] [layout::mid $qy0 $qy1]]]
@@ -392,10 +377,8 @@ set tankrpin [list TANKR m5 [layout::grid [expr {$tankrx - 1.5}]] [layout::grid 
 # tank capacitors: drains and sources to their rings
 lassign [layout::box xqfilt] filterx0 - filterx1
 set avoid [list [layout::grid [expr {$filterx0 - 0.5}]] [layout::grid [expr {$filterx1 + 0.5}]]]
-foreach pair $tcaprows {
-    foreach instance $pair {
-        lappend routes [layout::to_ring $instance D $avoid] [layout::to_ring $instance S]
-    }
+foreach instance {xtcap1 xtcap2} {
+    lappend routes [layout::to_ring $instance D $avoid] [layout::to_ring $instance S]
 }
 
 # The tank current returns from the tank capacitors' sources and drains
@@ -404,14 +387,12 @@ foreach pair $tcaprows {
 # row's plate at the VSS pin. The trunks stop at the source straps, below
 # the landing of IQ, and keep clear of the via stacks of GIN, CASN and
 # TANK that they would cross.
-foreach pair $tcaprows {
-    lassign [layout::to_ring [lindex $pair 0] S] - - - strap1
-    lassign [layout::to_ring [lindex $pair 1] S] - - - strap2
-    lassign $strap1 sx0 returny
-    lassign $strap2 - - sx1
-    set returny [layout::grid [expr {$returny + 0.3}]]
-    lappend routes [list VSS m3 0.6 [list $sx0 $returny $sx1 $returny]]
-}
+lassign [layout::to_ring xtcap1 S] - - - strap1
+lassign [layout::to_ring xtcap2 S] - - - strap2
+lassign $strap1 sx0 returny
+lassign $strap2 - - sx1
+set returny [layout::grid [expr {$returny + 0.3}]]
+lappend routes [list VSS m3 0.6 [list $sx0 $returny $sx1 $returny]]
 # Where two rows abut, a trunk takes both rings in one via stack through
 # a metal1 patch over them, since two stacks side by side would leave
 # their cuts too close together.

@@ -619,6 +619,29 @@ proc size::load {{path {}}} {
     return $extra
 }
 
+# The load at the plan's three VTUNE settings. A file read at other
+# settings, as it is while the plan's settings change and before the load
+# is read again, is taken on straight lines between its points and held
+# at its ends, and the sizing says so.
+proc size::load_at {extra settings} {
+    set same 1
+    foreach a [dict get $extra settings] b $settings {
+        if {$a != $b} {
+            set same 0
+        }
+    }
+    if {$same} {
+        return $extra
+    }
+    say "note: the load was measured at VTUNE [join [dict get $extra settings] {, }] V, taken on straight lines at [join $settings {, }] V"
+    foreach key {capacitance conductance} {
+        set line [join [lmap v [dict get $extra settings] x [dict get $extra $key] {list $v $x}]]
+        dict set extra $key [lmap v $settings {between $line $v}]
+    }
+    dict set extra settings $settings
+    return $extra
+}
+
 proc size::main {} {
     variable out
     variable plan
@@ -716,15 +739,7 @@ proc size::main {} {
     }
 
     # what the block's layout adds on TANK, from its RC netlist
-    set extra [load]
-    set settings [list $vtune_cmin $vtune_mid $vtune_cmax]
-    if {[dict get $extra settings] ne $settings} {
-        say "note: the load was measured at VTUNE [join [dict get $extra settings] {, }] V, taken on straight lines at [join $settings {, }] V"
-        foreach key {capacitance conductance} {
-            set line [join [lmap v [dict get $extra settings] x [dict get $extra $key] {list $v $x}]]
-            dict set extra $key [lmap v $settings {between $line $v}]
-        }
-    }
+    set extra [load_at [load] [list $vtune_cmin $vtune_mid $vtune_cmax]]
     say "on TANK from the layout ([dict get $extra run]):\
         [join [lmap c [dict get $extra capacitance] {format "%.0f fF" [expr {$c * 1e15}]}] {, }],\
         [join [lmap g [dict get $extra conductance] {format "%.3f mS" [expr {$g * 1e3}]}] {, }] from the low- to the high-capacitance end"
@@ -918,7 +933,7 @@ proc size::main {} {
 
     # predicted range at ss_hot, on the schematic and on the RC netlist
     set hand [dict create l $inductance ibias $ibias vtune_cmin $vtune_cmin vtune_cmax $vtune_cmax]
-    set range [predict $params $hand $extra]
+    set range [predict [bandpass::netlist $params] $hand $extra]
     foreach view {schematic rc} label {"the schematic" "the RC netlist"} {
         lassign [dict get $range $view] low iq_low high iq_high
         say "predicted range at ss_hot on $label: [format %.1f [expr {$low / 1e6}]] MHz at IQ [format %.0f [expr {$iq_low * 1e6}]] uA\
@@ -936,117 +951,116 @@ proc size::main {} {
 }
 
 # Range of the block at the slow corner, predicted from AC runs of the
-# schematic that the sizing writes, with the spiral and the bench's
-# sources: at each end of the tuner, the frequency where the susceptance
-# at TANK crosses zero, at the IQ where Q reaches the bench's aim there.
-# For the RC netlist the layout's load on TANK (capacitance and
-# conductance at that end, from the load file) is added. Returns
+# block's netlist (the schematic that the sizing writes) with the spiral
+# and the bench's sources: at each end of the tuner, the frequency where
+# the susceptance at TANK crosses zero, at the IQ where Q reaches the
+# bench's aim there. For the RC netlist the layout's load on TANK at that
+# end, from the load file, is added: its capacitance, and its conductance
+# of either sign as a current source driven through a high-pass from TANK,
+# so that the load leaves the operating point alone. The high-pass of
+# 1 nF and 100 MOhm loads TANK with 10 nS; a farad in it would make the
+# matrix so ill-conditioned that f moved by 0.8 MHz. Returns
 # {schematic {low iq high iq} rc {low iq high iq}}, each end's frequency in
 # Hz and its IQ in A.
-proc size::predict {params hand extra} {
+proc size::predict {netlist hand extra} {
     variable slow_corner
     variable corner
-    variable scratch
     variable spiral
     variable f0
-    file mkdir $scratch
-    set netlist [file join $scratch predict_netlist.spice]
-    set channel [open $netlist w]
-    puts -nonewline $channel [bandpass::netlist $params]
-    close $channel
-    set kept $corner
-    set corner $slow_corner
-    set header [header]
-    set corner $kept
     set vdd [dict get $slow_corner vdd]
     set iqs {40e-6 55e-6 70e-6 90e-6 115e-6 145e-6 185e-6 235e-6 300e-6 380e-6}
+    set needs {}
+    set control ""
+    set index 0
+    foreach iq $iqs {
+        lappend needs f_$index q_$index
+        append control "alter iq dc = $iq
+ac lin 121 [expr {0.7 * $f0}] [expr {1.3 * $f0}]
+let y = 1 / v(tank)
+let b = imag(y)
+let g = real(y)
+let k = 0
+while k lt length(b) - 1
+  if (f_$index = 0) & (b\[k\] lt 0) & (b\[k+1\] ge 0)
+    let f_$index = frequency\[k\] - b\[k\] * (frequency\[k+1\] - frequency\[k\]) / (b\[k+1\] - b\[k\])
+    let q_$index = f_$index * (b\[k+1\] - b\[k\]) / (frequency\[k+1\] - frequency\[k\]) / (2 * g\[k\])
+  end
+  let k = k + 1
+end
+destroy all
+"
+        incr index
+    }
+    set kept $corner
+    set corner $slow_corner
     set result {}
     foreach view {schematic rc} {
         set ends {}
         foreach {end index setting} [list cmax end [dict get $hand vtune_cmax] cmin 0 [dict get $hand vtune_cmin]] {
             set added ""
             if {$view eq "rc"} {
-                set c [lindex [dict get $extra capacitance] $index]
-                set g [lindex [dict get $extra conductance] $index]
-                append added "Cload_tank tank 0 $c\n"
-                # the conductance through a large capacitor, so that it
-                # leaves the operating point alone
-                if {$g > 0} {
-                    append added "Rload_tank tank load_tank [expr {1 / $g}]\nCload_block load_tank 0 1\n"
-                }
+                append added "Cload_tank tank 0 [lindex [dict get $extra capacitance] $index]
+Csense_tank tank sense_tank 1n
+Rsense_tank sense_tank 0 1e8
+Gload_tank tank 0 sense_tank 0 [lindex [dict get $extra conductance] $index]
+"
             }
-            set name predict_${view}_$end
-            set deck [file join $scratch $name.spice]
-            set text "* $name\n$header.include [file normalize $netlist]\n.include [file normalize $spiral]\n"
-            append text "Vdd vdd 0 dc $vdd
+            set deck "$netlist
+.include [file normalize $spiral]
+Vdd vdd 0 dc $vdd
 Xspiral tank vdd spiral_lumped l=[dict get $hand l]
 Xdut in out tank vdd vtune iq ibias vdd 0 bandpass_amp
 Rs in 0 50
 Cload out 0 200f
 Vtune vtune 0 dc $setting
-Iq 0 iq dc 60e-6
+Iq 0 iq dc [lindex $iqs 0]
 Ibias 0 ibias dc [dict get $hand ibias]
 Iprobe 0 tank dc 0 ac 1
-$added.control
-set num_threads=1
-foreach iq $iqs
-  alter iq dc = \$iq
-  ac lin 121 [expr {0.7 * $f0}] [expr {1.3 * $f0}]
-  let y = 1 / v(tank)
-  let b = imag(y)
-  let g = real(y)
-  let n = length(b)
-  let k = 0
-  let found = 0
-  while k lt n - 1
-    if (found = 0) & (b\[k\] lt 0) & (b\[k+1\] ge 0)
-      let found = 1
-      let fr = frequency\[k\] - b\[k\] * (frequency\[k+1\] - frequency\[k\]) / (b\[k+1\] - b\[k\])
-      let slope = (b\[k+1\] - b\[k\]) / (frequency\[k+1\] - frequency\[k\])
-      let qr = fr * slope / (2 * g\[k\])
-      echo \"point \$iq \$&fr \$&qr\"
-    end
-    let k = k + 1
-  end
-  destroy all
-end
-.endc
-.end
-"
-            set channel [open $deck w]
-            puts -nonewline $channel $text
-            close $channel
-            if {[catch {exec ngspice -b $deck 2>@1} output] && ![string match "*Simulation executed*" $output]} {
-                fail "the prediction run $name failed: [string range $output end-300 end]"
+$added"
+            set name predict_${view}_$end
+            if {[catch {run $name $deck $control $needs} figures]} {
+                set corner $kept
+                return -code error -errorcode {SIZE} $figures
             }
+            # a sweep without a zero of susceptance leaves its f at 0
             set points {}
-            foreach line [split $output \n] {
-                if {[regexp {^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> iq fr qr]} {
-                    lappend points [list $iq $fr $qr]
+            for {set i 0} {$i < [llength $iqs]} {incr i} {
+                if {[dict get $figures f_$i] != 0} {
+                    lappend points [list [lindex $iqs $i] [dict get $figures f_$i] [dict get $figures q_$i]]
                 }
             }
-            lappend ends {*}[at_q $points $name]
+            if {[catch {at_q $points $name} found]} {
+                set corner $kept
+                return -code error -errorcode {SIZE} $found
+            }
+            lappend ends {*}$found
         }
         dict set result $view $ends
     }
+    set corner $kept
     return $result
 }
 
 # Frequency and IQ where Q first reaches the bench's aim as IQ rises, on
-# straight lines between the runs {iq frequency q ...}; a run whose Q never
-# reaches it stops the sizing
+# straight lines in 1/Q between the runs {iq frequency q ...}: 1/Q follows
+# the tank's net conductance, which falls smoothly with IQ and may pass
+# through zero between two runs, where Q itself jumps from large positive
+# to negative values. A run whose Q never reaches the aim stops the sizing.
 proc size::at_q {points name} {
     variable q
+    set aim [expr {1.0 / $q}]
     set previous {}
     foreach point [lsort -real -index 0 $points] {
         lassign $point iq fr qr
-        if {![string is double -strict $fr] || ![string is double -strict $qr] || [string match -nocase *n* "$fr$qr"]} {
+        if {![string is double -strict $fr] || ![string is double -strict $qr] || [string match -nocase *n* "$fr$qr"] || $qr == 0} {
             fail "the prediction run $name printed \"$point\""
         }
-        if {$previous ne "" && $qr > 0} {
+        if {$previous ne ""} {
             lassign $previous iq0 f0 q0
-            if {$q0 > 0 && $q0 < $q && $qr >= $q} {
-                set share [expr {($q - $q0) / ($qr - $q0)}]
+            set inverse0 [expr {1.0 / $q0}]
+            set inverse [expr {1.0 / $qr}]
+            if {$q0 > 0 && $inverse0 > $aim && $inverse <= $aim} {
+                set share [expr {($inverse0 - $aim) / ($inverse0 - $inverse)}]
                 return [list [expr {$f0 + ($fr - $f0) * $share}] [expr {$iq0 + ($iq - $iq0) * $share}]]
             }
         }

@@ -58,13 +58,15 @@ The two netlists thus reach 900 MHz about 320 fF of tank capacitance apart, agai
 The script puts the schematic near the tuner's high-capacitance end and the RC netlist near its low-capacitance end, sets the MOS fingers for that point at 12 nH, and then sets the inductance that centres it exactly.
 It stops with an error when the result falls outside 11 to 13 nH.
 
-The sizing then predicts the range at ss_hot on both netlists from AC runs of the schematic it has written, at each end at the IQ where Q reaches 15.25, with the layout's load added for the RC netlist; the load's conductance goes through a large capacitor, so that the operating point stays.
+The sizing then predicts the range at ss_hot on both netlists from AC runs of the schematic it has written, at each end at the IQ where Q reaches 15.25 (read on straight lines in 1/Q between ten IQ steps), with the layout's load added for the RC netlist; the load's conductance is a current source driven through a high-pass from TANK, so that the operating point stays.
 The table compares the prediction with the `tuned` bench on the schematic and on signoff's RC netlist at ss_hot, both from the clean-clone run of c5c0953.
 
 | Netlist at ss_hot | Predicted low end | Bench | Predicted high end | Bench |
 |---|---|---|---|---|
-| schematic | 897.5 | 897.4 | 997.7 | 997.7 |
-| RC netlist | 841.2 | 841.2 | 914.0 | 913.5 |
+| schematic | 897.4 | 897.4 | 997.7 | 997.7 |
+| RC netlist | 841.1 | 841.2 | 913.8 | 913.5 |
+
+The predicted figures are those of the sizing of the commit that reads the end in 1/Q; the load file was read at the ends that the sizing of c5c0953 predicted, which put the low-capacitance end at 72.9 uA where the present sizing puts it at 77.4 uA. Reading the load again there moves its capacitance at that end by 1.3 fF and the inductance by 0.03 %, and leaves the tiles' parameters as they are; the file was kept, so that the design stays the one whose runs this guide gives.
 
 The range cannot also hold the kit's capacitor corners, which move the tuner's MIM by about 50 fF at its low-capacitance end and 90 fF at its high one.
 The script prints that shortfall and writes its sizing, and two crossings with the passives low stay open on the schematic (see Crossings below).
@@ -148,7 +150,7 @@ The tank capacitors return the tank's current through VSS, in series with the ta
 VDD runs up the right of the stack on a metal4 rail 5 um wide with metal5 over it, in three pieces between the metal5 of IQ and OUT, and leaves the block on a metal5 strap 5 um wide.
 The cascode's gate is fed along its whole pad by a metal3 strap 2.6 um wide from that rail.
 The spine of TANK stays 4 um wide, because a wider spine added more capacitance on TANK than its resistance cost (the report "RC extraction of the amplifier").
-Each tank capacitor's gate strip at the far end of its tile is unlabelled; the first tile of each row takes a metal1 strip over it, joined by via1 cuts to the metal2 pad between the two tiles, so its gate buses are fed from both ends. The second tile's far end is left alone, because a via stack up to the metal5 strap there added more capacitance on TANK than its loss was worth.
+Each tank capacitor's gate strip at the far end of its tile is unlabelled; the first tile takes a metal1 strip over it (its place from `hoya::device::far_gate`), joined by via1 cuts to the metal2 pad between the two tiles, so its gate buses are fed from both ends. The second tile's far end is left alone, because a via stack up to the metal5 strap there added more capacitance on TANK than its loss was worth.
 IQ, OUT, VDD and VTUNE leave the block at the right edge of its widest row.
 
 | Pin | Edge | Metal |
@@ -220,7 +222,7 @@ Wire resistance lowers the high end of the tuning range by about 6 MHz at every 
 On the first layout, TANK's resistance cost 5.3 MHz of the range's high end at tt_rc_high and VDD's 3.9 MHz, and the VSS return of the tank capacitors 0.43 mA of supply at ss_hot.
 The layout of f132364 widened VDD and the capacitors' VSS return, which brought VDD's cost down to 2.4 MHz and the VSS return's to 0.20 mA, while TANK's stayed at 5.2 MHz.
 Most of TANK's cost lies inside the tiles: each tank capacitor tile, extracted alone, reads a Q of 34 at 900 MHz from about 360 ohm of poly contacts and gate bus in each finger.
-The present layout feeds the first tank capacitor of each row at both ends of its gate buses, which takes 39 uS off the layout's conductance on TANK at mid tuning at ss_hot.
+The present layout feeds the first tank capacitor at both ends of its gate buses, which takes 39 uS off the layout's conductance on TANK at mid tuning at ss_hot (0.609 mS in `blocks/bandpass/tank_load.tcl`, against 0.648 mS that `make bandpass-load`'s script read at the same point from signoff's RC netlist of the layout of f132364).
 The recentring's attempts, and why the tank capacitance stays in fingers of 4 um, are in the same report.
 
 Against the schematic, the tuning range moves down by about 80 MHz at its high end, because the layout adds the tiles' junctions and the wiring on TANK.

@@ -180,7 +180,7 @@ At the same corner the end's Q against VTUNE was 16.3 at 0.74 V, 14.1 at 0.77 V,
 
 ### Levers tried
 
-Each row changes the landed design as said and was sized with the sizing of its day; the figures are `f0_low_mhz` on the schematic at ss_hot and, on the RC netlist, `f0_high_mhz` at tt_rc_high and the end at ss_hot_rc_high.
+Each row changes the landed design as said in a working copy that was not committed, and was sized with the sizing of its day; the figures are `f0_low_mhz` on the schematic at ss_hot and, on the RC netlist, `f0_high_mhz` at tt_rc_high and the end at ss_hot_rc_high.
 
 | Layout and sizing | Schematic, ss_hot low end | RC, tt_rc_high high end | RC, ss_hot_rc_high low end |
 |---|---|---|---|
@@ -190,7 +190,7 @@ Each row changes the landed design as said and was sized with the sizing of its 
 | both tank capacitors fed at both ends, VTUNE 0.25 V | 897.8 | 901.7 | 824.3 |
 | as above, Q cell of 52 fingers | 897.3 | 899.2 | 822.2 |
 | as above, and 8 coupling units | 895.9 | below 900 (`q = 0` at 897.9 MHz) | 818.1 |
-| first tank capacitor of each row fed at both ends, VTUNE 0.25 V | 897.8 | 902.9 | 825.2 |
+| first tank capacitor fed at both ends, VTUNE 0.25 V | 897.8 | 902.9 | 825.2 |
 
 - Fingers of 2 um split the tank capacitance into more, shorter fingers of the same series resistance each; on the same layout's RC netlist at ss_hot the layout's conductance on TANK fell by about 0.13 mS at every VTUNE, but its capacitance rose by about 60 fF (378 against 318 fF at VTUNE 0.4 V), from the gate buses of twice the fingers and the second row's routes, and the range fell far below 900 MHz before any recentring.
 - Above 0.8 V the tuner's common-source load runs out of headroom and its capacitance falls, so a higher top raised the schematic's high-capacitance end (909.6 MHz at 0.85 V).
@@ -206,4 +206,4 @@ The landed design takes the last row with VTUNE's low end at 0.2 V, and the sizi
 `make bandpass-load` runs the schematic and signoff's RC netlist at ss_hot with the spiral and the bench's sources and writes the difference of their admittance at TANK into `blocks/bandpass/tank_load.tcl`.
 The difference grows with IQ: on the RC netlist with both tank capacitors fed at both ends, at VTUNE 0.8 V and 840 MHz, it read 257 fF and 0.74 mS at 71 uA, 274 fF and 0.87 mS at 150 uA, 278 fF and 0.99 mS at 200 uA and 280 fF and 1.04 mS at 250 uA.
 A load read at the start IQ and 900 MHz therefore put the predicted low end of the RC netlist's range at ss_hot about 5 MHz above the run, so the script reads each end at the IQ and frequency where the sizing predicts the RC netlist's end, and the sizing and the script are run in turn until the sizing's parameters repeat.
-In the sizing's prediction the load's conductance is joined to TANK through a large capacitor, since a resistor to ground there would draw about 1 mA through the spiral and move the operating point; before that was mended, the prediction found no Q 15 at the high-capacitance end.
+In the sizing's prediction the load's conductance must leave the operating point alone, since a resistor to ground there would draw about 1 mA through the spiral; before that was mended, the prediction found no Q 15 at the high-capacitance end. It is now a current source driven through a high-pass of 1 nF and 100 MOhm from TANK, which takes a conductance of either sign; a high-pass of a farad and a gigaohm moved the predicted frequency by 0.8 MHz through the matrix's conditioning.
