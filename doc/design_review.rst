@@ -693,6 +693,26 @@ Two-tone bench
      - ``iip3`` at every corner in ``signoff run``, printed
      - open, stretch row
 
+Using the amplifier
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - U1
+     - A setting held while the die cools, or IQ at its setting during power-up, makes the tank oscillate, and a strong input at f0 drives TANK above its devices' rating.
+     - none
+     - The bandpass guide states each.
+     - none
+     - recorded
+
 LDO on the schematic, first sizing
 ----------------------------------
 

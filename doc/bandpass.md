@@ -29,7 +29,7 @@ The first buffer follower is an nfet_01v8_lvt, whose threshold puts its source (
 
 | Pin | Direction | Description |
 |---|---|---|
-| IN | input | RF input from a 50 ohm source, DC-blocked inside the block |
+| IN | input | RF input from a 50 ohm source, DC-blocked inside the block. The largest input at which every device stays within its voltage rating is not characterised, and a strong input at f0 drives TANK above the rating of the 1.8 V devices on it. |
 | OUT | output | buffered output into the mixer's 200 fF, about 0.55 V DC |
 | TANK | inout | tank node, one end of the spiral |
 | TANKR | inout | tank return, the other end of the spiral; tie it to the supply that feeds VDD |
@@ -43,7 +43,10 @@ The first buffer follower is an nfet_01v8_lvt, whose threshold puts its source (
 
 Drive IBIAS with 182 uA and set VTUNE for the centre frequency, then raise IQ until Q reaches its target.
 Q rises steeply with IQ near 15, and past the point where the cell cancels the whole tank loss the amplifier oscillates, so a Q loop must approach its setting from below.
+At power-up the input device's gate settles through the 99 kOhm gate resistor against the DC block, and an IQ at its setting before then makes the tank oscillate until that bias has settled, so turn IQ on, or start the Q loop from below, only once IBIAS has been on that long.
 The IQ that gives Q 15 moves with process, temperature and mismatch (see the tables below), and it changes with VTUNE because the tuner's loss grows towards its high-capacitance end.
+A setting of VTUNE and IQ holds f0 and Q only near the temperature and supply at which it was made, so the Q loop must keep running, and VTUNE must be set again, as they move.
+A setting made hot and held while the die cools raises Q until the amplifier oscillates.
 Below a VTUNE of about 0.45 V the tuner's common-source device is nearly off, so the tuning curve is flat there and steep above it, though its capacitance still falls down to 0.2 V, the range's low-capacitance end; above about 0.8 V its load runs out of headroom and the tuner's capacitance falls again.
 Expect 900 MHz near 0.7 V on the schematic and near 0.4 to 0.5 V once the layout's parasitics are on TANK.
 
